@@ -15,10 +15,18 @@ module eggdoc_sequencer #(
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] count_next;
     logic settled;
+    logic wake_clk;
     logic gated_clk;
 
+    // no flop sees the clock in power-down
+    sg13g2_lgcp_1 wake_gate (
+        .GCLK(wake_clk),
+        .CLK(clk),
+        .GATE(!pd)
+    );
+
     // pd release synchroniser
-    always_ff @(posedge clk or posedge pd) begin
+    always_ff @(posedge wake_clk or posedge pd) begin
         if (pd) sync <= 2'b00;
         else sync <= {sync[0], 1'b1};
     end
@@ -33,7 +41,7 @@ module eggdoc_sequencer #(
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK(gated_clk),
-        .CLK(clk),
+        .CLK(wake_clk),
         .GATE(run && !settled)
     );
 
