@@ -8,8 +8,10 @@ vdvdd dvdd 0 {dvdd}
 vvss vss 0 0
 vpd pdsrc 0 {dvdd}
 xrpd pdsrc pd vss rsil w=2u l=13u
+xcwpd pd vss cparasitic c=100f
 vclk clksrc 0 pulse(0 {dvdd} 10n 1n 1n 24n 50n)
 xrclk clksrc clk vss rsil w=2u l=13u
+xcwclk clk vss cparasitic c=100f
 vvcm vcm 0 0.35
 vg0 g0 0 {vdd}
 vg1 g1 0 {vdd}

@@ -12,10 +12,11 @@ vdvdd dvdd 0 pwl(0 0 0.3u {dvdd})
 vvss vss 0 0
 vpd pdsrc 0 pwl(0 0 0.3u {dvdd} 0.5u {dvdd} 0.501u 0)
 xrpd pdsrc pd vss rsil w=2u l=13u
-xcwpd pd vss cparasitic c=10f
+* 100 ff of pin and wiring on pd and clk, which also keeps gear from stalling on their fast edges
+xcwpd pd vss cparasitic c=100f
 vclk clksrc 0 pulse(0 {dvdd} 0.4u 1n 1n 24n 50n)
 xrclk clksrc clk vss rsil w=2u l=13u
-xcwclk clk vss cparasitic c=10f
+xcwclk clk vss cparasitic c=100f
 vvcm vcm 0 0.35
 vg0 g0 0 {vdd}
 vg1 g1 0 {vdd}

@@ -23,12 +23,12 @@ xpcb vbpc vbpc avdd avdd sg13_lv_pmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd
 xtail ti vbp avdd avdd sg13_lv_pmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; iu
 xinp d1 outp ti ti sg13_lv_pmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion at the fast current
 xinn d2 outn ti ti sg13_lv_pmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion at the fast current
-xd1 d1 d1 vss vss sg13_lv_nmos w=1u l=8u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; iu/2, long for ro and match
-xd2 d2 d2 vss vss sg13_lv_nmos w=1u l=8u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; iu/2, long for ro and match
+xd1 d1 d1 vss vss sg13_lv_nmos w=2u l=8u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; iu/2, near weak inversion when fast, narrow against hot leakage when slow
+xd2 d2 d2 vss vss sg13_lv_nmos w=2u l=8u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; iu/2, near weak inversion when fast, narrow against hot leakage when slow
 
 * integrator outputs onto coc, sinks mirror half the pair current
-xo1 cocn d1 vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of the diode, iu/4
-xo2 cocp d2 vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of the diode, iu/4
+xo1 cocn d1 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of the diode, iu/4
+xo2 cocp d2 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of the diode, iu/4
 xlp lp vcmfb avdd avdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1 with the cm diode, iu/4
 xln ln vcmfb avdd avdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1 with the cm diode, iu/4
 xlcp cocp vbpc lp avdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; cascode, 0.1 v or more across the load
@@ -41,8 +41,8 @@ xsa cmd cocp ta ta sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08
 xsb cmd cocn tb tb sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; sense, 1/28 of the reference side
 xra vss vcm ta ta sg13_lv_pmos w=5.6u l=1u m=6 as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; reference side, 28 x sense
 xrb vss vcm tb tb sg13_lv_pmos w=5.6u l=1u m=6 as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; reference side, 28 x sense
-xcmd cmd cmd vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; iu/4 at balance, dense against hot leakage
-xcmm vcmfb cmd vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 1:1
+xcmd cmd cmd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; iu/4 at balance, weak enough at the fast current to leave the sense pair its drain voltage
+xcmm vcmfb cmd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1
 xcmp vcmfb vcmfb avdd avdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; load diode, iu/4
 
 * coc, antiparallel pmos capacitors at zero gate bias plus mim to ground for the common-mode loop
