@@ -3,6 +3,10 @@ eggdoc power-down current with the clock running
 .include ../blocks/eggdoc_analog.spice
 .include ../blocks/eggdoc_core.spice
 
+* the kit's cells can stall gear with "timestep too small" at a clock edge, which 1 ff on every
+* node and a gmin of 1e-11 make rarer
+.option gmin=1e-11 cshunt=1e-15
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vvss vss 0 0

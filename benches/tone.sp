@@ -3,6 +3,10 @@ eggdoc 2 MHz tone after wake-up at 18 dB
 .include ../blocks/eggdoc_analog.spice
 .include ../blocks/eggdoc_core.spice
 
+* the kit's cells can stall gear with "timestep too small" at a clock edge, which 1 ff on every
+* node and a gmin of 1e-11 make rarer
+.option gmin=1e-11 cshunt=1e-15
+
 * 75 mvpp differential for 0.6 vpp out at 18 dB
 .param amplitude=18.8m
 

@@ -3,6 +3,10 @@ eggdoc wake-up from power-down with 20 mV input offset at 18 dB
 .include ../blocks/eggdoc_analog.spice
 .include ../blocks/eggdoc_core.spice
 
+* the kit's cells can stall gear with "timestep too small" at a clock edge, which 1 ff on every
+* node and a gmin of 1e-11 make rarer
+.option gmin=1e-11 cshunt=1e-15
+
 * supplies ramp with pd high, pd falls at 1 us
 vavdd avdd 0 pwl(0 0 0.4u {vdd})
 vdvdd dvdd 0 pwl(0 0 0.4u {dvdd})

@@ -60,3 +60,33 @@ Findings of the first review
      - Minor
      - The kit's sg13g2_lgcp_1 gates the sequencer clock while pd is high and after the counter saturates.
      - Stretch row pd_current at ff_hot, with avdd and dvdd printed apart.
+
+Findings of the second review
+-----------------------------
+
+A second reading of the plan found three more cases. Each held for the plan as it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At 0 dB and ss_cold, outputs near avdd raise the virtual grounds until the input pair turns off. The loads then carry about three times their current, the output pMOS mirrors it up, and a CMFB that only doubles its sinks cannot pull the outputs back. Only 18 dB transients were planned, where the virtual grounds stay low.
+     - Major
+     - The CMFB steers 11 of 15 units of its tail, so fully steered the output sinks reach 3.75 times their quiescent current, more than the output pMOS gives with the pair off. A DC sweep at ss_cold with the output common mode forced from 0.36 to 1.08 V found the stage pulling down 2.0 to 3.5 mA over the whole range, so no high state is stable.
+     - Row zero_db_recovery at every corner: outputs and pMOS bias lines start at avdd at 0 dB, and the common mode must be within 25 mV of vcm 3 us later.
+   * - S2
+     - With the supplies ramping while pd is low, the sequencer's flip-flops start in any state. A counter that starts saturated with cancel_en low stopped its own clock, so the offset was never cancelled, and a cancel_fast stuck high left the high-pass corner at 300 kHz or more.
+     - Major
+     - Ports require pd high while avdd and dvdd ramp. The counter saturates from any state, and the clock runs until cancel_en is high and cancel_fast is low, so a stray start still ends cancelling in slow mode.
+     - The wakeup and tone benches ramp the supplies with pd high. The logic test from every start state is part of the sequencer bench, which is not built yet and is listed as pending.
+   * - S3
+     - No row required the 20 mV input offset to be cancelled. An injector short of current at ss_cold, or a 3-sigma opamp offset, would saturate the fast and slow modes and the reference instance alike, and every row would still pass.
+     - Major
+     - The rows below. The injector's ±50 uA range was kept, because the rows pass with it.
+     - Rows cancel_positive and cancel_negative (settled output within 10 mV with ±20 mV input offset at every corner) and cancel_positive_samples and cancel_negative_samples (within 25 mV in each of 50 mismatch samples at tt).

@@ -1,7 +1,6 @@
 import cmath
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_margin  # noqa: E402
+from figures import run_script  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "loop_margin.py"
 FREQS = [10 ** (k / 50) for k in range(-50, 501)]
@@ -71,10 +71,9 @@ def margin_for(phase_margin_deg, crossover_hz=10e6, pole1_hz=10e3):
     return two_pole(gain, pole1, pole2)
 
 
-def run_script(folder):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True, cwd=ROOT)
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout))
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+def run(folder):
+    code, figures, _ = run_script(SCRIPT, folder)
+    return code, figures
 
 
 def test_two_pole_margin_and_crossover():
@@ -144,7 +143,7 @@ def test_notch_below_unity_is_passed_over():
 
 def test_figures_of_a_run(tmp_path):
     write_run(tmp_path, margin_for(62.0), margin_for(75.0, 30e6), margin_for(85.0, 25e6), margin_for(88.0, 9e3, 50))
-    code, figures = run_script(tmp_path)
+    code, figures = run(tmp_path)
     assert code == 0
     assert figures["phase_margin_deg"] == pytest.approx(62.0, abs=0.3)
     assert figures["cm_phase_margin_deg"] == pytest.approx(75.0, abs=0.3)
@@ -154,7 +153,7 @@ def test_figures_of_a_run(tmp_path):
 @pytest.mark.parametrize("outcm, stagecm", [(50.0, 70.0), (70.0, 50.0)])
 def test_worse_common_mode_loop(tmp_path, outcm, stagecm):
     write_run(tmp_path, margin_for(62.0), margin_for(outcm, 30e6), margin_for(stagecm, 25e6), margin_for(88.0, 9e3, 50))
-    code, figures = run_script(tmp_path)
+    code, figures = run(tmp_path)
     assert code == 0
     assert figures["cm_phase_margin_deg"] == pytest.approx(50.0, abs=0.3)
 
@@ -162,7 +161,7 @@ def test_worse_common_mode_loop(tmp_path, outcm, stagecm):
 def test_missing_file_fails(tmp_path):
     write_run(tmp_path, margin_for(62.0), margin_for(75.0), margin_for(85.0), margin_for(88.0))
     (tmp_path / "loop_stagecm_i.txt").unlink()
-    code, figures = run_script(tmp_path)
+    code, figures = run(tmp_path)
     assert code != 0
     assert figures == {}
 
@@ -177,7 +176,7 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path, text):
     write_run(tmp_path, margin_for(62.0), margin_for(75.0), margin_for(85.0), margin_for(88.0))
     (tmp_path / "loop_diff_v.txt").write_text(text)
-    code, figures = run_script(tmp_path)
+    code, figures = run(tmp_path)
     assert code != 0
     assert figures == {}
 
@@ -188,7 +187,7 @@ def test_unequal_frequencies_fail(tmp_path):
     shifted.mkdir()
     write_loop(shifted, "diff", margin_for(62.0), freqs=[freq * 1.01 for freq in FREQS])
     (tmp_path / "loop_diff_i.txt").write_text((shifted / "loop_diff_i.txt").read_text())
-    code, figures = run_script(tmp_path)
+    code, figures = run(tmp_path)
     assert code != 0
     assert figures == {}
 
@@ -196,7 +195,7 @@ def test_unequal_frequencies_fail(tmp_path):
 @pytest.mark.parametrize("level", [0.5, 1000.0])
 def test_no_crossing_fails(tmp_path, level):
     write_run(tmp_path, margin_for(62.0), margin_for(75.0), lambda s: level, margin_for(88.0))
-    code, figures = run_script(tmp_path)
+    code, figures = run(tmp_path)
     assert code != 0
     assert figures == {}
 

@@ -1,7 +1,7 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
+
+from figures import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "settle.py"
@@ -56,13 +56,7 @@ def write(path, currents, pulse=True):
 
 
 def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout
+    return run_script(SCRIPT, path)
 
 
 def test_known_answer(tmp_path):

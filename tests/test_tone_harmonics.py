@@ -1,7 +1,7 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
+
+from figures import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "tone_harmonics.py"
@@ -23,12 +23,8 @@ def write(path, gain=10 ** (18 / 20), hd3_db=-60.0, stop=7.5e-6, fast_until=5.0e
 
 
 def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    code, figures, _ = run_script(SCRIPT, path)
+    return code, figures
 
 
 def test_known_tone(tmp_path):

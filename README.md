@@ -1,0 +1,90 @@
+# eggdoc
+
+eggdoc is a hard-macro baseband programmable-gain stage for the I or Q path of a zero-IF 802.11a/g receiver on IHP SG13G2. An inverting resistive amplifier around a fully differential two-stage Miller opamp gives 0 to 18 dB in 6 dB steps. Its dc-offset canceller works inside the opamp: a subthreshold Gm-C integrator senses the output and injects a correction current into the folding nodes of the first stage, so the integrator's noise and offset are divided by the gain of the input pair. A small sequencer on sg13g2_stdcell wakes the canceller in a fast mode and drops it to its slow mode, so the output offset is cancelled 6 us after power-down is released.
+
+```
+            gain[1:0]                    vcm
+               |                          |
+inp --Rin--+---+--Rfb bank--+      +------+------+
+           |  vgp           |      |    cmfb     |<-- outp, outn
+inn --Rin--+--vgn           |      +------+------+
+           |                |             | cmc
+           +--> opamp: pMOS pair --> fold nodes xp, xn --> cascodes --> Miller output stage --> outp, outn
+                                        ^                                                    |
+                                        +------ canceller (differential Gm-C, fast/slow) <----+
+  bias (constant-gm, start-up, pd) --> every block         sequencer (clk, pd) --> cancel_en, cancel_fast
+```
+
+The design is at its first cut. Every block is a transistor netlist on the schematic, with junction areas and estimated wire loads. No block is drawn yet.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | in | Differential input, common mode 0.35 V |
+| outp, outn | out | Differential output, common mode 0.35 V, 0.6 Vpp differential full scale |
+| vcm | in | Common-mode reference, 0.35 V, gate load only |
+| g1, g0 | in | Static gain code, 0 to 3 for 0, 6, 12 and 18 dB |
+| pd | in | Power-down, active high, asynchronous |
+| clk | in | 20 MHz sequencer clock |
+| avdd, dvdd, vss | supply | Analog and sequencer supplies, 1.08 to 1.32 V, shared ground |
+
+pd must be held high while avdd and dvdd ramp, and may fall only once both are in range. The sequencer has no reset but pd, so a power-up with pd low leaves its flip-flops in any state. Its counter saturates from any state and the clock runs until cancel_en is high and cancel_fast is low, so the stage then ends up cancelling in slow mode, but the 6 us wake-up holds only after a release of pd.
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| eggdoc | `blocks/eggdoc.spice` | eggdoc_analog and eggdoc_sequencer |
+| eggdoc_analog | `blocks/eggdoc_analog.spice` | bias, core and gain bank, with cancel_en and cancel_fast as ports |
+| eggdoc_core | `blocks/eggdoc_core.spice` | opamp, CMFB and canceller |
+| eggdoc_bias | `blocks/eggdoc_bias.spice` | beta-multiplier reference with start-up and power-down clamps |
+| eggdoc_opamp | `blocks/eggdoc_opamp.spice` | folded pMOS pair, cascoded first stage, Miller output stage |
+| eggdoc_cmfb | `blocks/eggdoc_cmfb.spice` | resistive detector and pMOS pair into the output sinks |
+| eggdoc_canceller | `blocks/eggdoc_canceller.spice` | Gm-C integrator on a differential MOS Coc, hold, injector pair |
+| eggdoc_gain_bank | `blocks/eggdoc_gain_bank.spice` | rppd input, feedback and shunt arms, decoder |
+| eggdoc_sequencer | `rtl/eggdoc_sequencer.sv` | synchroniser, saturating counter, two clock gates |
+
+The sequencer is synthesised by Yosys onto sg13g2_stdcell, and `scripts/gate_spice.py` writes the gate netlist as a SPICE subcircuit of kit cells in the kit's own port order. The netlist is built, not committed. cancel_en rises 20 cycles and cancel_fast falls 90 cycles after the synchroniser releases the counter (parameters T_EN and T_SLOW).
+
+## Results
+
+The table lists the figures of the first cut, all on the schematic (no extracted layout yet). They come from `signoff sim signoff/eggdoc.toml BENCH --corner CORNER` runs made on 2026-12-23 on the netlists of this commit, as noted per row. The whole sign-off run of CI prints the same rows at every corner.
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the build machine, with ngspice 45 (OSDI), Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/eggdoc.toml` includes the locked limits of the specification (`signoff/eggdoc.limits.toml`, a copy that is never edited), lists the leaf cells and names every bench. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every part not built yet.
+
+On a fresh machine two commands do all the set-up:
+
+```
+make wakeup    # builds the sequencer netlist and runs the wake-up of the whole stage at tt
+make test      # unit tests, then signoff run signoff/eggdoc.toml, then prints signoff/pending
+```
+
+`make test` is the test command that CI (`.ci/run`) calls. A whole run takes about 30 minutes on 8 cores. The longest single simulations are the wake-up at each corner and the tone at tt, 5 to 7 minutes each, because the sequencer is simulated with the kit's transistor netlists.
+
+## Benches
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| ac | eggdoc_analog, canceller slow | gain_error_db, upper_cutoff_hz, lower_cutoff_hz |
+| loop | probed copies of the levels | phase_margin_deg, cm_phase_margin_deg, canceller_phase_margin_deg |
+| startup | eggdoc_analog | startup_us |
+| offset | eggdoc_analog at 18 dB | vos_mv, mode_step_mv, residual_pos_mv, residual_neg_mv |
+| psrr | eggdoc_analog at 18 dB | psrr_db |
+| wakeup | eggdoc and a settled eggdoc_analog on its own supplies | wakeup_error_mv, wakeup_us, power_mw, canceller bias fractions |
+| tone | eggdoc at 18 dB | gain_db, hd3_dbc |
+| noise | eggdoc_analog at 18 dB | input_noise_nv |
+| powerdown | eggdoc, pd high, clock running | pd_current_ua, pd_avdd_ua, pd_dvdd_ua |
+| recovery | eggdoc_analog at 0 dB, outputs starting at avdd | output_cm_mv |
+
+Every deck reads `{vdd}`, drives its inputs through 50 Ω rsil and loads the outputs with 4 kΩ rppd between them and 0.5 pF cap_cmim on each. pd and clk of the whole stage are driven through 50 Ω rsil with 1 ns edges and 100 fF of pin and wiring capacitance.
+
+The project adds its own rows to the specification's: mode_step (offset.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), and zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner).
+
+## Documents
+
+`doc/design_review.rst` holds the design review and its cases. The notes in `doc/` record each design failure met so far, with its cause and fix.
