@@ -78,7 +78,7 @@ A second reading of the plan found three more cases. Each held for the plan as i
    * - S1
      - At 0 dB and ss_cold, outputs near avdd raise the virtual grounds until the input pair turns off. The loads then carry about three times their current, the output pMOS mirrors it up, and a CMFB that only doubles its sinks cannot pull the outputs back. Only 18 dB transients were planned, where the virtual grounds stay low.
      - Major
-     - The CMFB steers 11 of 15 units of its tail, so fully steered the output sinks reach 3.75 times their quiescent current, more than the output pMOS gives with the pair off. A DC sweep at ss_cold with the output common mode forced from 0.36 to 1.08 V found the stage pulling down 2.0 to 3.5 mA over the whole range, so no high state is stable.
+     - The CMFB steers 11 of 15 units of its tail, so fully steered the output sinks reach 3.75 times their quiescent current, more than the output pMOS gives with the pair off. A DC sweep at ss_cold, run once on 2026-12-23 outside the benches, with the output common mode forced from 0.36 to 1.08 V found the stage pulling down 2.0 to 3.5 mA over the whole range, so no high state is stable.
      - Row zero_db_recovery at every corner: outputs and pMOS bias lines start at avdd at 0 dB, and the common mode must be within 25 mV of vcm 3 us later.
    * - S2
      - With the supplies ramping while pd is low, the sequencer's flip-flops start in any state. A counter that starts saturated with cancel_en low stopped its own clock, so the offset was never cancelled, and a cancel_fast stuck high left the high-pass corner at 300 kHz or more.

@@ -1,7 +1,7 @@
 Forced operating point of the recovery bench was dropped
 ========================================================
 
-The first version of the recovery bench started the outputs at avdd with .ic. Its outputs started at 0.358 V, so the bench tested nothing.
+The first version of the recovery bench started the outputs at avdd with .ic. In its runs on 2026-12-23 the outputs started at 0.358 V, so the bench tested nothing.
 
 Cause. The operating point with the forced nodes did not converge, and ngspice then fell back to a transient operating point that ignores .ic without an error.
 

@@ -1,7 +1,7 @@
 Sequencer clocked in power-down
 ===============================
 
-The powerdown bench at ff_hot drew 2.53 uA from dvdd with the 20 MHz clock running, against 0.44 uA with the clock stopped.
+The powerdown bench at ff_hot (`signoff sim signoff/eggdoc.toml powerdown --corner ff_hot`, run on 2026-12-23) drew 2.53 uA from dvdd with the 20 MHz clock running, against 0.44 uA in a run of the same deck with the clock stopped.
 
 Cause. The clock gate stopped only the counter and output flip-flops. The two synchroniser flip-flops took clk directly, so they and the clock gate's own input kept switching while pd held them in reset.
 

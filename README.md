@@ -49,9 +49,30 @@ The sequencer is synthesised by Yosys onto sg13g2_stdcell, and `scripts/gate_spi
 
 ## Results
 
-The table lists the figures of the first cut, all on the schematic (no extracted layout yet). They come from `signoff sim signoff/eggdoc.toml BENCH --corner CORNER` runs made on 2026-12-23 on the netlists of this commit, as noted per row. The whole sign-off run of CI prints the same rows at every corner.
+Every figure is from the schematic, since no block is drawn yet. They come from the sign-off run of CI (`make test`, which runs `signoff run signoff/eggdoc.toml`) on a clean clone of commit RUN_COMMIT on 2026-12-23, and its report lists every corner and sample. The power-down current at tt and ss_cold, where its row is not judged, comes from `signoff sim signoff/eggdoc.toml powerdown --corner tt` and `--corner ss_cold` run the same day. Rows with one value are judged at tt alone or over mismatch samples at tt.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Tone gain at 18 dB, whole stage from power-down (function_tt) | 17.5 to 18.5 dB | 17.68 dB | | |
+| Gain error at 1 MHz, worst of 0, 6, 12, 18 dB | ±1 dB | -0.43 dB | -0.39 dB | -0.58 dB |
+| Upper cutoff, lowest of the four gains (0 dB) | ≥ 12 MHz | 26.7 MHz | 20.5 MHz | 30.1 MHz |
+| Lower cutoff, slow canceller, 18 dB | ≤ 30 kHz | 8.9 kHz | 6.4 kHz | 11.1 kHz |
+| Output offset sigma, 50 samples | ≤ 8 mV | 2.30 mV | | |
+| Wake-up error 6 us after pd falls | ≤ 10 mV | WAKE_TT | WAKE_SS | not measured (pending) |
+| Supply rejection at 1 MHz, worst of 30 samples | ≥ 40 dB | 64.3 dB | | |
+| HD3, 2 MHz at 0.6 Vpp | ≤ -50 dBc | -78.1 dBc | | |
+| Supply power after wake-up | ≤ 4.6 mW | 2.20 mW | | |
+| Phase margin, differential loop, worse of 0 and 18 dB | ≥ 55° | 64.6° | 69.1° | 65.2° |
+| Phase margin, common-mode loops | ≥ 45° | 76.8° | 79.3° | 74.5° |
+| Phase margin, canceller loop, worse of slow and fast | ≥ 45° | 83.9° | 84.7° | 83.1° |
+| Bias start-up | ≤ 2 us | 0.50 us | 0.76 us | 0.35 us |
+| Mode step, 20 mV input offset | ±3 mV | 0.72 mV | 0.43 mV | 2.50 mV |
+| Mode step, 50 samples | ±3 mV | -0.96 to 2.12 mV | | |
+| Settled output, ±20 mV input offset | ±10 mV | ±1.97 mV | ±1.73 mV | ±3.75 mV |
+| Settled output, ±20 mV input offset, 50 samples | ±25 mV | -7.85 to 6.63 mV | | |
+| Output common mode 3 us after starting at avdd, 0 dB | ±25 mV | -9.7 mV | 8.6 mV | -9.4 mV |
+| Power-down current (stretch) | ≤ 2 uA | 0.39 uA | 0.24 uA | 3.31 uA, missed |
+| Input noise at 1 MHz, 18 dB, from .noise (stretch) | ≤ 15 nV/rtHz | 12.5 | 12.3 | 13.7 |
 
 ## Sign-off
 
