@@ -19,12 +19,12 @@ Findings of the first review
      - At ff_hot, leakage of the hold switch and gate tunnelling into a single-ended Coc had to be supplied by the integrator in slow mode, so the output moved by 20 to 50 mV and the mode step was far above 3 mV.
      - Blocker
      - Coc is differential (two antiparallel pMOS capacitors at zero bias) with its own common-mode loop, so leakage lands as common mode. The hold is a T-switch whose middle node sits at the Coc average, so it is off at zero drain-source voltage. Leaky nodes use long devices.
-     - Rows wakeup at ff_hot, mode_step at every corner.
+     - Row mode_step at every corner. Row wakeup at ff_hot is listed as pending, because its run stops in ngspice before 6 us.
    * - R2
      - Reset with cancel_fast low woke the canceller in slow mode, and a fast leg on the slow leg's gate charged its bias node at 10 nA, so nothing was cancelled when cancel_en rose.
      - Blocker
      - pd sets cancel_fast. Fast mode multiplies the reference current through the same integrator devices (1 unit slow, 100 units fast), so every canceller bias node charges at the fast current.
-     - Row wakeup at every corner, the startup bench with the canceller's reference leg, and the wakeup bench's printed bias fractions at the rise of cancel_en. The sequencer's own test of cancel_fast from reset is not built yet and is listed as pending.
+     - Row wakeup (met at tt and ss_cold, pending at ff_hot), the startup bench with the canceller's reference leg, and the wakeup bench's printed bias fractions at the rise of cancel_en. The sequencer's own test of cancel_fast from reset is not built yet and is listed as pending.
    * - R3
      - A separate fast leg gave the two modes different mismatch offsets, about 4.9 mV sigma of mode step.
      - Major

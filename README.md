@@ -49,7 +49,9 @@ The sequencer is synthesised by Yosys onto sg13g2_stdcell, and `scripts/gate_spi
 
 ## Results
 
-Every figure is from the schematic, since no block is drawn yet. They come from the sign-off run of CI (`make test`, which runs `signoff run signoff/eggdoc.toml`) on a clean clone of commit RUN_COMMIT on 2026-12-23, and its report lists every corner and sample. The power-down current at tt and ss_cold, where its row is not judged, comes from `signoff sim signoff/eggdoc.toml powerdown --corner tt` and `--corner ss_cold` run the same day. Rows with one value are judged at tt alone or over mismatch samples at tt.
+Every figure is from the schematic, since no block is drawn yet. They come from the sign-off run of CI (`make test`, which runs `signoff run signoff/eggdoc.toml`) on a clean clone of the commit that holds this table, on 2026-12-23, and its report lists every corner and sample. The power-down current at tt and ss_cold, where its row is not judged, comes from `signoff sim signoff/eggdoc.toml powerdown --corner tt` and `--corner ss_cold` run the same day. Rows with one value are judged at tt alone or over mismatch samples at tt.
+
+In the wake-up at tt, cancel_en rises 1.10 us and cancel_fast falls 4.60 us after pd. When cancel_en rises, the canceller's reference current, injector current and integrator tail current stand at 1.002, 1.006 and 1.002 times their settled values (the integrator's in fast mode).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -58,10 +60,11 @@ Every figure is from the schematic, since no block is drawn yet. They come from 
 | Upper cutoff, lowest of the four gains (0 dB) | ≥ 12 MHz | 26.7 MHz | 20.5 MHz | 30.1 MHz |
 | Lower cutoff, slow canceller, 18 dB | ≤ 30 kHz | 8.9 kHz | 6.4 kHz | 11.1 kHz |
 | Output offset sigma, 50 samples | ≤ 8 mV | 2.30 mV | | |
-| Wake-up error 6 us after pd falls | ≤ 10 mV | WAKE_TT | WAKE_SS | not measured (pending) |
+| Wake-up error 6 us after pd falls | ≤ 10 mV | 0.39 mV | 0.21 mV | not measured, pending |
 | Supply rejection at 1 MHz, worst of 30 samples | ≥ 40 dB | 64.3 dB | | |
 | HD3, 2 MHz at 0.6 Vpp | ≤ -50 dBc | -78.1 dBc | | |
 | Supply power after wake-up | ≤ 4.6 mW | 2.20 mW | | |
+| Wake-up time to within 10 mV, after pd falls (no limit) | | 2.02 us | | |
 | Phase margin, differential loop, worse of 0 and 18 dB | ≥ 55° | 64.6° | 69.1° | 65.2° |
 | Phase margin, common-mode loops | ≥ 45° | 76.8° | 79.3° | 74.5° |
 | Phase margin, canceller loop, worse of slow and fast | ≥ 45° | 83.9° | 84.7° | 83.1° |
