@@ -88,7 +88,7 @@ make wakeup    # builds the sequencer netlist and runs the wake-up of the whole 
 make test      # unit tests, then signoff run signoff/eggdoc.toml, then prints signoff/pending
 ```
 
-`make test` is the test command that CI (`.ci/run`) calls. A whole run takes about 30 minutes on 8 cores. The longest single simulations are the wake-up at each corner and the tone at tt, 5 to 7 minutes each, because the sequencer is simulated with the kit's transistor netlists.
+`make test` is the test command that CI (`.ci/run`) calls. A whole run took about 10 minutes on 8 cores on 2026-12-23. The longest single simulations are the wake-up at each corner and the tone at tt, 5 to 7 minutes each, because the sequencer is simulated with the kit's transistor netlists.
 
 ## Benches
 
