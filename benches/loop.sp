@@ -6,9 +6,9 @@ eggdoc loop gains of the differential, common-mode and canceller loops
 * e is the series voltage and j the shunt current of a middlebrook double injection
 .param ediff=0 jdiff=0 ecm=0 jcm=0 estage=0 jstage=0 ecan=0 jcan=0
 
-* core with probes at the opamp outputs and at the canceller inputs
+* core with probes at the opamp outputs and at the canceller inputs, otherwise as eggdoc_core
 .subckt loop_core avdd vss pd cancel_en cancel_fast vgp vgn outp outn vcm ibp_op ibn_op ibp_cm ibp_inj ibp_can
-xopamp avdd vss pd vgp vgn ampp ampn xp xn cmc ibp_op ibn_op eggdoc_opamp
+xopamp avdd vss pd vgp vgn ampp ampn xp xn cmc ibp_op ibn_op loop_opamp
 * one unit of differential voltage or current is split over the two sides, as is one unit of common-mode current
 vprobep ampp outp dc 0 ac {ediff/2+ecm}
 vproben ampn outn dc 0 ac {-ediff/2+ecm}
@@ -27,7 +27,7 @@ xcwxn xn vss cparasitic c=10f
 xcwcmc cmc vss cparasitic c=10f
 .ends loop_core
 
-* analog level around the probed core
+* analog level around the probed core, otherwise as eggdoc_analog
 .subckt loop_analog avdd vss pd cancel_en cancel_fast inp inn outp outn vcm g0 g1
 xbias avdd vss pd ibp_op ibn_op ibp_cm ibp_inj ibp_can eggdoc_bias
 xcore avdd vss pd cancel_en cancel_fast vgp vgn outp outn vcm ibp_op ibn_op ibp_cm ibp_inj ibp_can loop_core
@@ -44,8 +44,9 @@ xcwvgn vgn vss cparasitic c=10f
 .ends loop_analog
 
 * opamp with its first-stage common-mode loop opened between the averaging network and the load gates
-* that loop never leaves eggdoc_opamp, so it is opened in this copy, which runs in a second stage of its own.
-* the copy must follow every change to the opamp (a test compares the two), and it has no layout parasitics.
+* that loop never leaves eggdoc_opamp, so it is opened in this copy, whose probe is a short with no drive.
+* the copies must follow every change to the opamp and the levels (a test compares them), and they have
+* no layout parasitics.
 .subckt loop_opamp avdd vss pd vgp vgn outp outn xp xn cmc ibp ibn
 
 * power-down inverter
@@ -119,32 +120,6 @@ XCWOUTP outp vss cparasitic c=10f
 XCWOUTN outn vss cparasitic c=10f
 .ends loop_opamp
 
-* stage for the first-stage loop, otherwise as eggdoc_core and eggdoc_analog
-.subckt stage_core avdd vss pd cancel_en cancel_fast vgp vgn outp outn vcm ibp_op ibn_op ibp_cm ibp_inj ibp_can
-xopamp avdd vss pd vgp vgn outp outn xp xn cmc ibp_op ibn_op loop_opamp
-xcmfb avdd vss pd outp outn vcm cmc ibp_cm eggdoc_cmfb
-xcanceller avdd vss pd cancel_en cancel_fast outp outn xp xn vcm ibp_inj ibp_can eggdoc_canceller
-
-* estimated wire loads
-xcwxp xp vss cparasitic c=10f
-xcwxn xn vss cparasitic c=10f
-xcwcmc cmc vss cparasitic c=10f
-.ends stage_core
-
-.subckt stage_analog avdd vss pd cancel_en cancel_fast inp inn outp outn vcm g0 g1
-xbias avdd vss pd ibp_op ibn_op ibp_cm ibp_inj ibp_can eggdoc_bias
-xcore avdd vss pd cancel_en cancel_fast vgp vgn outp outn vcm ibp_op ibn_op ibp_cm ibp_inj ibp_can stage_core
-xbank avdd vss inp inn vgp vgn outp outn g0 g1 eggdoc_gain_bank
-
-* estimated wire loads
-xcwibpop ibp_op vss cparasitic c=20f
-xcwibnop ibn_op vss cparasitic c=20f
-xcwibpcm ibp_cm vss cparasitic c=20f
-xcwibpinj ibp_inj vss cparasitic c=20f
-xcwibpcan ibp_can vss cparasitic c=20f
-xcwvgp vgp vss cparasitic c=10f
-xcwvgn vgn vss cparasitic c=10f
-.ends stage_analog
 
 vavdd avdd 0 {vdd}
 vvss vss 0 0
@@ -159,8 +134,6 @@ vg1 g1 0 {gain_db>=12 ? vdd : 0}
 vsrc src 0 0.35
 xrsp src inp vss rsil w=2u l=13u
 xrsn src inn vss rsil w=2u l=13u
-xrsp2 src inp2 vss rsil w=2u l=13u
-xrsn2 src inn2 vss rsil w=2u l=13u
 
 * probed stage and its load
 xdut avdd vss pd cancel_en cancel_fast inp inn outp outn vcm g0 g1 loop_analog
@@ -168,11 +141,6 @@ xrload outp outn vss rppd w=2u l=30.6u
 xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u
 
-* stage with the first-stage loop opened, same load
-xstage avdd vss pd cancel_en cancel_fast inp2 inn2 outp2 outn2 vcm g0 g1 stage_analog
-xrload2 outp2 outn2 vss rppd w=2u l=30.6u
-xclp2 outp2 vss cap_cmim w=18.3u l=18.3u
-xcln2 outn2 vss cap_cmim w=18.3u l=18.3u
 
 .control
 * differential loop at the opamp outputs
@@ -207,13 +175,13 @@ alterparam jcm=0
 alterparam estage=1
 reset
 ac dec 50 0.1 10g
-let vloop = v(xstage.xcore.xopamp.loadgate)
+let vloop = v(xdut.xcore.xopamp.loadgate)
 wrdata loop_stagecm_v.txt vloop
 alterparam estage=0
 alterparam jstage=1
 reset
 ac dec 50 0.1 10g
-let iloop = v.xstage.xcore.xopamp.vprobe#branch
+let iloop = v.xdut.xcore.xopamp.vprobe#branch
 wrdata loop_stagecm_i.txt iloop
 alterparam jstage=0
 

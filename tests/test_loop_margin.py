@@ -200,15 +200,32 @@ def test_no_crossing_fails(tmp_path, level):
     assert figures == {}
 
 
+def devices(text, name):
+    body = re.search(rf"(?ms)^\.subckt {name}\b.*?^\.ends", text)[0]
+    lines = [re.sub(r"\s+", " ", line.split(";")[0]).strip() for line in body.splitlines()]
+    return [line for line in lines[1:-1] if line and not line.startswith("*")]
+
+
+DECK = (ROOT / "benches" / "loop.sp").read_text()
+
+
 def test_deck_copy_follows_the_opamp():
     # the bench opens the first-stage loop in its own copy of the opamp
-    def devices(text, name):
-        body = re.search(rf"(?ms)^\.subckt {name}\b.*?^\.ends", text)[0]
-        lines = [re.sub(r"\s+", " ", line.split(";")[0]).strip() for line in body.splitlines()]
-        return [line for line in lines[1:-1] if line and not line.startswith("*")]
-
     block = devices((ROOT / "blocks" / "eggdoc_opamp.spice").read_text(), "eggdoc_opamp")
-    copy = devices((ROOT / "benches" / "loop.sp").read_text(), "loop_opamp")
+    copy = devices(DECK, "loop_opamp")
     probes = [line for line in copy if line.split()[0] in ("vprobe", "iprobe")]
     assert probes == ["vprobe midpoint loadgate dc 0 ac {estage}", "iprobe 0 loadgate dc 0 ac {jstage}"]
     assert [line.replace("midpoint", "loadgate") for line in copy if line not in probes] == block
+
+
+def test_deck_copies_follow_the_levels():
+    analog = devices((ROOT / "blocks" / "eggdoc_analog.spice").read_text(), "eggdoc_analog")
+    assert devices(DECK, "loop_analog") == [line.replace("eggdoc_core", "loop_core") for line in analog]
+
+    core = devices((ROOT / "blocks" / "eggdoc_core.spice").read_text(), "eggdoc_core")
+    copy = devices(DECK, "loop_core")
+    probes = [line for line in copy if line.split()[0] in ("vprobep", "vproben", "iprobep", "iproben", "vcanp", "vcann", "icanp", "icann")]
+    assert len(probes) == 8
+    renamed = {"ampp": "outp", "ampn": "outn", "sensep": "outp", "sensen": "outn", "loop_opamp": "eggdoc_opamp"}
+    rest = [" ".join(renamed.get(word, word) for word in line.split()) for line in copy if line not in probes]
+    assert rest == core

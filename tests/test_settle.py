@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+import pytest
+
 from figures import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,30 +61,18 @@ def run(path):
     return run_script(SCRIPT, path)
 
 
-def test_known_answer(tmp_path):
-    code, figures, _ = run(write(tmp_path / "startup.txt", {"iop": first_order(0.1e-6, 0.2e-6)}))
+# a 5% band is entered ln 20 time constants after the start, from below or above;
+# timed from the rising edge of pd, the last case would read 3 us longer
+@pytest.mark.parametrize("name, current, tau, tolerance", [
+    ("iop", first_order(0.1e-6, 0.2e-6), 0.2, 0.003),
+    ("iop", first_order(0.1e-6, 0.4e-6), 0.4, 0.006),
+    ("ican", first_order(0.1e-6, 0.25e-6, final=1e-6, start=2e-6), 0.25, 0.004),
+    ("iop", first_order(0.05e-6, 0.3e-6), 0.3, 0.005),
+])
+def test_known_answer(tmp_path, name, current, tau, tolerance):
+    code, figures, _ = run(write(tmp_path / "startup.txt", {name: current}))
     assert code == 0
-    assert abs(figures["startup_us"] - 0.2 * LN20) < 0.003
-
-
-def test_factor_of_two_in_time_constant(tmp_path):
-    code, figures, _ = run(write(tmp_path / "startup.txt", {"iop": first_order(0.1e-6, 0.4e-6)}))
-    assert code == 0
-    assert abs(figures["startup_us"] - 0.4 * LN20) < 0.006
-
-
-def test_settling_from_above(tmp_path):
-    current = first_order(0.1e-6, 0.25e-6, final=1e-6, start=2e-6)
-    code, figures, _ = run(write(tmp_path / "startup.txt", {"ican": current}))
-    assert code == 0
-    assert abs(figures["startup_us"] - 0.25 * LN20) < 0.004
-
-
-def test_timed_from_the_falling_edge_of_pd(tmp_path):
-    # timed from the rising edge, this would read 3 us longer
-    code, figures, _ = run(write(tmp_path / "startup.txt", {"iop": first_order(0.05e-6, 0.3e-6)}))
-    assert code == 0
-    assert abs(figures["startup_us"] - 0.3 * LN20) < 0.005
+    assert abs(figures["startup_us"] - tau * LN20) < tolerance
 
 
 def test_worst_event_either_way(tmp_path):
