@@ -7,7 +7,7 @@ VENV := $(BUILD)/venv
 
 SEQ := $(BUILD)/seq/eggdoc_sequencer.spice
 
-.PHONY: all sequencer wakeup test unit signoff clean
+.PHONY: all sequencer layout wakeup test unit signoff clean
 
 all: sequencer
 
@@ -21,6 +21,20 @@ $(SEQ): $(BUILD)/seq/eggdoc_sequencer.json scripts/gate_spice.py
 	$(PYTHON) scripts/gate_spice.py $< eggdoc_sequencer --kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice > $@.tmp
 	mv $@.tmp $@
 
+# drawn analog blocks: layout/CELL.tcl draws CELL in Magic, in build/layout
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl scripts/gds_extblock.py
+	mkdir -p $(@D)
+	rm -f $@ $(@D)/$*.mag
+	cd $(@D) && magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	$(PYTHON) scripts/gds_extblock.py $@
+
+# the core loads the other blocks as subcells
+$(BUILD)/layout/eggdoc_core.gds: $(BUILD)/layout/eggdoc_cmfb.gds $(BUILD)/layout/eggdoc_opamp.gds $(BUILD)/layout/eggdoc_canceller.gds
+
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
@@ -29,6 +43,16 @@ $(VENV)/ok: requirements.txt
 # wake-up of the whole stage at tt, sequencer at transistor level
 wakeup: $(SEQ) $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml wakeup --corner tt
+
+# transient stops of the sequencer at clock edges, one run per clock phase, corner and remedy;
+# hours of ngspice, so outside CI (make stops REMEDY="none bench_edges" PHASES=10)
+REMEDY ?= none bench bench_edges
+PHASES ?= 10
+CORNERS ?= tt ss_cold ff_hot
+
+.PHONY: stops
+stops: $(SEQ)
+	$(PYTHON) scripts/stops.py --remedies "$(REMEDY)" --phases $(PHASES) --corners "$(CORNERS)" --jobs 3
 
 unit: $(SEQ) $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q tests

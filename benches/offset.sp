@@ -1,8 +1,8 @@
-eggdoc offset and mode step at 18 dB
+eggdoc offset, mode step and canceller range at 18 dB
 .include ../blocks/eggdoc_analog.spice
 .include ../blocks/eggdoc_core.spice
 
-.param vos=0 fast=0
+.param fast=0
 
 vavdd avdd 0 {vdd}
 vvss vss 0 0
@@ -13,9 +13,10 @@ vvcm vcm 0 0.35
 vg0 g0 0 {vdd}
 vg1 g1 0 {vdd}
 
-* source with its input offset
-vsp sp 0 {0.35+vos/2}
-vsn sn 0 {0.35-vos/2}
+* source with its input offset, swept so that each point starts from the last
+vdiff diff 0 0
+bsp sp 0 v=0.35+v(diff)/2
+bsn sn 0 v=0.35-v(diff)/2
 xrsp sp inp vss rsil w=2u l=13u
 xrsn sn inn vss rsil w=2u l=13u
 
@@ -27,27 +28,41 @@ xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u
 
 .control
+* more newton steps on each swept point, so that none falls back to a transient operating point
+option itl2=500
 op
 let vos_mv = 1000*(v(outp)-v(outn))
 print vos_mv
 
-alterparam vos=20m
-reset
-op
-let residual_pos_mv = 1000*(v(outp)-v(outn))
+* slow mode, positive offsets up to where the output leaves 10 mV
+* the last crossing passes over a lone point that ngspice took from a transient operating point
+dc vdiff 0 100m 0.5m
+let output = 1000*(v(outp)-v(outn))
+meas dc residual_pos_mv find output at=20m
+meas dc range_pos when output=10 rise=last
 print residual_pos_mv
 set slow = "$&residual_pos_mv"
+set range_pos = "$&range_pos"
+
+* negative offsets
+dc vdiff 0 -100m -0.5m
+let output = 1000*(v(outp)-v(outn))
+meas dc residual_neg_mv find output at=-20m
+meas dc range_neg when output=-10 fall=last
+print residual_neg_mv
+let cancel_range_mv = -1000*range_neg
+if $range_pos < -range_neg
+  let cancel_range_mv = 1000*$range_pos
+end
+print cancel_range_mv
+
+* fast mode at the same +20 mV
 alterparam fast=1
 reset
-op
-let mode_step_mv = $slow - 1000*(v(outp)-v(outn))
+dc vdiff 0 20m 0.5m
+let output = 1000*(v(outp)-v(outn))
+meas dc fast_mv find output at=20m
+let mode_step_mv = $slow - fast_mv
 print mode_step_mv
-
-alterparam vos=-20m
-alterparam fast=0
-reset
-op
-let residual_neg_mv = 1000*(v(outp)-v(outn))
-print residual_neg_mv
 .endc
 .end

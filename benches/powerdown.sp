@@ -3,9 +3,19 @@ eggdoc power-down current with the clock running
 .include ../blocks/eggdoc_analog.spice
 .include ../blocks/eggdoc_core.spice
 
-* the kit's cells can stall gear with "timestep too small" at a clock edge, which 1 ff on every
-* node and a gmin of 1e-11 make rarer
+* psp has no newton limiting in ngspice, so a long step across a clock edge can run off to nan,
+* and ngspice then retries every shorter step from that nan. breakpoints every 0.1 ns through each
+* clock edge keep the steps there short. the pulses drive only their own resistors, and their corners
+* sit off the clock's because a breakpoint on another source's corner can be lost.
 .option gmin=1e-11 cshunt=1e-15
+vbreak0 break0 0 pulse(0 1 {10n-0.05n} 0.1n 0.1n 0.1n 25n)
+rbreak0 break0 0 1k
+vbreak1 break1 0 pulse(0 1 {10n+0.35n} 0.1n 0.1n 0.1n 25n)
+rbreak1 break1 0 1k
+vbreak2 break2 0 pulse(0 1 {10n+0.75n} 0.1n 0.1n 0.1n 25n)
+rbreak2 break2 0 1k
+vbreak3 break3 0 pulse(0 1 {10n+1.15n} 0.1n 0.1n 0.1n 25n)
+rbreak3 break3 0 1k
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -30,7 +40,7 @@ xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u
 
 .control
-save vavdd#branch vdvdd#branch
+save vavdd#branch vdvdd#branch vsrc#branch
 tran 1n 2u 0 2n
 let iavdd_ua = -1e6*vavdd#branch
 let idvdd_ua = -1e6*vdvdd#branch
@@ -38,5 +48,9 @@ meas tran pd_avdd_ua avg iavdd_ua from=1u to=2u
 meas tran pd_dvdd_ua avg idvdd_ua from=1u to=2u
 let pd_current_ua = pd_avdd_ua + pd_dvdd_ua
 print pd_current_ua
+
+* the input source's current through the gain bank, which no supply counts
+let isrc_ua = -1e6*vsrc#branch
+meas tran pd_input_ua avg isrc_ua from=1u to=2u
 .endc
 .end

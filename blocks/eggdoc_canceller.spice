@@ -21,14 +21,14 @@ xpcb vbpc vbpc avdd avdd sg13_lv_pmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd
 
 * integrator input pair and diodes
 xtail ti vbp avdd avdd sg13_lv_pmos w=0.5u l=2u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; iu
-xinp d1 outp ti ti sg13_lv_pmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion at the fast current
-xinn d2 outn ti ti sg13_lv_pmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion at the fast current
-xd1 d1 d1 vss vss sg13_lv_nmos w=2u l=8u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; iu/2, near weak inversion when fast, narrow against hot leakage when slow
-xd2 d2 d2 vss vss sg13_lv_nmos w=2u l=8u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; iu/2, near weak inversion when fast, narrow against hot leakage when slow
+xinp d1 outp ti avdd sg13_lv_pmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion at the fast current, well on avdd so that its leakage stays off the 10 na tail
+xinn d2 outn ti avdd sg13_lv_pmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; weak inversion at the fast current, well on avdd so that its leakage stays off the 10 na tail
+xd1 d1 d1 vss vss sg13_lv_nmos w=1u l=16u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; iu/2, long for vgs when slow and hot, small enough to keep the d1 pole above the fast loop
+xd2 d2 d2 vss vss sg13_lv_nmos w=1u l=16u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; iu/2, long for vgs when slow and hot, small enough to keep the d1 pole above the fast loop
 
 * integrator outputs onto coc, sinks mirror half the pair current
-xo1 cocn d1 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of the diode, iu/4
-xo2 cocp d2 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of the diode, iu/4
+xo1 cocn d1 vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of the diode, iu/4
+xo2 cocp d2 vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of the diode, iu/4
 xlp lp vcmfb avdd avdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1 with the cm diode, iu/4
 xln ln vcmfb avdd avdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1 with the cm diode, iu/4
 xlcp cocp vbpc lp avdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; cascode, 0.1 v or more across the load
@@ -37,12 +37,12 @@ xlcn cocn vbpc ln avdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * coc common mode, about 80 mv below vcm with the sense side taking a quarter of each tail
 xcta ta vbp avdd avdd sg13_lv_pmos w=0.5u l=2u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; iu/2
 xctb tb vbp avdd avdd sg13_lv_pmos w=0.5u l=2u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; iu/2
-xsa cmd cocp ta ta sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; sense, 1/28 of the reference side
-xsb cmd cocn tb tb sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; sense, 1/28 of the reference side
-xra vss vcm ta ta sg13_lv_pmos w=5.6u l=1u m=6 as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; reference side, 28 x sense
-xrb vss vcm tb tb sg13_lv_pmos w=5.6u l=1u m=6 as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; reference side, 28 x sense
-xcmd cmd cmd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; iu/4 at balance, weak enough at the fast current to leave the sense pair its drain voltage
-xcmm vcmfb cmd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1
+xsa cmd cocp ta avdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; sense, 1/28 of the reference side, well on avdd
+xsb cmd cocn tb avdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; sense, 1/28 of the reference side, well on avdd
+xra vss vcm ta avdd sg13_lv_pmos w=5.6u l=1u m=6 as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; reference side, 28 x sense, well on avdd
+xrb vss vcm tb avdd sg13_lv_pmos w=5.6u l=1u m=6 as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; reference side, 28 x sense, well on avdd
+xcmd cmd cmd vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; iu/4 at balance, long for vgs when slow and hot, short enough to leave the sense pair its drain voltage when fast
+xcmm vcmfb cmd vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1
 xcmp vcmfb vcmfb avdd avdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; load diode, iu/4
 
 * coc, antiparallel pmos capacitors at zero gate bias plus mim to ground for the common-mode loop
@@ -55,9 +55,9 @@ xcgn cocn vss cap_cmim w=15u l=15u  ; common-mode pole below the cm amp poles
 xh1 cocp enb hold vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; hold, gate about 0.3 v below source when off
 xh2 hold enb cocn vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; hold, gate about 0.3 v below source when off
 
-* injector, 100 ua tail steered to the pair on coc or to the dummy pair
+* injector, 140 ua tail steered to the pair on coc or to the dummy pair
 xid ibp_inj ibp_inj avdd avdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; reference diode, 10 ua
-xit it ibp_inj avdd avdd sg13_lv_pmos w=10u l=0.5u m=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 100 ua, vdsat 0.1 v
+xit it ibp_inj avdd avdd sg13_lv_pmos w=10u l=0.5u m=14 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 140 ua, 90 ua at ss_cold for a 30 mv range
 xse si enb it avdd sg13_lv_pmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; steering, 20 mv at 100 ua
 xsd sd cancel_en it avdd sg13_lv_pmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; steering, 20 mv at 100 ua
 xjp xp cocp si si sg13_lv_pmos w=10u l=0.5u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 85 mv of coc for 26 ua a side

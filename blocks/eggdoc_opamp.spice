@@ -7,11 +7,10 @@ XMPDINVN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 * bias references
 XMREFP ibp ibp avdd avdd sg13_lv_pmos w=36u l=0.8u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u                          ; tail reference, 20 ua
 XMCASCFEED cascode ibp avdd avdd sg13_lv_pmos w=12u l=0.8u as=4.08p ad=4.08p ps=24.68u pd=24.68u                       ; third of reference, 6.7 ua
-XMCASCBIAS cascode cascode shift vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u                      ; near cascode density
-XRSHIFT shift vss vss rppd w=1u l=138u                                                                                 ; 0.24 v fold node at 6.7 ua
-* the reference cascode runs close to triode, so that the sink reference sees the fold-node voltage
-XMREFNCASC ibn cascode refmid vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u                   ; cascode density, 20 ua
-XMREFN refmid ibn vss vss sg13_lv_nmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u                           ; sink reference, 20 ua
+XMCASCBIAS cascode cascode shift vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       ; cascode density
+XMSHIFT shift shift foot vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u                              ; sink density, fold node at the sink vgs
+* the fold node sits at the sinks' own vgs, so the diode reference sees the fold-node voltage at every corner
+XMREFN ibn ibn foot vss sg13_lv_nmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u                               ; sink reference, 20 ua
 
 * input pair
 * the pair wells are tied to the tail to remove the body effect, which would cost 40 mV of
@@ -21,8 +20,8 @@ XMPAIRP xp vgp tail tail sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=2
 XMPAIRN xn vgn tail tail sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u                        ; gm/id 16 for gm1 3 ms
 
 * folding sinks and cascodes
-XMSINKP xp ibn vss vss sg13_lv_nmos w=306u l=1u ng=34 as=60.84p ad=58.14p ps=337.5u pd=318.9u                          ; 350 ua, vdsat 0.12 v
-XMSINKN xn ibn vss vss sg13_lv_nmos w=306u l=1u ng=34 as=60.84p ad=58.14p ps=337.5u pd=318.9u                          ; 350 ua, vdsat 0.12 v
+XMSINKP xp ibn foot vss sg13_lv_nmos w=324u l=1u ng=36 as=64.44p ad=61.56p ps=357.3u pd=337.7u                          ; 375 ua, vdsat 0.12 v
+XMSINKN xn ibn foot vss sg13_lv_nmos w=324u l=1u ng=36 as=64.44p ad=61.56p ps=357.3u pd=337.7u                          ; 375 ua, vdsat 0.12 v
 XMCASCP stagep cascode xp vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u                         ; 100 ua, low fold-node c
 XMCASCN stagen cascode xn vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u                         ; 100 ua, low fold-node c
 
@@ -37,8 +36,8 @@ XCCMN stagen loadgate cap_cmim w=20u l=20u                                      
 * output stage
 XMOUTP outp stagep avdd avdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u                        ; 5 loads, 500 ua
 XMOUTN outn stagen avdd avdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u                        ; 5 loads, 500 ua
-XMOSINKP outp cmc vss vss sg13_lv_nmos w=180u l=0.5u ng=40 as=35.55p ad=34.2p ps=204.8u pd=195.2u                      ; 40 cmfb diodes, 500 ua
-XMOSINKN outn cmc vss vss sg13_lv_nmos w=180u l=0.5u ng=40 as=35.55p ad=34.2p ps=204.8u pd=195.2u                      ; 40 cmfb diodes, 500 ua
+XMOSINKP outp cmc outfoot vss sg13_lv_nmos w=180u l=0.5u ng=40 as=35.55p ad=34.2p ps=204.8u pd=195.2u                      ; 40 cmfb diodes, 500 ua
+XMOSINKN outn cmc outfoot vss sg13_lv_nmos w=180u l=0.5u ng=40 as=35.55p ad=34.2p ps=204.8u pd=195.2u                      ; 40 cmfb diodes, 500 ua
 
 * miller compensation
 XRZP stagep zerop vss rppd w=2u l=3u                                                                                   ; zero near second pole
@@ -47,6 +46,10 @@ XCCP zerop outp cap_cmim w=30u l=30u                                            
 XCCN zeron outn cap_cmim w=30u l=30u                                                                                   ; gbw 200 mhz
 
 * power-down clamps
+* the footer cuts the path from the pulled-up first-stage outputs through the cascodes and sinks
+XMFOOT foot pdb vss vss sg13_lv_nmos w=80u l=0.13u ng=16 as=17p ad=14p ps=104u pd=88u                                ; 6 mv at 0.8 ma
+* the output sinks would otherwise leak the input source's current through the gain bank
+XMOUTFOOT outfoot pdb vss vss sg13_lv_nmos w=100u l=0.13u ng=20 as=21p ad=17p ps=130u pd=110u                         ; 6 mv at 1 ma
 XMPDREFP ibp pdb avdd avdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                               ; switch
 XMPDCASC cascode pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                              ; switch
 XMPDREFN ibn pd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                                  ; switch
