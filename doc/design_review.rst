@@ -90,3 +90,86 @@ A second reading of the plan found three more cases. Each held for the plan as i
      - Major
      - The rows below. The injector's ±50 uA range was kept, because the rows pass with it.
      - Rows cancel_positive and cancel_negative (settled output within 10 mV with ±20 mV input offset at every corner) and cancel_positive_samples and cancel_negative_samples (within 25 mV in each of 50 mismatch samples at tt).
+
+Findings of the review of the landed stage
+------------------------------------------
+
+The landed stage was read device by device and simulated at every corner. The figures below are from ``signoff sim signoff/eggdoc.toml BENCH --corner CORNER`` runs of 2026-12-23 on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The injector tail follows the constant-gm bias and fell to 64.6 uA at ss_cold, where the residual reached 10 mV at 28.8 mV of input offset.
+     - Major
+     - The injector tail has 14 units in place of 10 (140 uA at tt, 90 uA at ss_cold), and the fold sinks grew from 34 to 36 fingers to carry it. The range is 54.3, 40.8 and 65.3 mV at tt, ss_cold and ff_hot. Noise at tt is 12.7 nV/rtHz.
+     - Row cancel_range at every corner, from a swept operating point in the offset bench.
+   * - V2
+     - Transients with the sequencer's kit cells stop at a clock edge with a NaN from the gate-tunnelling block of the kit's PSP model.
+     - Blocker for row wakeup
+     - Remedies are counted over clock phases at each corner outside CI. Their counts are not recorded yet.
+     - Row wakeup_analog at every corner (control pins driven at 1.10 and 4.60 us after pd, no kit cells): 0.04, 0.55 and 0.93 mV. Row wakeup at ff_hot stays pending.
+   * - V3
+     - In power-down the pd pull-ups on the first-stage outputs leaked through the cascodes into the fold sinks, the bias clamps into the off bias sinks, and the input source through the gain bank into the output sinks, 3.31 uA at ff_hot.
+     - Minor
+     - nMOS footers, off in power-down, under the fold sinks and their reference, under the output sinks, and under every nMOS of the bias. At ff_hot avdd now draws 0.62 uA, dvdd 1.11 uA and the input source 0.02 uA.
+     - Stretch row pd_current (1.73 uA at ff_hot), and the powerdown bench's figure pd_input_ua.
+   * - V4
+     - The reference cascode ran in triode at ff_hot (29 mV across it), so the fold sinks ran 8% high. With the sinks in weak inversion their gate voltage is lower than the fold node at ff_hot, so no cascode reference gated from the sink's gate can stay saturated there.
+     - Minor
+     - The cascode bias stacks on a diode at the sinks' current density in place of the rppd shift, so the fold node sits at the sinks' own gate voltage, and the reference is a plain diode. The fold node is within 0 to 49 mV of the reference's drain at tt, ss_cold, ff_hot, ss 85 C and ff -20 C, and the sinks run 3% high at ff_hot.
+     - Operating points of the opamp at those five corners, outside the benches. No row.
+   * - V5
+     - At ff_hot in slow mode the integrator diodes sat at 33 mV and the common-mode diode at 29 mV, so the mirror ratio became 0.92 in place of 0.5 and the mode step reached 2.50 mV.
+     - Major
+     - The input and common-mode pairs have their wells on avdd, which lifts their sources, and the diodes and mirrors are four times longer. The mode step is 0.69, 0.51 and 1.05 mV at tt, ss_cold and ff_hot, and -1.68 to 1.62 mV over 50 samples at tt. The diodes still sit at about 60 mV against 130 mV of saturation voltage at ff_hot, because longer diodes either raised the mode-step spread or put a pole near the fast loop's crossover (46 degrees of margin), so this stays listed as pending.
+     - Rows mode_step and mode_step_samples. Pending row integrator_diode_region.
+   * - V6
+     - The middle node of the hold T-switch floats once the canceller is enabled.
+     - Minor
+     - Confirmed. It sits 129 to 382 mV below the Coc average at the three corners. The leakage is common mode to Coc, and the wake-up error stays within 0.93 mV, so the switch is not changed.
+     - Row wakeup_analog, which prints the node's offset. Pending row hold_switch_middle.
+
+Findings of the review of the drawn-core plan
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Listing eggdoc_core as the drawn leaf breaks the configuration, the loop bench and the wakeup bench's device probes.
+     - Blocker
+     - Not done yet. The three blocks are drawn, but the core cell and the change of the configuration are not.
+     - Pending row drawn_core.
+   * - D2
+     - A fault planted in a drawn block's schematic alone never reaches the extraction.
+     - Major
+     - Not done yet.
+     - Pending rows fault_circuit_canceller and fault_layout.
+   * - D3
+     - The model's own transistor wake-ups would break the 30-minute aim.
+     - Major
+     - wakeup_analog has no kit cells and runs in about 6 s a corner.
+     - Row wakeup_analog. The model bench is not built yet.
+   * - D4
+     - The stability rows would be judged on a netlist with neither extraction nor wire loads.
+     - Major
+     - Not done yet, since the core is not signed off on its extraction. The loop bench still uses the schematic with its wire loads.
+     - Pending row drawn_core.
+   * - D5
+     - A simulator stop could be carried to a release as if out of reach.
+     - Major
+     - Row wakeup at ff_hot stays pending with no figure, and wakeup_analog judges the canceller at every corner.
+     - Rows wakeup_analog and wakeup.
