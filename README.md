@@ -15,7 +15,7 @@ inn --Rin--+--vgn           |      +------+------+
   bias (constant-gm, start-up, pd) --> every block         sequencer (clk, pd) --> cancel_en, cancel_fast
 ```
 
-The design is at its first cut. Every block is a transistor netlist on the schematic, with junction areas and estimated wire loads. No block is drawn yet.
+Every block is a transistor netlist on the schematic, with junction areas and estimated wire loads. The opamp, CMFB and canceller are drawn in Magic (`layout/`, built by `make layout` into `build/layout/`), and each passed the kit's KLayout DRC with no error and an LVS match in development runs on 2026-12-23. The core cell that joins them is not drawn yet, so sign-off still simulates the schematic.
 
 ## Ports
 
@@ -48,6 +48,21 @@ pd must be held high while avdd and dvdd ramp, and may fall only once both are i
 The sequencer is synthesised by Yosys onto sg13g2_stdcell, and `scripts/gate_spice.py` writes the gate netlist as a SPICE subcircuit of kit cells in the kit's own port order. The netlist is built, not committed. cancel_en rises 20 cycles and cancel_fast falls 90 cycles after the synchroniser releases the counter (parameters T_EN and T_SLOW).
 
 ## Results
+
+The canceller, opamp and bias were changed after the table below was run (design review, findings V1 to V6): a 140 uA injector tail, long integrator diodes with their pairs' wells on avdd, a fold-node-tracking sink reference, and power-down footers. Their new figures, from `signoff sim` runs on 2026-12-23 on the schematic, are these. The sequencer-included wake-up at tt now stops in ngspice at a clock edge, so the wakeup and power rows have no new figure and are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Canceller range, input offset where the output leaves 10 mV (cancel_range) | ≥ 30 mV | 54.3 mV | 40.8 mV | 65.3 mV |
+| Wake-up error 6 us after pd, control pins at the sequencer's times (wakeup_analog) | ≤ 10 mV | 0.04 mV | 0.55 mV | 0.93 mV |
+| Mode step, 20 mV input offset | ±3 mV | 0.69 mV | 0.51 mV | 1.05 mV |
+| Mode step, 50 samples | ±3 mV | -1.68 to 1.62 mV | | |
+| Canceller phase margin, fast mode | ≥ 45° | 75.1° | 76.9° | 73.3° |
+| Lower cutoff, slow canceller, 18 dB | ≤ 30 kHz | 9.9 kHz | 7.8 kHz | 14.2 kHz |
+| Power-down current (stretch), avdd and dvdd | ≤ 2 uA | | | 1.73 uA |
+| Input source current in power-down | | | | 0.02 uA |
+
+The table below is from the sign-off run of CI on the earlier circuit.
 
 Every figure is from the schematic, since no block is drawn yet. They come from the sign-off run of CI (`make test`, which runs `signoff run signoff/eggdoc.toml`) on a clean clone of the commit that holds this table, on 2026-12-23, and its report lists every corner and sample. The power-down current at tt and ss_cold, where its row is not judged, comes from `signoff sim signoff/eggdoc.toml powerdown --corner tt` and `--corner ss_cold` run the same day. Rows with one value are judged at tt alone or over mismatch samples at tt.
 
@@ -97,17 +112,18 @@ make test      # unit tests, then signoff run signoff/eggdoc.toml, then prints s
 | ac | eggdoc_analog, canceller slow | gain_error_db, upper_cutoff_hz, lower_cutoff_hz |
 | loop | probed copies of the levels | phase_margin_deg, cm_phase_margin_deg, canceller_phase_margin_deg |
 | startup | eggdoc_analog | startup_us |
-| offset | eggdoc_analog at 18 dB | vos_mv, mode_step_mv, residual_pos_mv, residual_neg_mv |
+| offset | eggdoc_analog at 18 dB, input offset swept from 0 to ±100 mV | vos_mv, mode_step_mv, residual_pos_mv, residual_neg_mv, cancel_range_mv |
 | psrr | eggdoc_analog at 18 dB | psrr_db |
 | wakeup | eggdoc and a settled eggdoc_analog on its own supplies | wakeup_error_mv, wakeup_us, power_mw, canceller bias fractions |
+| wakeup_analog | eggdoc_analog with cancel_en and cancel_fast through rsil at 1.10 and 4.60 us after pd, and a settled twin | wakeup_error_mv, wakeup_us, offset of the hold switch's middle node |
 | tone | eggdoc at 18 dB | gain_db, hd3_dbc |
 | noise | eggdoc_analog at 18 dB | input_noise_nv |
-| powerdown | eggdoc, pd high, clock running | pd_current_ua, pd_avdd_ua, pd_dvdd_ua |
+| powerdown | eggdoc, pd high, clock running | pd_current_ua, pd_avdd_ua, pd_dvdd_ua, pd_input_ua |
 | recovery | eggdoc_analog at 0 dB, outputs starting at avdd | output_cm_mv |
 
 Every deck reads `{vdd}`, drives its inputs through 50 Ω rsil and loads the outputs with 4 kΩ rppd between them and 0.5 pF cap_cmim on each. pd and clk of the whole stage are driven through 50 Ω rsil with 1 ns edges and 100 fF of pin and wiring capacitance.
 
-The project adds its own rows to the specification's: mode_step (offset.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), and zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner).
+The project adds its own rows to the specification's: mode_step (offset.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner) and wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner).
 
 ## Documents
 
