@@ -1,0 +1,8 @@
+A swept offset point taken from a transient operating point
+===========================================================
+
+The offset bench sweeps a differential source from 0 to ±100 mV, so that each operating point starts from the last one. At ss_cold one point of the negative sweep read -154 mV at -22 mV of input offset, between points at -1.04 and -1.27 mV. ngspice had failed to converge there from the previous point, fallen back to a transient operating point, and stopped it before the slow integrator had settled (`signoff sim signoff/eggdoc.toml offset --corner ss_cold`, 2026-12-23). The range figure then read 21.5 mV in place of 40.8 mV.
+
+More Newton iterations on each point (`itl2=500`) left the fallback in place. Steps of 0.1 mV in place of 0.5 mV made it more frequent (5 runs of 51 at tt against 1).
+
+The range is now taken at the last crossing of ±10 mV, which equals the first on a monotonic curve and passes over such a lone point. The fallback itself is listed as pending.
