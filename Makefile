@@ -44,16 +44,6 @@ $(VENV)/ok: requirements.txt
 wakeup: $(SEQ) $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml wakeup --corner tt
 
-# transient stops of the sequencer at clock edges, one run per clock phase, corner and remedy;
-# hours of ngspice, so outside CI (make stops REMEDY="none bench_edges" PHASES=10)
-REMEDY ?= none bench bench_edges
-PHASES ?= 10
-CORNERS ?= tt ss_cold ff_hot
-
-.PHONY: stops
-stops: $(SEQ)
-	$(PYTHON) scripts/stops.py --remedies "$(REMEDY)" --phases $(PHASES) --corners "$(CORNERS)" --jobs 3
-
 unit: $(SEQ) $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q tests
 

@@ -3,10 +3,8 @@ eggdoc power-down current with the clock running
 .include ../blocks/eggdoc_analog.spice
 .include ../blocks/eggdoc_core.spice
 
-* psp has no newton limiting in ngspice, so a long step across a clock edge can run off to nan,
-* and ngspice then retries every shorter step from that nan. breakpoints every 0.1 ns through each
-* clock edge keep the steps there short. the pulses drive only their own resistors, and their corners
-* sit off the clock's because a breakpoint on another source's corner can be lost.
+* the kit's cells can stop ngspice with "timestep too small" at a clock edge. breakpoints every
+* 0.1 ns through each clock edge keep the steps there short. the pulses drive only their own resistors.
 .option gmin=1e-11 cshunt=1e-15
 vbreak0 break0 0 pulse(0 1 {10n-0.05n} 0.1n 0.1n 0.1n 25n)
 rbreak0 break0 0 1k
