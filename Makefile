@@ -4,10 +4,12 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD := build
 PYTHON := python3
 VENV := $(BUILD)/venv
+# a Python with the klayout module, for the GDS step of the layout
+KPYTHON := $(or $(PYTHON_EXE),python3)
 
 SEQ := $(BUILD)/seq/eggdoc_sequencer.spice
 
-.PHONY: all sequencer layout wakeup test unit signoff clean
+.PHONY: all sequencer layout wakeup test unit signoff crossings results-schematic results clean
 
 all: sequencer
 
@@ -30,7 +32,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl scripts/gds_extblock.py
 	mkdir -p $(@D)
 	rm -f $@ $(@D)/$*.mag
 	cd $(@D) && magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/$< < /dev/null > $*.log 2>&1
-	$(PYTHON) scripts/gds_extblock.py $@
+	$(KPYTHON) scripts/gds_extblock.py $@
 
 # the core loads the other blocks as subcells
 $(BUILD)/layout/eggdoc_core.gds: $(BUILD)/layout/eggdoc_cmfb.gds $(BUILD)/layout/eggdoc_opamp.gds $(BUILD)/layout/eggdoc_canceller.gds
@@ -44,15 +46,67 @@ $(VENV)/ok: requirements.txt
 wakeup: $(SEQ) $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml wakeup --corner tt
 
+# ngspice's stops in the sequencer-included wake-up, counted over clock phases for each corner and
+# remedy; hours of simulation, so not part of make test. The runs end at STOP_UNTIL us, and
+# STOP_UNTIL=7 runs the whole bench.
+STOP_REMEDIES ?= none edges alone combined
+STOP_CORNERS ?= tt ss_cold ff_hot
+STOP_PHASES ?= 10
+STOP_UNTIL ?= 1.4
+
+.PHONY: stops
+stops: $(SEQ) layout
+	signoff extract signoff/eggdoc.toml eggdoc_core --out $(BUILD)/stops.extract
+	$(PYTHON) scripts/stops.py --remedies "$(STOP_REMEDIES)" --corners "$(STOP_CORNERS)" \
+	    --phases $(STOP_PHASES) --until $(STOP_UNTIL)
+
 unit: $(SEQ) $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: $(SEQ) $(VENV)/ok
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/eggdoc.toml
+# every configuration in signoff/ (the locked limits file is included, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: $(SEQ) $(VENV)/ok layout
+	status=0; for config in $(CONFIGS); do \
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
+	done; exit $$status
+
+# each block's shortest bench at the corners of the range that the lock does not hold, and the 0 dB tone
+# at tt, as BLOCK:BENCH:CORNERS
+CROSSINGS := crossings/eggdoc_crossings.toml
+CROSSED := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
+CROSSING_RUNS := eggdoc_bias:startup:$(CROSSED) eggdoc_core:offset:$(CROSSED) eggdoc_core:range:$(CROSSED) eggdoc_gain_bank:ac:$(CROSSED) \
+    eggdoc_sequencer:sequence:$(CROSSED) eggdoc:tone_0db:tt
+
+# every bench runs even when one fails; the summary then fails on any run that gave no figure
+crossings: $(SEQ) $(VENV)/ok layout
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	for run in $(CROSSING_RUNS); do \
+	    block=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; corners=$${rest#*:}; \
+	    command="signoff sim $(CROSSINGS) $$bench --corner $$corners --samples 0 -j 2 --out $(BUILD)/crossings/$$bench"; \
+	    date=$$(date -u +%F); \
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH $$command > $(BUILD)/crossings/$$bench.log 2>&1; status=$$?; \
+	    cat $(BUILD)/crossings/$$bench.log; \
+	    printf '%s\t%s\t%s\t%s\t%s\t%s\n' $$block $$bench $$corners $$date $$status "$$command" >> $(BUILD)/crossings/runs.tsv; \
+	done
+	$(PYTHON) scripts/crossings.py $(CROSSINGS) $(BUILD)/crossings
 
 test: unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# the README's table: every bench on the schematic, and the stage's last sign-off run on the extracted core
+BENCHES := offset range wakeup wakeup_analog ac loop loop_vg cm_step cancel_step psrr psrr_offset startup tone noise powerdown recovery
+SIGNED := $(BUILD)/signoff/eggdoc/spec/values.csv
+RESULTS_DATE := $(shell date +%Y-%m-%d)
+
+results-schematic: $(SEQ) $(VENV)/ok
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml $(BENCHES) -j 2 --schematic --out $(BUILD)/results/schematic
+
+results: $(SIGNED)
+	$(PYTHON) scripts/results_table.py $(BUILD)/results/schematic/spec/values.csv $(SIGNED) \
+	    --run "signoff sim of every bench with --schematic (make results-schematic) and signoff run signoff/eggdoc.toml, $(RESULTS_DATE)" --readme README.md
 
 clean:
 	rm -rf $(BUILD)

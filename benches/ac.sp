@@ -1,6 +1,5 @@
 eggdoc differential gain and cutoffs, slow canceller
 .include ../blocks/eggdoc_analog.spice
-.include ../blocks/eggdoc_core.spice
 
 .param gain_db=18
 

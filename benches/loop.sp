@@ -1,4 +1,8 @@
 eggdoc loop gains of the differential, common-mode and canceller loops
+* loops inside the core cannot be opened in its extracted netlist, so this bench stays schematic:
+* its probed copies of the core and the opamp, and the CMFB and canceller read here by name
+.include ../blocks/eggdoc_cmfb.spice
+.include ../blocks/eggdoc_canceller.spice
 
 .param gain_db=18 cancel_fast=0
 
@@ -54,7 +58,7 @@ XMPDINVP pdb pd avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 XMPDINVN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; logic
 
 * bias references
-XMREFP ibp ibp avdd avdd sg13_lv_pmos w=36u l=0.8u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u                          ; tail reference, 20 ua
+XMREFP ibp ibp avdd avdd sg13_lv_pmos w=36u l=0.8u ng=4 as=9.72p ad=6.48p ps=56.16u pd=37.44u                          ; tail reference, 20 ua, 9 um fingers to fit the top row
 XMCASCFEED cascode ibp avdd avdd sg13_lv_pmos w=12u l=0.8u as=4.08p ad=4.08p ps=24.68u pd=24.68u                       ; third of reference, 6.7 ua
 XMCASCBIAS cascode cascode shift vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u                       ; cascode density
 XMSHIFT shift shift foot vss sg13_lv_nmos w=7u l=1u as=2.38p ad=2.38p ps=14.68u pd=14.68u                              ; sink density, fold node at the sink vgs
@@ -87,8 +91,8 @@ iprobe 0 loadgate dc 0 ac {jstage}
 * output stage
 XMOUTP outp stagep avdd avdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u                        ; 5 loads, 500 ua
 XMOUTN outn stagen avdd avdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u                        ; 5 loads, 500 ua
-XMOSINKP outp cmc outfoot vss sg13_lv_nmos w=180u l=0.5u ng=40 as=35.55p ad=34.2p ps=204.8u pd=195.2u                      ; 40 cmfb diodes, 500 ua
-XMOSINKN outn cmc outfoot vss sg13_lv_nmos w=180u l=0.5u ng=40 as=35.55p ad=34.2p ps=204.8u pd=195.2u                      ; 40 cmfb diodes, 500 ua
+XMOSINKP outp cmc outfoot vss sg13_lv_nmos w=180u l=0.5u ng=20 as=37.62p ad=34.2p ps=206.36u pd=187.6u                     ; 20 cmfb diodes of the same 9 um finger, 500 ua
+XMOSINKN outn cmc outfoot vss sg13_lv_nmos w=180u l=0.5u ng=20 as=37.62p ad=34.2p ps=206.36u pd=187.6u                     ; 20 cmfb diodes of the same 9 um finger, 500 ua
 
 * miller compensation
 XRZP stagep zerop vss rppd w=2u l=3u                                                                                   ; zero near second pole

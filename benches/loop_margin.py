@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Phase margins of the loop bench, from the probe readings that the deck wrote with wrdata."""
 
+import argparse
 import cmath
 import math
 import os
@@ -88,10 +89,10 @@ def phase_margin(freqs, gains):
     return 180 - abs(phase), crossover
 
 
-def measure(folder):
+def measure(folder, names=LOOPS):
     folder = Path(folder)
     margins = {}
-    for name in LOOPS:
+    for name in names:
         freqs, voltage = read_response(folder / f"loop_{name}_v.txt")
         current_freqs, current = read_response(folder / f"loop_{name}_i.txt")
         if len(current_freqs) != len(freqs) or any(abs(a - b) > 1e-6 * a for a, b in zip(freqs, current_freqs)):
@@ -112,18 +113,27 @@ def figures(margins):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--loop", action="append", default=[], metavar="NAME=FIGURE",
+                        help="measure loop_NAME_v.txt and loop_NAME_i.txt alone and print its margin as FIGURE")
+    args = parser.parse_args(argv[1:])
+    if not args.folder:
         print("loop_margin: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
+    chosen = dict(item.split("=", 1) for item in args.loop if "=" in item)
+    if len(chosen) != len(args.loop) or not all(chosen) or not all(chosen.values()):
+        print("loop_margin: --loop takes NAME=FIGURE", file=sys.stderr)
+        return 2
     try:
-        margins = measure(folder)
+        margins = measure(args.folder, list(chosen) or LOOPS)
     except MeasureError as error:
         print(f"loop_margin: {error}", file=sys.stderr)
         return 1
     for name, (margin, crossover) in margins.items():
         print(f"{name} loop: {margin:.2f} deg at {crossover:.4g} Hz")
-    for name, value in figures(margins).items():
+    results = {figure: margins[name][0] for name, figure in chosen.items()} if chosen else figures(margins)
+    for name, value in results.items():
         print(f"{name} = {value:.3f}")
     return 0
 

@@ -1,6 +1,5 @@
 eggdoc input noise at 18 dB
 .include ../blocks/eggdoc_analog.spice
-.include ../blocks/eggdoc_core.spice
 
 * klu returns no noise vectors, so the noise analysis is pinned to the sparse solver
 .option sparse

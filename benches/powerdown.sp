@@ -1,7 +1,6 @@
 eggdoc power-down current with the clock running
 .include ../blocks/eggdoc.spice
 .include ../blocks/eggdoc_analog.spice
-.include ../blocks/eggdoc_core.spice
 
 * the kit's cells can stop ngspice with "timestep too small" at a clock edge. breakpoints every
 * 0.1 ns through each clock edge keep the steps there short. the pulses drive only their own resistors.

@@ -1,6 +1,5 @@
 eggdoc supply rejection at 18 dB
 .include ../blocks/eggdoc_analog.spice
-.include ../blocks/eggdoc_core.spice
 
 vavdd avdd 0 dc {vdd} ac 0
 vvss vss 0 0

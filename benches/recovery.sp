@@ -1,6 +1,5 @@
 eggdoc output common-mode recovery at 0 dB from outputs at avdd
 .include ../blocks/eggdoc_analog.spice
-.include ../blocks/eggdoc_core.spice
 
 vavdd avdd 0 {vdd}
 vvss vss 0 0

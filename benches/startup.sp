@@ -1,6 +1,5 @@
 eggdoc bias start-up from a supply ramp and from power-down
 .include ../blocks/eggdoc_analog.spice
-.include ../blocks/eggdoc_core.spice
 
 * supply ramps by 0.4 us, pd is high from 6 us to 9 us
 vavdd avdd 0 pwl(0 0 0.4u {vdd})
@@ -28,22 +27,23 @@ xcln outn vss cap_cmim w=18.3u l=18.3u
 save v(avdd) v(pd)
 save @n.xdut.xbias.xop.nsg13_lv_nmos[ids] @n.xdut.xbias.xibn.nsg13_lv_pmos[ids]
 save @n.xdut.xbias.xcm.nsg13_lv_nmos[ids] @n.xdut.xbias.xinj.nsg13_lv_nmos[ids]
-save @n.xdut.xbias.xcan.nsg13_lv_nmos[ids] @n.xdut.xcore.xcanceller.xnb.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xcanceller.xfast.nsg13_lv_pmos[ids]
+save @n.xdut.xbias.xcan.nsg13_lv_nmos[ids]
+save v(xdut.xcore.xp) v(xdut.xcore.cmc)
 tran 1n 15u 0 5n
 
-* bias outputs, the canceller reference diode and its fast leg
+* bias outputs, and two nets of the core's top level, the fold node and the opamp's common-mode control:
+* the core is drawn, and its extraction renumbers devices and renames the nets of its blocks
 let iop = abs(@n.xdut.xbias.xop.nsg13_lv_nmos[ids])
 let ibn = abs(@n.xdut.xbias.xibn.nsg13_lv_pmos[ids])
 let icm = abs(@n.xdut.xbias.xcm.nsg13_lv_nmos[ids])
 let iinj = abs(@n.xdut.xbias.xinj.nsg13_lv_nmos[ids])
 let ican = abs(@n.xdut.xbias.xcan.nsg13_lv_nmos[ids])
-let iref = abs(@n.xdut.xcore.xcanceller.xnb.nsg13_lv_nmos[ids])
-let ifast = abs(@n.xdut.xcore.xcanceller.xfast.nsg13_lv_pmos[ids])
+let vxp = v(xdut.xcore.xp)
+let vcmc = v(xdut.xcore.cmc)
 
 * settle.py finds the start-up time in this file
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(avdd) v(pd) iop ibn icm iinj ican iref ifast
+wrdata startup.txt v(avdd) v(pd) iop ibn icm iinj ican vxp vcmc
 .endc
 .end

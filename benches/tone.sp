@@ -1,7 +1,6 @@
 eggdoc 2 MHz tone after wake-up at 18 dB
 .include ../blocks/eggdoc.spice
 .include ../blocks/eggdoc_analog.spice
-.include ../blocks/eggdoc_core.spice
 
 * the kit's cells can stall gear with "timestep too small" at a clock edge, which 1 ff on every
 * node and a gmin of 1e-11 make rarer

@@ -1,7 +1,6 @@
 eggdoc wake-up from power-down with 20 mV input offset at 18 dB
 .include ../blocks/eggdoc.spice
 .include ../blocks/eggdoc_analog.spice
-.include ../blocks/eggdoc_core.spice
 
 * the kit's cells can stall gear with "timestep too small" at a clock edge, which 1 ff on every
 * node and a gmin of 1e-11 make rarer
@@ -48,7 +47,6 @@ xcln2 outn2 vss cap_cmim w=18.3u l=18.3u
 .control
 save outp outn outp2 outn2 pd avdd dvdd xdut.cancel_en xdut.cancel_fast vavdd#branch vdvdd#branch
 save @n.xdut.xanalog.xbias.xcan.nsg13_lv_nmos[ids] @n.xdut.xanalog.xbias.xinj.nsg13_lv_nmos[ids]
-save @n.xdut.xanalog.xcore.xcanceller.xtail.nsg13_lv_pmos[ids]
 tran 1n 7u 0 10n
 
 let error = 1000*(v(outp)-v(outn)-v(outp2)+v(outn2))
@@ -56,7 +54,6 @@ let size = abs(error)
 let power = -v(avdd)*vavdd#branch - v(dvdd)*vdvdd#branch
 let reference = @n.xdut.xanalog.xbias.xcan.nsg13_lv_nmos[ids]
 let injector = @n.xdut.xanalog.xbias.xinj.nsg13_lv_nmos[ids]
-let integrator = @n.xdut.xanalog.xcore.xcanceller.xtail.nsg13_lv_pmos[ids]
 
 * timing of the sequence
 meas tran t_pd when v(pd)=0.6 fall=1
@@ -66,19 +63,15 @@ let cancel_en_us = 1e6*(t_en - t_pd)
 let cancel_fast_us = 1e6*(t_fast - t_pd)
 print cancel_en_us cancel_fast_us
 
-* canceller bias at cancel_en against its settled value, the integrator's in fast mode
+* canceller bias at cancel_en against its settled value; the integrator's own tail is inside the drawn
+* core, whose extraction renumbers devices, and is not measured here
 meas tran reference_en find reference when v(xdut.cancel_en)=0.6 rise=1
 meas tran injector_en find injector when v(xdut.cancel_en)=0.6 rise=1
-meas tran integrator_en find integrator when v(xdut.cancel_en)=0.6 rise=1
 meas tran reference_end find reference at=7u
 meas tran injector_end find injector at=7u
-let before_slow = t_fast - 20n
-set before_slow = "$&before_slow"
-meas tran integrator_fast find integrator at=$before_slow
 let reference_fraction = reference_en/reference_end
 let injector_fraction = injector_en/injector_end
-let integrator_fraction = integrator_en/integrator_fast
-print reference_fraction injector_fraction integrator_fraction
+print reference_fraction injector_fraction
 
 * error 6 us after pd falls, and the last time it was 10 mV or more
 meas tran error_end find error at=7u

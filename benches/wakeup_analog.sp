@@ -1,6 +1,5 @@
 eggdoc wake-up of the analog stage with its control pins at the sequencer's times
 .include ../blocks/eggdoc_analog.spice
-.include ../blocks/eggdoc_core.spice
 
 * pd falls at 1 us, cancel_en rises 1.10 us and cancel_fast falls 4.60 us after it
 vavdd avdd 0 pwl(0 0 0.4u {vdd})
@@ -29,20 +28,24 @@ xrload outp outn vss rppd w=2u l=30.6u
 xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u
 
-* settled reference on its own supply, canceller on in slow mode
+* reference on its own supply, cancelling from the start, whose output at 7 us is the settled residual.
+* its operating point with the 20 mv offset already applied can land on an uncancelled solution of the
+* integrator (132 mv at ss_cold on the extracted core), so the offset ramps in while it is in fast mode
 vavdd2 avdd2 0 {vdd}
 vpd2 pd2 0 0
 ven2 en2 0 {vdd}
-vfast2 fast2 0 0
-xrsp2 sp inp2 vss rsil w=2u l=13u
-xrsn2 sn inn2 vss rsil w=2u l=13u
+vfast2 fast2 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vsp2 sp2 0 pwl(0 0.35 0.5u 0.36)
+vsn2 sn2 0 pwl(0 0.35 0.5u 0.34)
+xrsp2 sp2 inp2 vss rsil w=2u l=13u
+xrsn2 sn2 inn2 vss rsil w=2u l=13u
 xref avdd2 vss pd2 en2 fast2 inp2 inn2 outp2 outn2 vcm g0 g1 eggdoc_analog
 xrload2 outp2 outn2 vss rppd w=2u l=30.6u
 xclp2 outp2 vss cap_cmim w=18.3u l=18.3u
 xcln2 outn2 vss cap_cmim w=18.3u l=18.3u
 
 .control
-save outp outn outp2 outn2 pd xdut.xcore.xcanceller.hold xdut.xcore.xcanceller.cocp xdut.xcore.xcanceller.cocn
+save outp outn outp2 outn2 pd
 tran 1n 7u 0 10n
 
 let error = 1000*(v(outp)-v(outn)-v(outp2)+v(outn2))
@@ -59,10 +62,5 @@ if wakeup_error_mv < 10
   print wakeup_us
 end
 
-* hold middle node against the coc average once enabled
-let coc_average = (v(xdut.xcore.xcanceller.cocp)+v(xdut.xcore.xcanceller.cocn))/2
-let hold_offset = 1000*(v(xdut.xcore.xcanceller.hold)-coc_average)
-meas tran hold_lowest_mv min hold_offset from=2.2u to=7u
-meas tran hold_end_mv find hold_offset at=7u
 .endc
 .end

@@ -25,7 +25,7 @@ xcln vn pd vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 
 * outputs
 xop ibp_op vn foot vss sg13_lv_nmos w=1u l=2u m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 20 ua sink
-xcm ibp_cm vn foot vss sg13_lv_nmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 10 ua sink
+xcm ibp_cm vn foot vss sg13_lv_nmos w=1u l=2u m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 20 ua sink
 xinj ibp_inj vn foot vss sg13_lv_nmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 10 ua sink
 xcan ibp_can vn foot vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 ua sink, one unit
 xibn ibn_op vp avdd avdd sg13_lv_pmos w=2u l=2u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 ua source, one unit over for sink vds offset

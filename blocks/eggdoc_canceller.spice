@@ -71,18 +71,4 @@ xpinj ibp_inj pdb avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 xpvbp vbp pdb avdd avdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp, long for hot leakage
 xpvbpc vbpc pdb avdd avdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp, long for hot leakage
 xpcmfb vcmfb pdb avdd avdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp, long for hot leakage
-
-* estimated wire loads
-xcwti ti vss cparasitic c=5f
-xcwd1 d1 vss cparasitic c=5f
-xcwd2 d2 vss cparasitic c=5f
-xcwcocp cocp vss cparasitic c=5f
-xcwcocn cocn vss cparasitic c=5f
-xcwvbn vbn vss cparasitic c=5f
-xcwvbp vbp vss cparasitic c=5f
-xcwvcmfb vcmfb vss cparasitic c=5f
-xcwcmd cmd vss cparasitic c=5f
-xcwit it vss cparasitic c=5f
-xcwsi si vss cparasitic c=5f
-xcwsd sd vss cparasitic c=5f
 .ends eggdoc_canceller

@@ -34,7 +34,7 @@ Findings of the first review
      - A single-ended Coc driving an avdd-referred injector turned supply ripple into a differential current, 13 to 22 dB of rejection.
      - Blocker
      - The injector is a pMOS differential pair on the two Coc voltages with its own 100 uA tail, steered to a dummy pair while cancel_en is low.
-     - Row psrr over 30 mismatch samples. The run with a 7 mV offset forced on one input device is not built yet and is listed as pending.
+     - Row psrr over 30 mismatch samples, and row psrr_offset at every corner, with 7 mV in series with the core's vgp input (the input-referred equivalent of a 7 mV threshold shift of one input device) on the extracted core.
    * - R5
      - The first-stage common-mode loop averaged through large resistors into the load gates, which left 15 to 25 degrees of margin.
      - Major
@@ -44,7 +44,7 @@ Findings of the first review
      - The feedback pole at the virtual ground was left out of the phase-margin budget, and at ff_hot and 18 dB the margin fell to 54 degrees.
      - Major
      - The input pair is sized for gm1 of about 3 mS, which keeps that pole above 60 MHz at 18 dB.
-     - Row stability at 0 and 18 dB at every corner. The run on the extracted core waits for the drawn core.
+     - Row stability at 0 and 18 dB at every corner on the schematic, and row vg_stability on the extracted core.
    * - R7
      - A loop probe in the feedback path sees the canceller's rising crossing at the high-pass corner, and a first-crossing search reports the wrong margin.
      - Minor
@@ -54,7 +54,7 @@ Findings of the first review
      - A twin instance on a shared supply doubled power_mw, and the output stage was sized for five times an underestimated peak load at 0 dB.
      - Major
      - The twin has its own supply sources and power_mw counts only the stage under test. Each output stage carries 500 uA, three times the 160 uA peak at 0 dB.
-     - Row power at tt. The 0 dB tone at 0.6 Vpp of ``make crossings`` is not built yet and is listed as pending.
+     - Row power at tt, and the 0 dB tone at 0.6 Vpp of ``make crossings`` at tt: -77.0 dBc of HD3 and -0.45 dB of gain (``doc/crossings.rst``).
    * - R9
      - A running clock into 11 flip-flops held in reset costs about 4.4 uA at ff_hot against 2 uA in power-down.
      - Minor
@@ -109,12 +109,12 @@ The landed stage was read device by device and simulated at every corner. The fi
      - The injector tail follows the constant-gm bias and fell to 64.6 uA at ss_cold, where the residual reached 10 mV at 28.8 mV of input offset.
      - Major
      - The injector tail has 14 units in place of 10 (140 uA at tt, 90 uA at ss_cold), and the fold sinks grew from 34 to 36 fingers to carry it. The range is 54.3, 40.8 and 65.3 mV at tt, ss_cold and ff_hot. Noise at tt is 12.7 nV/rtHz.
-     - Row cancel_range at every corner, from a swept operating point in the offset bench.
+     - Row cancel_range at every corner, from a swept operating point in the range bench.
    * - V2
      - Transients with the sequencer's kit cells stop at a clock edge with a NaN from the gate-tunnelling block of the kit's PSP model.
      - Blocker for row wakeup
-     - Remedies are counted over clock phases at each corner outside CI. Their counts are not recorded yet.
-     - Row wakeup_analog at every corner (control pins driven at 1.10 and 4.60 us after pd, no kit cells): 0.04, 0.55 and 0.93 mV. Row wakeup at ff_hot stays pending.
+     - Three remedies and the bench as it stands were counted by ``make stops`` over 7 to 8 clock phases a corner on the present netlist, in runs that end at 1.4 us (``doc/transient_stops.rst``). At ss_cold every run stops in the supply ramp except with full supplies from the operating point, which still stopped 3 of 5 runs at later clock edges, so no remedy is applied. On the extracted core the whole run goes through at tt and stops at ss_cold and ff_hot.
+     - Row wakeup_analog at every corner (control pins driven at 1.10 and 4.60 us after pd, no kit cells). Row wakeup stays pending at ss_cold and ff_hot.
    * - V3
      - In power-down the pd pull-ups on the first-stage outputs leaked through the cascodes into the fold sinks, the bias clamps into the off bias sinks, and the input source through the gain bank into the output sinks, 3.31 uA at ff_hot.
      - Minor
@@ -134,7 +134,7 @@ The landed stage was read device by device and simulated at every corner. The fi
      - The middle node of the hold T-switch floats once the canceller is enabled.
      - Minor
      - Confirmed. It sits 129 to 382 mV below the Coc average at the three corners. The leakage is common mode to Coc, and the wake-up error stays within 0.93 mV, so the switch is not changed.
-     - Row wakeup_analog, which prints the node's offset. Pending row hold_switch_middle.
+     - Row wakeup_analog. The node's offset was printed by that bench on the schematic core, and is not printed on the extracted core, whose block nets are renamed. Pending row hold_switch_middle.
 
 Findings of the review of the drawn-core plan
 ---------------------------------------------
@@ -151,13 +151,13 @@ Findings of the review of the drawn-core plan
    * - D1
      - Listing eggdoc_core as the drawn leaf breaks the configuration, the loop bench and the wakeup bench's device probes.
      - Blocker
-     - Not done yet. The three blocks are drawn, but the core cell and the change of the configuration are not.
-     - Pending row drawn_core.
+     - ``blocks/eggdoc_core.spice`` includes the opamp, CMFB and canceller, and the stage's configuration lists eggdoc_core with its layout in their place. The benches no longer include the core, the loop bench reads the CMFB and canceller itself and keeps its probed copies on the schematic, and the startup and wakeup benches read node voltages of the core's top level in place of device currents inside it.
+     - Configuration ``signoff/eggdoc_core.toml`` (drc, lvs, pex and row core_cutoff), and every row of the stage on the extracted core.
    * - D2
      - A fault planted in a drawn block's schematic alone never reaches the extraction.
      - Major
-     - Not done yet.
-     - Pending rows fault_circuit_canceller and fault_layout.
+     - The planted Miller-capacitor fault changes the layout script and the opamp netlist together and is built with ``make layout``. The planted gain-bank fault touches a block that stays schematic, and the layout fault (one input-pair unit on the wrong side) touches the layout script alone.
+     - Faults of ``signoff/eggdoc.toml`` (rows vg_stability and gain) and of ``signoff/eggdoc_core.toml`` (lvs).
    * - D3
      - The model's own transistor wake-ups would break the 30-minute aim.
      - Major
@@ -166,8 +166,8 @@ Findings of the review of the drawn-core plan
    * - D4
      - The stability rows would be judged on a netlist with neither extraction nor wire loads.
      - Major
-     - Not done yet, since the core is not signed off on its extraction. The loop bench still uses the schematic with its wire loads.
-     - Pending row drawn_core.
+     - The loop bench opens loops inside the core, so it stays schematic and keeps the estimated wire loads, which the drawn blocks lost. On the extracted core the differential loop is opened at vgp and vgn with the canceller held, and two closed-loop steps bound the common-mode loop and the canceller's fast loop by the 23.3% overshoot of a two-pole loop with the locked 45 degrees.
+     - Rows vg_stability (0 and 18 dB), cm_step_overshoot (0 and 18 dB) and cancel_step_overshoot, at every corner.
    * - D5
      - A simulator stop could be carried to a release as if out of reach.
      - Major

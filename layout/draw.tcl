@@ -59,3 +59,9 @@ proc pin {name layer x1 y1 x2 y2} {
     port make [expr {[lsearch $order $name] + 1}]
     select clear
 }
+proc via3 {x y} {
+    box4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    units internal
+    sg13g2::via3_draw
+    units microns
+}

@@ -11,13 +11,13 @@ set order {avdd vss pd outp outn vcm cmc ibp}
 # floorplan
 
 set W 27.8          ;# half width of the cell
-set yn 3.7          ;# centre of the nmos row's diffusion
-set yc 9.85         ;# centre of the sense row's diffusion
-set yt 20.6         ;# origin of the tail row
+set yn 6.0          ;# centre of the nmos row's diffusion
+set yc 15.2         ;# centre of the sense row's diffusion
+set yt 25.95        ;# origin of the tail row
 set H [expr {$yt + 7.3}]
 set xr 20.9         ;# detector centre, |x|
-set yr 8.4          ;# resistor centre
-set ycap 21.1       ;# capacitor centre
+set yr 13.75        ;# resistor centre
+set ycap 26.45       ;# capacitor centre
 
 # devices
 
@@ -42,7 +42,7 @@ for {set i 0} {$i < 15} {incr i} {
 }
 
 # nmos row; the two small ones have their gate contacts at y 5.0.
-place XMDIODE sg13_lv_nmos 0 0 [expr {$yn + 0.095}] w 4.5 l 0.5 topc 1 botc 0 viagate 0
+place XMDIODE sg13_lv_nmos 0 0 [expr {$yn + 0.095}] w 9 l 0.5 topc 1 botc 0 viagate 0
 place XMPDCMC sg13_lv_nmos 0 2.2 4.375 w 1 l 0.13 topc 1 botc 0 viagate 0
 place XMPDINVN sg13_lv_nmos 0 3.6 4.625 w 0.5 l 0.13 topc 1 botc 0 viagate 0
 
@@ -224,17 +224,17 @@ foreach s {-1 1} side {P N} out {outp outn} {
     set xt [expr {$s * 13.9}]
     via2 $xi $yi
     rect m3 [expr {min($xi, $xt) - 0.15}] [expr {$yi - 0.15}] [expr {max($xi, $xt) + 0.15}] [expr {$yi + 0.15}]
-    rect m3 [expr {$xt - 0.15}] $yi [expr {$xt + 0.15}] 14.9
+    rect m3 [expr {$xt - 0.15}] $yi [expr {$xt + 0.15}] [expr {$ycap - 6.2}]
     stack 1 3 $xt [expr {$yc + 3.27}]
-    stack 3 5 $xt 14.9
-    rect m5 [expr {$s * 13.6}] 14.5 [expr {$s * 14.5}] 15.3
+    stack 3 5 $xt [expr {$ycap - 6.2}]
+    rect m5 [expr {$s * 13.6}] [expr {$ycap - 6.6}] [expr {$s * 14.5}] [expr {$ycap - 5.8}]
     # outp / outn: outer end, down to the pin, up to the top plate
     set xl [expr {$s * ($xr + 4.9)}]
     via2 $xo $yo
-    rect m3 [expr {min($xo, $xl) - 0.15}] 0 [expr {max($xo, $xl) + 0.15}] 13.69
+    rect m3 [expr {min($xo, $xl) - 0.15}] 0 [expr {max($xo, $xl) + 0.15}] [expr {$ycap - 7.41}]
     pin $out m3 [expr {min($xo, $xl) - 0.15}] 0 [expr {max($xo, $xl) + 0.15}] 0.5
-    stack 3 6 $xl 13.69
-    rect m6 [expr {$xl - 0.82}] 12.87 [expr {$xl + 0.82}] 16.0
+    stack 3 6 $xl [expr {$ycap - 7.41}]
+    rect m6 [expr {$xl - 0.82}] [expr {$ycap - 8.23}] [expr {$xl + 0.82}] [expr {$ycap - 5.1}]
 }
 
 # write

@@ -1,6 +1,7 @@
 import cmath
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -201,12 +202,44 @@ def test_no_crossing_fails(tmp_path, level):
 
 
 def devices(text, name):
+    # the probed copies keep the estimated wire loads that the drawn blocks lost
     body = re.search(rf"(?ms)^\.subckt {name}\b.*?^\.ends", text)[0]
     lines = [re.sub(r"\s+", " ", line.split(";")[0]).strip() for line in body.splitlines()]
-    return [line for line in lines[1:-1] if line and not line.startswith("*")]
+    return [line for line in lines[1:-1] if line and not line.startswith("*") and " cparasitic " not in line]
 
 
 DECK = (ROOT / "benches" / "loop.sp").read_text()
+
+
+def run_chosen(folder, *options):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(folder), *options], capture_output=True, text=True, cwd=ROOT)
+    return result.returncode, {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)}
+
+
+@pytest.mark.parametrize("first, second", [(58.0, 71.0), (71.0, 58.0)])
+def test_chosen_loops_alone(tmp_path, first, second):
+    # the extracted core's bench writes only its own loops
+    write_loop(tmp_path, "vg", margin_for(first))
+    write_loop(tmp_path, "other", margin_for(second, 30e6))
+    code, figures = run_chosen(tmp_path, "--loop", "vg=vg_phase_margin_deg", "--loop", "other=other_margin_deg")
+    assert code == 0
+    assert figures == pytest.approx({"vg_phase_margin_deg": first, "other_margin_deg": second}, abs=0.3)
+
+
+def test_chosen_loop_missing_fails(tmp_path):
+    write_loop(tmp_path, "vg", margin_for(60.0))
+    (tmp_path / "loop_vg_i.txt").unlink()
+    code, figures = run_chosen(tmp_path, "--loop", "vg=vg_phase_margin_deg")
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("option", ["vg", "=vg_phase_margin_deg", "vg="])
+def test_chosen_loop_garbled_option_fails(tmp_path, option):
+    write_loop(tmp_path, "vg", margin_for(60.0))
+    code, figures = run_chosen(tmp_path, "--loop", option)
+    assert code != 0
+    assert figures == {}
 
 
 def test_deck_copy_follows_the_opamp():
@@ -229,3 +262,18 @@ def test_deck_copies_follow_the_levels():
     renamed = {"ampp": "outp", "ampn": "outn", "sensep": "outp", "sensen": "outn", "loop_opamp": "eggdoc_opamp"}
     rest = [" ".join(renamed.get(word, word) for word in line.split()) for line in copy if line not in probes]
     assert rest == core
+
+
+@pytest.mark.parametrize("deck, name, sources", [
+    ("loop_vg.sp", "vg_analog", ("vprobep", "vproben", "iprobep", "iproben")),
+    ("psrr_offset.sp", "offset_analog", ("voffset",)),
+])
+def test_probed_analog_copies_follow_the_level(deck, name, sources):
+    # copies with sources between the gain bank and the extracted core's inputs
+    analog = devices((ROOT / "blocks" / "eggdoc_analog.spice").read_text(), "eggdoc_analog")
+    copy = devices((ROOT / "benches" / deck).read_text(), name)
+    added = [line for line in copy if line.split()[0] in sources]
+    assert len(added) == len(sources)
+    renamed = {"bankp": "vgp", "bankn": "vgn"}
+    rest = [" ".join(renamed.get(word, word) for word in line.split()) for line in copy if line not in added]
+    assert rest == analog

@@ -15,7 +15,7 @@ inn --Rin--+--vgn           |      +------+------+
   bias (constant-gm, start-up, pd) --> every block         sequencer (clk, pd) --> cancel_en, cancel_fast
 ```
 
-Every block is a transistor netlist on the schematic, with junction areas and estimated wire loads. The opamp, CMFB and canceller are drawn in Magic (`layout/`, built by `make layout` into `build/layout/`), and each passed the kit's KLayout DRC with no error and an LVS match in development runs on 2026-12-23. The core cell that joins them is not drawn yet, so sign-off still simulates the schematic.
+The opamp, CMFB and canceller are drawn in Magic and joined in one cell, eggdoc_core, and the stage's rows are simulated on its extraction. The bias, the gain bank and the sequencer stay transistor netlists on the schematic, with junction areas and estimated wire loads.
 
 ## Ports
 
@@ -47,75 +47,90 @@ pd must be held high while avdd and dvdd ramp, and may fall only once both are i
 
 The sequencer is synthesised by Yosys onto sg13g2_stdcell, and `scripts/gate_spice.py` writes the gate netlist as a SPICE subcircuit of kit cells in the kit's own port order. The netlist is built, not committed. cancel_en rises 20 cycles and cancel_fast falls 90 cycles after the synchroniser releases the counter (parameters T_EN and T_SLOW).
 
+## Layout
+
+![eggdoc_core layout](doc/eggdoc_core_layout.png)
+
+eggdoc_core is 167.4 um by 293.9 um (49 207 um² in the sign-off figure eggdoc_core.area_um2). The CMFB is at the top, the opamp in the middle and the canceller at the bottom, each mirrored about the vertical axis, and Metal3 and Metal4 channels between them join the blocks and carry the supplies and bias lines to the edges. Each block is a Magic Tcl script in `layout/` that places the kit's device generators and draws its wiring, and `make layout` builds them into `build/layout/`. The input pair is a common centroid of four 60 um units a side (P N N P over N P P N) with dummies at the row ends, and the fold sinks, the first-stage loads, the injector pair and the two Coc capacitors are interdigitated or common-centroid. The picture is drawn by `scripts/layout_png.py` from the built GDS.
+
+`signoff/eggdoc_core.toml` signs off the core alone: the kit's KLayout DRC, LVS by Magic and netgen, the capacitance extraction that every row of the stage simulates, and one row on the core with ideal bias currents and feedback resistors (core_cutoff).
+
 ## Results
 
-The canceller, opamp and bias were changed after the table below was run (design review, findings V1 to V6): a 140 uA injector tail, long integrator diodes with their pairs' wells on avdd, a fold-node-tracking sink reference, and power-down footers. Their new figures, from `signoff sim` runs on 2026-12-23 on the schematic, are these. The sequencer-included wake-up at tt now stops in ngspice at a clock edge, so the wakeup and power rows have no new figure and are listed in `signoff/pending`.
+<!-- results table: written by scripts/results_table.py, do not edit -->
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Canceller range, input offset where the output leaves 10 mV (cancel_range) | ≥ 30 mV | 54.3 mV | 40.8 mV | 65.3 mV |
-| Wake-up error 6 us after pd, control pins at the sequencer's times (wakeup_analog) | ≤ 10 mV | 0.04 mV | 0.55 mV | 0.93 mV |
-| Mode step, 20 mV input offset | ±3 mV | 0.69 mV | 0.51 mV | 1.05 mV |
-| Mode step, 50 samples | ±3 mV | -1.68 to 1.62 mV | | |
-| Canceller phase margin, fast mode | ≥ 45° | 75.1° | 76.9° | 73.3° |
-| Lower cutoff, slow canceller, 18 dB | ≤ 30 kHz | 9.9 kHz | 7.8 kHz | 14.2 kHz |
-| Power-down current (stretch), avdd and dvdd | ≤ 2 uA | | | 1.73 uA |
-| Input source current in power-down | | | | 0.02 uA |
+Worst value at each corner, from two runs of 2026-12-23: schematic, make results-schematic (signoff sim of every bench with --schematic); extracted, the sign-off run of CI on a clean clone of e772670 (signoff run signoff/eggdoc.toml). A dash means the row gave no figure there, or is not judged there.
 
-The table below is from the sign-off run of CI on the earlier circuit.
+| Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| function_tt | 17.5 to 18.5 dB | 17.67 | - | - | 17.7 | - | - |
+| gain | -1 to 1 dB | -0.442 | -0.4008 | -0.4981 | -0.4171 | -0.3703 | -0.4807 |
+| upper_cutoff | >= 1.2e+07 Hz | 2.635e+07 | 2.074e+07 | 3.209e+07 | 2.668e+07 | 2.091e+07 | 3.253e+07 |
+| lower_cutoff | <= 30000 Hz | 1.107e+04 | 7884 | 1.431e+04 | 1.033e+04 | 7353 | 1.338e+04 |
+| offset_sigma | <= 8 mV | 1.872 | - | - | 1.821 | - | - |
+| psrr | >= 40 dB | 63.62 | - | - | 59.88 | - | - |
+| hd3 | <= -50 dBc | -77.46 | - | - | -80.28 | - | - |
+| power | <= 4.6 mW | 2.324 | - | - | 2.325 | - | - |
+| stability | >= 55 deg | 64.79 | 68.81 | 62.38 | 64.79 | 68.81 | 62.38 |
+| cm_stability | >= 45 deg | 87.4 | 88.54 | 86.4 | 87.4 | 88.54 | 86.4 |
+| canceller_stability | >= 45 deg | 75.11 | 76.99 | 73.28 | 75.11 | 76.99 | 73.28 |
+| startup | <= 2 us | 0.1981 | 0.3381 | 0.1782 | 0.2128 | 0.4081 | 0.1888 |
+| pd_current | <= 2 uA | - | - | 1.717 | - | - | 1.715 |
+| noise | <= 15 nV/rtHz | 12.73 | 12.45 | 13.35 | 12.72 | 12.44 | 13.34 |
+| mode_step | -3 to 3 mV | 0.6886 | 0.5088 | 1.029 | 0.651 | 0.509 | 0.8733 |
+| mode_step_samples | -3 to 3 mV | -1.681 | - | - | 2.326 | - | - |
+| cancel_positive | -10 to 10 mV | 1.203 | 1.031 | 1.909 | 1.165 | 1.031 | 1.75 |
+| cancel_negative | -10 to 10 mV | -1.201 | -1.031 | -1.908 | -1.165 | -1.022 | -1.754 |
+| cancel_positive_samples | -25 to 25 mV | 3.809 | - | - | 4.361 | - | - |
+| cancel_negative_samples | -25 to 25 mV | -5.888 | - | - | -6.332 | - | - |
+| zero_db_recovery | -25 to 25 mV | -2.769 | 20.15 | -19.75 | -3.514 | 19.08 | -20.45 |
+| cancel_range | >= 30 mV | 54.69 | 41.1 | 65.78 | 54.69 | 41.1 | 66.47 |
+| wakeup_analog | <= 10 mV | 0.04907 | 1.416 | 0.1789 | 0.0755 | 1.856 | 0.2024 |
+| vg_stability | >= 55 deg | 64.67 | 68.91 | 61.28 | 63.93 | 68.21 | 60.59 |
+| cm_step_overshoot | <= 23.3 % | 8.15 | 7.62 | 9.265 | 10.82 | 9.795 | 12.8 |
+| cancel_step_overshoot | <= 23.3 % | 0.3093 | 0.3167 | 0.4983 | 0.3073 | 0.3148 | 0.4934 |
+| psrr_offset | >= 40 dB | 84.87 | 82.95 | 85.64 | 64.17 | 63.71 | 64.87 |
 
-Every figure is from the schematic, since no block is drawn yet. They come from the sign-off run of CI (`make test`, which runs `signoff run signoff/eggdoc.toml`) on a clean clone of the commit that holds this table, on 2026-12-23, and its report lists every corner and sample. The power-down current at tt and ss_cold, where its row is not judged, comes from `signoff sim signoff/eggdoc.toml powerdown --corner tt` and `--corner ss_cold` run the same day. Rows with one value are judged at tt alone or over mismatch samples at tt.
+<!-- end of results table -->
 
-In the wake-up at tt, cancel_en rises 1.10 us and cancel_fast falls 4.60 us after pd. When cancel_en rises, the canceller's reference current, injector current and integrator tail current stand at 1.002, 1.006 and 1.002 times their settled values (the integrator's in fast mode).
+Rows not in the table, and what the two columns share:
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Tone gain at 18 dB, whole stage from power-down (function_tt) | 17.5 to 18.5 dB | 17.68 dB | | |
-| Gain error at 1 MHz, worst of 0, 6, 12, 18 dB | ±1 dB | -0.43 dB | -0.39 dB | -0.58 dB |
-| Upper cutoff, lowest of the four gains (0 dB) | ≥ 12 MHz | 26.7 MHz | 20.5 MHz | 30.1 MHz |
-| Lower cutoff, slow canceller, 18 dB | ≤ 30 kHz | 8.9 kHz | 6.4 kHz | 11.1 kHz |
-| Output offset sigma, 50 samples | ≤ 8 mV | 2.30 mV | | |
-| Wake-up error 6 us after pd falls | ≤ 10 mV | 0.39 mV | 0.21 mV | not measured, pending |
-| Supply rejection at 1 MHz, worst of 30 samples | ≥ 40 dB | 64.3 dB | | |
-| HD3, 2 MHz at 0.6 Vpp | ≤ -50 dBc | -78.1 dBc | | |
-| Supply power after wake-up | ≤ 4.6 mW | 2.20 mW | | |
-| Wake-up time to within 10 mV, after pd falls (no limit) | | 2.02 us | | |
-| Phase margin, differential loop, worse of 0 and 18 dB | ≥ 55° | 64.6° | 69.1° | 65.2° |
-| Phase margin, common-mode loops | ≥ 45° | 76.8° | 79.3° | 74.5° |
-| Phase margin, canceller loop, worse of slow and fast | ≥ 45° | 83.9° | 84.7° | 83.1° |
-| Bias start-up | ≤ 2 us | 0.50 us | 0.76 us | 0.35 us |
-| Mode step, 20 mV input offset | ±3 mV | 0.72 mV | 0.43 mV | 2.50 mV |
-| Mode step, 50 samples | ±3 mV | -0.96 to 2.12 mV | | |
-| Settled output, ±20 mV input offset | ±10 mV | ±1.97 mV | ±1.73 mV | ±3.75 mV |
-| Settled output, ±20 mV input offset, 50 samples | ±25 mV | -7.85 to 6.63 mV | | |
-| Output common mode 3 us after starting at avdd, 0 dB | ±25 mV | -9.7 mV | 8.6 mV | -9.4 mV |
-| Power-down current (stretch) | ≤ 2 uA | 0.39 uA | 0.24 uA | 3.31 uA, missed |
-| Input noise at 1 MHz, 18 dB, from .noise (stretch) | ≤ 15 nV/rtHz | 12.5 | 12.3 | 13.7 |
+- The wakeup row gives a figure only at tt, because the sequencer-included transient stops in ngspice at the other corners (`signoff/pending`, `doc/transient_stops.rst`). At tt the wake-up error is 0.058 mV on the schematic and 0.57 mV on the extracted core, 1.71 and 1.78 us after pd falls, from the same two runs. The schematic run stopped at ss_cold at 2.10 us and at ff_hot at 3.48 us, the extracted one at ss_cold at 0.199 us and at ff_hot at 3.48 us.
+- The rows stability, cm_stability and canceller_stability come from the loop bench, which opens loops inside the core and so simulates the schematic core in both columns. The extracted core's own loop margin is the row vg_stability.
+- The core alone (`signoff/eggdoc_core.toml`, row core_cutoff, at least 12 MHz) reaches 35.1, 35.9 and 32.6 MHz at tt, ss_cold and ff_hot on its extraction, from the same CI run.
+
+CI (`.ci/run` with an empty HOME on a clean clone of e772670, 2026-12-23) took 38 min 44 s on 8 cores. It built the layout and ran both configurations: the stage ended SIGNOFF OPEN with 25 of 32 spec items met and every other item on the pending list, the core ended SIGNOFF PASS, and all three planted faults were caught. The longest single simulations were the sequencer-included wake-up at tt (25 min) and the tone at tt (20 min) on the extracted core, each on one thread.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine, with ngspice 45 (OSDI), Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/eggdoc.toml` includes the locked limits of the specification (`signoff/eggdoc.limits.toml`, a copy that is never edited), lists the leaf cells and names every bench. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every part not built yet.
+The project needs `signoff`, the sign-off command installed on the build machine, with ngspice 45 (OSDI), Yosys with read_slang, Magic, a Python with the klayout module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/eggdoc.toml` includes the locked limits of the specification (`signoff/eggdoc.limits.toml`, a copy that is never edited), lists the leaf cells, eggdoc_core with its layout, and names every bench. `signoff/eggdoc_core.toml` signs off the drawn core alone. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every part not built yet.
 
 On a fresh machine two commands do all the set-up:
 
 ```
 make wakeup    # builds the sequencer netlist and runs the wake-up of the whole stage at tt
-make test      # unit tests, then signoff run signoff/eggdoc.toml, then prints signoff/pending
+make test      # unit tests, make layout, signoff run on every configuration in signoff/, then prints signoff/pending
 ```
 
-`make test` is the test command that CI (`.ci/run`) calls. A whole run took about 10 minutes on 8 cores on 2026-12-23. The longest single simulations are the wake-up at each corner and the tone at tt, 5 to 7 minutes each, because the sequencer is simulated with the kit's transistor netlists.
+`make test` is the test command that CI (`.ci/run`) calls. Its time is given under Results. The wake-up and tone benches are the longest, because the sequencer is simulated with the kit's transistor netlists. `make results-schematic` reruns every bench on the schematic, and `make results` then writes the table above from that run and the last sign-off run.
 
 ## Benches
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | ac | eggdoc_analog, canceller slow | gain_error_db, upper_cutoff_hz, lower_cutoff_hz |
-| loop | probed copies of the levels | phase_margin_deg, cm_phase_margin_deg, canceller_phase_margin_deg |
+| loop | probed copies of the levels, schematic core with its estimated wire loads | phase_margin_deg, cm_phase_margin_deg, canceller_phase_margin_deg |
+| loop_vg | eggdoc_analog opened between the gain bank and the core's inputs, canceller held | vg_phase_margin_deg |
+| cm_step | eggdoc_analog, vcm steps 10 mV | cm_step_mv, cm_overshoot_pct |
+| cancel_step | eggdoc_analog at 18 dB, canceller fast, input offset steps 5 mV | cancel_jump_mv, cancel_residual_mv, cancel_overshoot_pct |
+| psrr_offset | eggdoc_analog at 18 dB, 7 mV in series with the core's vgp input | offset_out_mv, psrr_offset_db |
+| core_ac | eggdoc_core alone at 18 dB, ideal feedback resistors and bias currents | core_cutoff_hz |
 | startup | eggdoc_analog | startup_us |
-| offset | eggdoc_analog at 18 dB, input offset swept from 0 to ±100 mV | vos_mv, mode_step_mv, residual_pos_mv, residual_neg_mv, cancel_range_mv |
+| offset | eggdoc_analog at 18 dB, input offset swept from 0 to ±20 mV | vos_mv, mode_step_mv, residual_pos_mv, residual_neg_mv |
+| range | eggdoc_analog at 18 dB, input offset swept from 0 to ±100 mV | cancel_range_mv |
 | psrr | eggdoc_analog at 18 dB | psrr_db |
 | wakeup | eggdoc and a settled eggdoc_analog on its own supplies | wakeup_error_mv, wakeup_us, power_mw, canceller bias fractions |
-| wakeup_analog | eggdoc_analog with cancel_en and cancel_fast through rsil at 1.10 and 4.60 us after pd, and a settled twin | wakeup_error_mv, wakeup_us, offset of the hold switch's middle node |
+| wakeup_analog | eggdoc_analog with cancel_en and cancel_fast through rsil at 1.10 and 4.60 us after pd, and a twin cancelling from the start | wakeup_error_mv, wakeup_us |
 | tone | eggdoc at 18 dB | gain_db, hd3_dbc |
 | noise | eggdoc_analog at 18 dB | input_noise_nv |
 | powerdown | eggdoc, pd high, clock running | pd_current_ua, pd_avdd_ua, pd_dvdd_ua, pd_input_ua |
@@ -123,8 +138,8 @@ make test      # unit tests, then signoff run signoff/eggdoc.toml, then prints s
 
 Every deck reads `{vdd}`, drives its inputs through 50 Ω rsil and loads the outputs with 4 kΩ rppd between them and 0.5 pF cap_cmim on each. pd and clk of the whole stage are driven through 50 Ω rsil with 1 ns edges and 100 fF of pin and wiring capacitance.
 
-The project adds its own rows to the specification's: mode_step (offset.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner) and wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner).
+The project adds its own rows to the specification's: mode_step (offset.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner) wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner), and four rows on the extracted core at every corner: vg_stability (at least 55 degrees at 0 and 18 dB, the locked margin of the differential loop), cm_step_overshoot and cancel_step_overshoot (at most 23.3%, the overshoot of a two-pole loop with the locked 45 degrees of margin) and psrr_offset (at least 40 dB, the locked supply rejection). The loop bench opens loops inside the core, which an extracted netlist cannot, so it stays on the schematic core.
 
 ## Documents
 
-`doc/design_review.rst` holds the design review and its cases. The notes in `doc/` record each design failure met so far, with its cause and fix.
+`doc/design_review.rst` holds the design review and its cases. `doc/crossings.rst` records the stage at the corners of the range that the lock does not hold (`make crossings`), and `doc/transient_stops.rst` the counts of ngspice's stops in the sequencer-included wake-up (`make stops`). The notes in `doc/failures/` record each design failure met so far, with its cause and fix.
