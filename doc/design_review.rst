@@ -133,8 +133,8 @@ The landed stage was read device by device and simulated at every corner. The fi
    * - V6
      - The middle node of the hold T-switch floats once the canceller is enabled.
      - Minor
-     - Confirmed. It sits 129 to 382 mV below the Coc average at the three corners. The leakage is common mode to Coc, and the wake-up error stays within 0.93 mV, so the switch is not changed.
-     - Row wakeup_analog. The node's offset was printed by that bench on the schematic core, and is not printed on the extracted core, whose block nets are renamed. Pending row hold_switch_middle.
+     - Confirmed. It sits 129 to 382 mV below the Coc average at the three corners. Nothing but the two off switches and the node's own junction loads it, so once it has settled their channel currents cancel to within that junction leakage. The leakage does not reach the output: at ff_hot the wake-up error is 0.17889 mV as built and 0.17893 mV with a third switch that ties the middle node to vcm while the canceller is enabled (``signoff sim signoff/eggdoc.toml wakeup_analog --corner ff_hot --schematic``, the second on a copy of the tree with that switch added, 2026-12-23). So the switch is not changed. Mismatch between the two switches was not simulated at ff_hot, since the mismatch samples run at tt.
+     - Row wakeup_analog. The node's offset was printed by that bench on the schematic core, and is not printed on the extracted core, whose block nets are renamed.
 
 Findings of the review of the drawn-core plan
 ---------------------------------------------
