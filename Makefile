@@ -53,12 +53,14 @@ STOP_REMEDIES ?= none edges alone combined
 STOP_CORNERS ?= tt ss_cold ff_hot
 STOP_PHASES ?= 10
 STOP_UNTIL ?= 1.4
+STOP_FIRST ?= 0
+STOP_JOBS ?= 3
 
 .PHONY: stops
 stops: $(SEQ) layout
 	signoff extract signoff/eggdoc.toml eggdoc_core --out $(BUILD)/stops.extract
 	$(PYTHON) scripts/stops.py --remedies "$(STOP_REMEDIES)" --corners "$(STOP_CORNERS)" \
-	    --phases $(STOP_PHASES) --until $(STOP_UNTIL)
+	    --phases $(STOP_PHASES) --first $(STOP_FIRST) --until $(STOP_UNTIL) --jobs $(STOP_JOBS)
 
 unit: $(SEQ) $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q tests

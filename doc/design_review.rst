@@ -54,7 +54,7 @@ Findings of the first review
      - A twin instance on a shared supply doubled power_mw, and the output stage was sized for five times an underestimated peak load at 0 dB.
      - Major
      - The twin has its own supply sources and power_mw counts only the stage under test. Each output stage carries 500 uA, three times the 160 uA peak at 0 dB.
-     - Row power at tt, and the 0 dB tone at 0.6 Vpp of ``make crossings`` at tt: -77.0 dBc of HD3 and -0.45 dB of gain (``doc/crossings.rst``).
+     - Row power at tt, and the 0 dB tone at 0.6 Vpp of ``make crossings`` at tt: -77.0 dBc of HD3 and -0.45 dB of gain ("Crossed corners").
    * - R9
      - A running clock into 11 flip-flops held in reset costs about 4.4 uA at ff_hot against 2 uA in power-down.
      - Minor
@@ -113,7 +113,7 @@ The landed stage was read device by device and simulated at every corner. The fi
    * - V2
      - Transients with the sequencer's kit cells stop at a clock edge with a NaN from the gate-tunnelling block of the kit's PSP model.
      - Blocker for row wakeup
-     - Three remedies and the bench as it stands were counted by ``make stops`` over 7 to 8 clock phases a corner on the present netlist, in runs that end at 1.4 us (``doc/transient_stops.rst``). At ss_cold every run stops in the supply ramp except with full supplies from the operating point, which still stopped 3 of 5 runs at later clock edges, so no remedy is applied. On the extracted core the whole run goes through at tt and stops at ss_cold and ff_hot.
+     - Three remedies and the bench as it stands were counted by ``make stops`` over ten clock phases at each corner on the present netlist, in runs that end at 1.4 us, and the bench and the strongest remedy again at ff_hot in runs that end at 3.6 us ("Transient stops of the sequencer-included wake-up", section Counts). At ss_cold the bench stops in the supply ramp in 10 of 10 runs, and so it does with breakpoints through the clock edges and with the reference instance left out. With full supplies from the operating point, no reference instance and the breakpoints it stops in 3 of 10 at clock edges in power-down. At ff_hot the bench stops in 8 of 10 runs near 3.45 us and that remedy in none. No run at tt stopped. No remedy cures every corner, and the strongest takes away the reference that the error is measured against, so none is applied. On the extracted core the whole run goes through at tt.
      - Row wakeup_analog at every corner (control pins driven at 1.10 and 4.60 us after pd, no kit cells). Row wakeup stays pending at ss_cold and ff_hot.
    * - V3
      - In power-down the pd pull-ups on the first-stage outputs leaked through the cascodes into the fold sinks, the bias clamps into the off bias sinks, and the input source through the gain bank into the output sinks, 3.31 uA at ff_hot.

@@ -43,9 +43,9 @@ Any change to the netlist moves a stop, so one run that passes is no proof. The 
 Counting the stops
 ------------------
 
-``make stops`` counts the runs that stop, over ten clock phases at each corner, for the bench as it stands and for each remedy. ``scripts/stops.py`` composes each deck as ``signoff sim`` does, with the corner's model sections, the configuration's options, the sequencer's gate netlist, the extracted core and the schematic bias and gain bank. It moves the clock's delay to 500 + 5k ns for k = 0 to 9, so that the clock's phase against pd's release steps through one period. It applies the remedy to its copy of the bench, replaces the bench's measurements with a print of the last time point, and runs three decks at a time on one thread each. A run either passes, stops ("timestep too small") or fails. A failure is a crash, a time-out after 30 minutes, an error in the log or a run that ends before its end time, and it makes the target fail.
+``make stops`` counts the runs that stop, over ten clock phases at each corner, for the bench as it stands and for each remedy. ``scripts/stops.py`` composes each deck as ``signoff sim`` does, with the corner's model sections, the configuration's options, the sequencer's gate netlist, the extracted core and the schematic bias and gain bank, which it copies once at the start of a count. It moves the clock's delay to 500 + 5k ns for k = 0 to 9, so that the clock's phase against pd's release steps through one period. It applies the remedy to its copy of the bench, replaces the bench's measurements with a print of the last time point, and runs its decks on one thread each, three at a time unless ``STOP_JOBS`` says otherwise. ``STOP_FIRST`` starts a count at a later phase, so that an ended count can go on where it stopped. A run either passes, stops ("timestep too small") or fails. A failure is a crash, a time-out after 30 minutes, an error in the log or a run that ends before its end time, and it makes the target fail.
 
-A run to 2.5 us took 7 minutes at tt here, so a whole run takes about 20, and 120 of them would take over 13 hours on three threads. The runs recorded here therefore end at 1.4 us (``STOP_UNTIL``). That window holds the supply ramp, ten clock periods in power-down, pd's release, both synchroniser edges and the first counter edges, which is 18 of the bench's 130 clock periods. A stop after 1.4 us, like the one at 1.65 us above, is not counted. ``make stops STOP_UNTIL=7`` runs the whole bench.
+A whole run takes about 20 minutes at tt, and 120 of them would take over 13 hours on three threads. The counts of all four cases therefore end at 1.4 us (``STOP_UNTIL``). That window holds the supply ramp, ten clock periods in power-down, pd's release, both synchroniser edges and the first counter edges, which is 18 of the bench's 130 clock periods. A stop after 1.4 us, like the one at 1.65 us above, is not counted there. Since the whole bench stops at ff_hot at 3.48 us, outside that window, the bench as it stands and the strongest remedy were counted again at ff_hot in runs that end at 3.6 us. ``make stops STOP_UNTIL=7`` runs the whole bench.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,9 @@ A run to 2.5 us took 7 minutes at tt here, so a whole run takes about 20, and 12
 Counts
 ------
 
-The counts below are the runs that stopped over the runs that finished, all ending at 1.4 us, from ``python3 scripts/stops.py --until 1.4 --remedies "none edges alone combined"`` on 2026-12-23. The phases run were k = 0 to 6 (clock at 500 to 530 ns), and k = 0 to 5 at ff_hot and for combined at ss_cold. Phases 7 to 9 were not run, so the ten phases of the target are not reached yet. The three runs that were still going when the count was ended are not counted. These runs, from 16:17 to 18:00, read the extracted core from ``build/extracted`` as it stood when each started. Other runs on the machine rebuilt the layout and its extraction during that time, at times with a planted fault in place for a few minutes, so some of the counted runs may have simulated another netlist than the present one. The script now copies the netlists once at the start of a count.
+The counts below are the runs that stopped over the runs that finished, on the present tree. No run failed.
+
+Runs that end at 1.4 us, ten phases at each corner (``python3 scripts/stops.py --until 1.4 --remedies "none edges alone combined" --phases 10 --jobs 5 --out build/stops3``, 2026-12-23, 20:53 to 22:14):
 
 .. list-table::
    :header-rows: 1
@@ -76,68 +78,55 @@ The counts below are the runs that stopped over the runs that finished, all endi
      - ss_cold
      - ff_hot
    * - none
-     - 0 of 7
-     - 0 of 7
-     - 0 of 6
+     - 0 of 10
+     - 10 of 10
+     - 0 of 10
    * - edges
-     - 0 of 7
-     - 0 of 7
-     - 0 of 6
+     - 0 of 10
+     - 10 of 10
+     - 0 of 10
    * - alone
-     - 1 of 7
-     - 0 of 7
-     - 0 of 6
+     - 0 of 10
+     - 10 of 10
+     - 0 of 10
    * - combined
-     - 0 of 7
-     - 0 of 6
-     - 0 of 6
+     - 0 of 10
+     - 3 of 10
+     - 0 of 10
 
-The one stop, with the reference instance left out at tt and the clock at 515 ns, came at 1.315 us, on the 17th rising clock edge and 0.315 us after pd's release. A run took 80 to 160 s with the reference left out, 140 to 260 s as the bench stands, 210 to 360 s with breakpoints and 140 to 210 s combined, except combined at ss_cold with 590 to 970 s. Other simulations of the project shared the machine during the count.
+At ss_cold every run of the bench as it stands, with breakpoints and with the reference instance left out stopped at 0.1985 or 0.1986 us, in the supply ramp with pd high and before the clock starts, so the clock's phase does not enter. With the reference left out the stage under test alone makes this stop. With full supplies from the operating point (combined) the ramp is gone, and three of ten runs stopped later, at 0.596, 0.941 and 0.954 us, each within 4 ns after a clock edge in power-down. A run took 13 to 21 s with the reference left out at ss_cold (it stops early), 93 to 121 s at the other corners, 167 to 207 s as the bench stands, 242 to 303 s with breakpoints and 143 to 234 s combined, except combined at ss_cold with 217 to 816 s.
 
-Count on the present netlist
-----------------------------
-
-A second count was run on the present tree with the netlists copied once at its start (``python3 scripts/stops.py --until 1.4 --remedies "none edges alone combined" --phases 10 --jobs 7 --out build/stops2``, 2026-12-23, 19:22 to 20:03). It was ended before it was complete: phases k = 0 to 7 ran at tt and ss_cold, 0 to 6 at ff_hot, and 0 to 4 for combined at ss_cold. Runs still going at the end are not counted.
+Runs at ff_hot that end at 3.6 us, ten phases (``python3 scripts/stops.py --until 3.6 --remedies "none combined" --corners ff_hot --phases 10 --jobs 2 --out build/stops4`` from 21:05 for phases 0 to 5, ended by its own pid once they were done, and the same command with ``--first 6 --jobs 5`` from 22:10 for phases 6 to 9, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 50 50
 
    * - Remedy
-     - tt
-     - ss_cold
      - ff_hot
    * - none
-     - 0 of 8
-     - 8 of 8
-     - 0 of 7
-   * - edges
-     - 0 of 8
-     - 8 of 8
-     - 0 of 7
-   * - alone
-     - 0 of 8
-     - 8 of 8
-     - 0 of 7
+     - 8 of 10
    * - combined
-     - 0 of 8
-     - 3 of 5
-     - 0 of 7
+     - 0 of 10
 
-At ss_cold every run of the bench as it stands, with breakpoints and with the reference instance left out stopped at 0.1985 us, in the supply ramp with pd high and before the clock starts, so the clock's phase does not enter. With the reference left out the stage under test alone makes this stop. With full supplies from the operating point (combined) the ramp is gone, and three of five runs stopped later, at 0.60, 0.94 and 0.95 us, at clock edges in power-down. No run at tt or ff_hot stopped inside the window, and the ff_hot stop of the whole bench at 3.48 us lies outside it. No remedy removes the stops at ss_cold.
+As it stands the bench stopped at ff_hot in 8 of 10 runs, between 3.435 and 3.475 us, each 0.3 ns after a clock edge and about 2.45 us after pd's release; the runs with the clock at 505 and 515 ns passed. Each stop came 117 half periods after the clock's first edge, except with the clock at 500 ns, 119. Combined, every run reached 3.6 us. A run took 671 to 757 s as it stands and 561 to 642 s combined.
+
+Earlier counts, over seven to eight phases, are left out here: the first read an extraction that other runs rebuilt while it went on, and the second was ended before its tenth phase. The second gave the same picture, 8 of 8 stops in the ramp at ss_cold and none inside the window at tt and ff_hot. The first, on a netlist that may have changed under it, gave no stop at ss_cold and one at tt, with the reference left out, at a clock edge at 1.315 us.
+
+tone and powerdown, the other benches with the sequencer's kit cells, are run only at the corners where their rows are judged, tone at tt and powerdown at ff_hot. Both ran through there in the sign-off run of CI on a clean clone of e772670 (2026-12-23), so no remedy was counted for them, and they were not run at the other corners.
 
 Failures
 --------
 
-No run of the count failed.
+No run of the counts failed.
 
 One run of the bench at tt (``signoff sim signoff/eggdoc.toml wakeup --corner tt``, 2026-12-23) stopped with "Timestep too small; time = 1.65e-06" and gave no figure for the rows wakeup and power. It did not recur on the settled tree, as the first section says.
 
-The diagnosis decks of the first section were run with ``ngspice -b run.sp`` in copies of that run's folder under ``build/`` (2026-12-23) and are not kept. Of them, the schematic-core deck stopped at 0.1364 us and the present deck at 1.65 us, as the table there shows. A first launch of the count with runs ending at 1.5 us was ended after one minute in favour of the shorter window, and gave no result.
+The diagnosis decks of the first section were run with ``ngspice -b run.sp`` in copies of that run's folder under ``build/`` (2026-12-23) and are not kept. Of them, the schematic-core deck stopped at 0.1364 us and the present deck at 1.65 us, as the table there shows.
 
 Recommendation
 --------------
 
-No remedy is shown to remove every stop at every corner. In the 1.4 us window the bench as it stands did not stop either, in 20 runs, so this count cannot tell the remedies apart. Leaving out the reference instance did not cure the stop, because that run stopped at a clock edge with the reference gone. So the reference instance is one source of NaN but not the only one.
+No remedy removes every stop at every corner. The bench as it stands stops at ss_cold in every run, in the supply ramp, and at ff_hot in 8 of 10. Breakpoints through the clock edges and leaving out the reference instance leave the ramp stop at ss_cold in place. The combined remedy, with full supplies from the operating point, no reference instance and the breakpoints, removed the stops at ff_hot in 10 runs to 3.6 us, but still stopped 3 of 10 runs at ss_cold within 1.4 us, at clock edges in power-down. It also takes away the reference instance, whose output is the settled residual that the wake-up error is measured against, and the ramp that the bench starts from.
 
-No change to ``benches/wakeup.sp``, ``benches/tone.sp`` or ``benches/powerdown.sp`` is recommended from these counts. Two counts would settle the matter. One is ``make stops STOP_REMEDIES="none combined" STOP_UNTIL=7``, the whole bench for the baseline and the strongest remedy over ten phases, about 7 hours on three threads. The other is the same count with the tied MOS devices of the canceller's Coc and the opamp's tail dummies given separate drain and source nets. That change belongs to the product circuit and its layout, not to the benches, but single runs with it passed where the bench stops.
+So no remedy is applied to ``benches/wakeup.sp``, ``benches/tone.sp`` or ``benches/powerdown.sp``. The row wakeup stays pending at ss_cold and ff_hot with these counts, and the row wakeup_analog, which drives the control pins at the sequencer's times without kit cells, gives the wake-up at every corner. Two counts that were not run would say more. One is ``make stops STOP_REMEDIES="none combined" STOP_UNTIL=7``, the whole bench for the baseline and the strongest remedy over ten phases, about 7 hours on three threads. The other is the same count with the tied MOS devices of the canceller's Coc and the opamp's tail dummies given separate drain and source nets. That change belongs to the product circuit and its layout, not to the benches, but single runs with it passed where the bench stops.

@@ -215,6 +215,13 @@ def read_records(out):
     return records
 
 
+def phase_delays(phases, first=0):
+    """(phase, clock delay in ns) of phases first to phases - 1, spread evenly over one period."""
+    if phases < 1 or not 0 <= first < phases:
+        raise ValueError(f"phases {first} to {phases - 1} is no range")
+    return [(phase, FIRST_EDGE_NS + PERIOD_NS * phase / phases) for phase in range(first, phases)]
+
+
 def table(records, remedies, corner_names):
     """Markdown table of stops and other failures over runs, one row per remedy."""
     lines = ["| remedy | " + " | ".join(corner_names) + " |", "|---|" + "---|" * len(corner_names)]
@@ -240,6 +247,8 @@ def main():
     parser.add_argument("--remedies", default="none edges alone combined", help="any of: " + " ".join(REMEDIES))
     parser.add_argument("--corners", default="tt ss_cold ff_hot")
     parser.add_argument("--phases", type=int, default=10, help="clock phases spread evenly over one period")
+    parser.add_argument("--first", type=int, default=0,
+                        help="first phase to run, so that a count can go on where an ended one stopped")
     parser.add_argument("--until", type=float, default=7.0, help="end of each run, in us")
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
     parser.add_argument("--out", default=str(ROOT / "build" / "stops"))
@@ -268,8 +277,11 @@ def main():
             cells.append(copy)
         bench_text = BENCH.read_text()
         jobs = []
-        for phase in range(args.phases):
-            delay_ns = FIRST_EDGE_NS + PERIOD_NS * phase / args.phases
+        try:
+            delays = phase_delays(args.phases, args.first)
+        except ValueError as error:
+            raise SystemExit(f"stops: {error}")
+        for phase, delay_ns in delays:
             for corner in corner_names:
                 head = header(config, known[corner])
                 for remedy in remedies:

@@ -126,3 +126,15 @@ def test_remedy_that_misses_the_bench_stops(tmp_path):
 def test_bench_without_tran_stops(tmp_path):
     with pytest.raises(SystemExit):
         stops.deck(BENCH.replace("tran 1n 7u 0 10n\n", ""), tmp_path, [], [], "none", 500.0, 1.4)
+
+
+def test_phases_spread_over_one_period_from_the_first():
+    assert stops.phase_delays(10) == [(k, 500.0 + 5.0 * k) for k in range(10)]
+    assert stops.phase_delays(10, 6) == [(6, 530.0), (7, 535.0), (8, 540.0), (9, 545.0)]
+    assert stops.phase_delays(4, 1)[0] == (1, 512.5)
+
+
+@pytest.mark.parametrize("phases, first", [(10, 10), (10, -1), (0, 0)])
+def test_empty_phase_range_is_refused(phases, first):
+    with pytest.raises(ValueError):
+        stops.phase_delays(phases, first)

@@ -95,7 +95,7 @@ Worst value at each corner, from two runs of 2026-12-23: schematic, make results
 
 Rows not in the table, and what the two columns share:
 
-- The wakeup row gives a figure only at tt, because the sequencer-included transient stops in ngspice at the other corners (`signoff/pending`, `doc/transient_stops.rst`). At tt the wake-up error is 0.058 mV on the schematic and 0.57 mV on the extracted core, 1.71 and 1.78 us after pd falls, from the same two runs. The schematic run stopped at ss_cold at 2.10 us and at ff_hot at 3.48 us, the extracted one at ss_cold at 0.199 us and at ff_hot at 3.48 us.
+- The wakeup row gives a figure only at tt, because the sequencer-included transient stops in ngspice at the other corners (`signoff/pending`, and "Transient stops of the sequencer-included wake-up", which counts the stops of each remedy over ten clock phases a corner). At tt the wake-up error is 0.058 mV on the schematic and 0.57 mV on the extracted core, 1.71 and 1.78 us after pd falls, from the same two runs. The schematic run stopped at ss_cold at 2.10 us and at ff_hot at 3.48 us, the extracted one at ss_cold at 0.199 us and at ff_hot at 3.48 us.
 - The rows stability, cm_stability and canceller_stability come from the loop bench, which opens loops inside the core and so simulates the schematic core in both columns. The extracted core's own loop margin is the row vg_stability.
 - The core alone (`signoff/eggdoc_core.toml`, row core_cutoff, at least 12 MHz) reaches 35.1, 35.9 and 32.6 MHz at tt, ss_cold and ff_hot on its extraction, from the same CI run.
 
