@@ -4,25 +4,10 @@ eggdoc differential loop opened at the core's inputs, extracted core
 
 * probe drives, each set to 1 for one ac run
 * e is the series voltage and j the shunt current of a middlebrook double injection
-.param ediff=0 jdiff=0
+.param ediff=0 jdiff=0 voff=0
 
-* analog level with probes between the gain bank and the core's inputs, otherwise as eggdoc_analog
-.subckt vg_analog avdd vss pd cancel_en cancel_fast inp inn outp outn vcm g0 g1
-xbias avdd vss pd ibp_op ibn_op ibp_cm ibp_inj ibp_can eggdoc_bias
-xcore avdd vss pd cancel_en cancel_fast vgp vgn outp outn vcm ibp_op ibn_op ibp_cm ibp_inj ibp_can eggdoc_core
-xbank avdd vss inp inn bankp bankn outp outn g0 g1 eggdoc_gain_bank
-vprobep bankp vgp dc 0 ac {ediff/2}
-vproben bankn vgn dc 0 ac {-ediff/2}
-iprobep 0 vgp dc 0 ac {jdiff/2}
-iproben 0 vgn dc 0 ac {-jdiff/2}
-xcwibpop ibp_op vss cparasitic c=20f
-xcwibnop ibn_op vss cparasitic c=20f
-xcwibpcm ibp_cm vss cparasitic c=20f
-xcwibpinj ibp_inj vss cparasitic c=20f
-xcwibpcan ibp_can vss cparasitic c=20f
-xcwvgp vgp vss cparasitic c=10f
-xcwvgn vgn vss cparasitic c=10f
-.ends vg_analog
+* eggdoc_analog with the probes between the gain bank and vgp, vgn
+.include vg_probed_analog.spice
 
 vavdd avdd 0 {vdd}
 vvss vss 0 0
@@ -40,7 +25,7 @@ vsrc src 0 0.35
 xrsp src inp vss rsil w=2u l=13u
 xrsn src inn vss rsil w=2u l=13u
 
-xdut avdd vss pd cancel_en cancel_fast inp inn outp outn vcm g0 g1 vg_analog
+xdut avdd vss pd cancel_en cancel_fast inp inn outp outn vcm g0 g1 vg_probed_analog
 xrload outp outn vss rppd w=2u l=30.6u
 xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u

@@ -2,20 +2,10 @@ eggdoc supply rejection at 18 dB with 7 mV of input offset on the vgp side
 * 7 mv in series with the core's vgp input stands for a 7 mv threshold shift of one input device,
 * which the canceller then cancels with an unbalanced injector
 
-* analog level with the offset source between the gain bank and the core, otherwise as eggdoc_analog
-.subckt offset_analog avdd vss pd cancel_en cancel_fast inp inn outp outn vcm g0 g1
-xbias avdd vss pd ibp_op ibn_op ibp_cm ibp_inj ibp_can eggdoc_bias
-xcore avdd vss pd cancel_en cancel_fast vgp vgn outp outn vcm ibp_op ibn_op ibp_cm ibp_inj ibp_can eggdoc_core
-xbank avdd vss inp inn bankp vgn outp outn g0 g1 eggdoc_gain_bank
-voffset bankp vgp dc 7m
-xcwibpop ibp_op vss cparasitic c=20f
-xcwibnop ibn_op vss cparasitic c=20f
-xcwibpcm ibp_cm vss cparasitic c=20f
-xcwibpinj ibp_inj vss cparasitic c=20f
-xcwibpcan ibp_can vss cparasitic c=20f
-xcwvgp vgp vss cparasitic c=10f
-xcwvgn vgn vss cparasitic c=10f
-.ends offset_analog
+
+* eggdoc_analog with the offset source between the gain bank and vgp
+.param voff=7m ediff=0 jdiff=0
+.include vg_probed_analog.spice
 
 vavdd avdd 0 dc {vdd} ac 0
 vvss vss 0 0
@@ -31,7 +21,7 @@ vsn sn 0 dc 0.35 ac 0.5 180
 xrsp sp inp vss rsil w=2u l=13u
 xrsn sn inn vss rsil w=2u l=13u
 
-xdut avdd vss pd cancel_en cancel_fast inp inn outp outn vcm g0 g1 offset_analog
+xdut avdd vss pd cancel_en cancel_fast inp inn outp outn vcm g0 g1 vg_probed_analog
 xrload outp outn vss rppd w=2u l=30.6u
 xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u

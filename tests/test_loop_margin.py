@@ -264,16 +264,16 @@ def test_deck_copies_follow_the_levels():
     assert rest == core
 
 
-@pytest.mark.parametrize("deck, name, sources", [
-    ("loop_vg.sp", "vg_analog", ("vprobep", "vproben", "iprobep", "iproben")),
-    ("psrr_offset.sp", "offset_analog", ("voffset",)),
-])
-def test_probed_analog_copies_follow_the_level(deck, name, sources):
-    # copies with sources between the gain bank and the extracted core's inputs
+def test_probed_analog_copy_follows_the_level():
+    # one copy, with sources between the gain bank and the extracted core's inputs, for loop_vg and psrr_offset
     analog = devices((ROOT / "blocks" / "eggdoc_analog.spice").read_text(), "eggdoc_analog")
-    copy = devices((ROOT / "benches" / deck).read_text(), name)
-    added = [line for line in copy if line.split()[0] in sources]
-    assert len(added) == len(sources)
+    copy = devices((ROOT / "benches" / "vg_probed_analog.spice").read_text(), "vg_probed_analog")
+    added = [line for line in copy if line.split()[0] in ("vprobep", "vproben", "iprobep", "iproben")]
+    assert added == ["vprobep bankp vgp dc {voff} ac {ediff/2}", "vproben bankn vgn dc 0 ac {-ediff/2}",
+                     "iprobep 0 vgp dc 0 ac {jdiff/2}", "iproben 0 vgn dc 0 ac {-jdiff/2}"]
     renamed = {"bankp": "vgp", "bankn": "vgn"}
     rest = [" ".join(renamed.get(word, word) for word in line.split()) for line in copy if line not in added]
     assert rest == analog
+    for deck in ("loop_vg.sp", "psrr_offset.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert ".include vg_probed_analog.spice" in text and " vg_probed_analog\n" in text

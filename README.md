@@ -120,10 +120,10 @@ make test      # unit tests, make layout, signoff run on every configuration in 
 |---|---|---|
 | ac | eggdoc_analog, canceller slow | gain_error_db, upper_cutoff_hz, lower_cutoff_hz |
 | loop | probed copies of the levels, schematic core with its estimated wire loads | phase_margin_deg, cm_phase_margin_deg, canceller_phase_margin_deg |
-| loop_vg | eggdoc_analog opened between the gain bank and the core's inputs, canceller held | vg_phase_margin_deg |
+| loop_vg | eggdoc_analog opened between the gain bank and the core's inputs (`benches/vg_probed_analog.spice`), canceller held | vg_phase_margin_deg |
 | cm_step | eggdoc_analog, vcm steps 10 mV | cm_step_mv, cm_overshoot_pct |
 | cancel_step | eggdoc_analog at 18 dB, canceller fast, input offset steps 5 mV | cancel_jump_mv, cancel_residual_mv, cancel_overshoot_pct |
-| psrr_offset | eggdoc_analog at 18 dB, 7 mV in series with the core's vgp input | offset_out_mv, psrr_offset_db |
+| psrr_offset | eggdoc_analog at 18 dB, 7 mV in series with the core's vgp input (the same copy as loop_vg) | offset_out_mv, psrr_offset_db |
 | core_ac | eggdoc_core alone at 18 dB, ideal feedback resistors and bias currents | core_cutoff_hz |
 | startup | eggdoc_analog | startup_us |
 | offset | eggdoc_analog at 18 dB, input offset swept from 0 to ±20 mV | vos_mv, mode_step_mv, residual_pos_mv, residual_neg_mv |
