@@ -27,7 +27,8 @@ xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u
 
 .control
-* more newton steps on each swept point, so that none falls back to a transient operating point
+* more newton steps on each swept point; ngspice still now and then falls back to a transient
+* operating point, which signoff/pending lists as offset_operating_point
 option itl2=500
 op
 let vos_mv = 1000*(v(outp)-v(outn))
