@@ -77,22 +77,18 @@ signoff: $(SEQ) $(VENV)/ok layout
 # at tt, as BLOCK:BENCH:CORNERS
 CROSSINGS := crossings/eggdoc_crossings.toml
 CROSSED := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
-CROSSING_RUNS := eggdoc_bias:startup:$(CROSSED) eggdoc_core:offset:$(CROSSED) eggdoc_core:range:$(CROSSED) eggdoc_gain_bank:ac:$(CROSSED) \
-    eggdoc_sequencer:sequence:$(CROSSED) eggdoc:tone_0db:tt
+CROSSING_RUNS := eggdoc:tone_0db:tt eggdoc_sequencer:sequence:$(CROSSED) eggdoc_bias:startup:$(CROSSED) eggdoc_core:offset:$(CROSSED) \
+    eggdoc_core:range:$(CROSSED) eggdoc_gain_bank:ac:$(CROSSED)
 
-# every bench runs even when one fails; the summary then fails on any run that gave no figure
+# one signoff sim for each bench and corner, CROSSING_JOBS at a time; every run goes on when one fails,
+# and the table of signoff's verdicts then fails on any row that gave no figure
+CROSSING_JOBS ?= 6
+
 crossings: $(SEQ) $(VENV)/ok layout
 	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings
-	for run in $(CROSSING_RUNS); do \
-	    block=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; corners=$${rest#*:}; \
-	    command="signoff sim $(CROSSINGS) $$bench --corner $$corners --samples 0 -j 2 --out $(BUILD)/crossings/$$bench"; \
-	    date=$$(date -u +%F); \
-	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH $$command > $(BUILD)/crossings/$$bench.log 2>&1; status=$$?; \
-	    cat $(BUILD)/crossings/$$bench.log; \
-	    printf '%s\t%s\t%s\t%s\t%s\t%s\n' $$block $$bench $$corners $$date $$status "$$command" >> $(BUILD)/crossings/runs.tsv; \
-	done
-	$(PYTHON) scripts/crossings.py $(CROSSINGS) $(BUILD)/crossings
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/crossings.py $(CROSSINGS) $(BUILD)/crossings \
+	    --runs "$(CROSSING_RUNS)" --jobs $(CROSSING_JOBS)
 
 test: unit signoff
 	@echo "open items (signoff/pending):"

@@ -80,105 +80,89 @@ The sequencer has no row in the locked limits that ngspice runs, so the crossing
 Running
 -------
 
-``make crossings`` builds the sequencer netlist and the layout first, then runs one ``signoff sim`` for each bench over its corners, two simulations at a time, into ``build/crossings/BENCH``. Each run's output goes to ``build/crossings/BENCH.log`` and is printed. ``scripts/crossings.py`` then judges every row of each bench at each corner from the run's ``values.csv``, prints the table, and writes it to ``build/crossings/results.csv``. Where a row holds several gains, the figure is the one nearest its limit or furthest past it.
+``make crossings`` builds the sequencer netlist and the layout first. ``scripts/crossings.py`` then runs one ``signoff sim`` for each bench and corner, six at a time on one thread each, into ``build/crossings/BENCH/CORNER``, with each run's output in ``build/crossings/BENCH/CORNER.log``. Each run is
 
-A missed row is printed and recorded, and does not fail the target. A row that gives no figure at a corner, a run that stops, or a missing or garbled result fails the target, after every other result has been printed.
+``signoff sim crossings/eggdoc_crossings.toml BENCH --corner CORNER --samples 0 --out build/crossings/BENCH/CORNER``
 
-The runs that ``make crossings`` issues are these, each with ``--samples 0 -j 2``.
+for the benches startup, offset, range, ac and sequence at the five corners above, and tone_0db at tt. The verdict of each row at each corner is the one that ``signoff sim`` writes in the run's ``spec/table.md``, with its worst figure and its limit. The script judges nothing itself. It names each row of that table from the configuration, prints the table, and writes it to ``build/crossings/results.csv``. Where a row holds several gains, the figure is the worst that signoff gives.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Command
-   * - startup
-     - ``signoff sim crossings/eggdoc_crossings.toml startup --corner ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs``
-   * - offset
-     - ``signoff sim crossings/eggdoc_crossings.toml offset --corner ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs``
-   * - range
-     - ``signoff sim crossings/eggdoc_crossings.toml range --corner ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs``
-   * - ac
-     - ``signoff sim crossings/eggdoc_crossings.toml ac --corner ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs``
-   * - sequence
-     - ``signoff sim crossings/eggdoc_crossings.toml sequence --corner ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs``
-   * - tone_0db
-     - ``signoff sim crossings/eggdoc_crossings.toml tone_0db --corner tt``
+A missed row is printed and recorded, and does not fail the target. A row that gives no figure at a corner, a run that stops, or a missing or garbled table fails the target, after every other result has been printed.
 
 Results
 -------
 
-The table holds every result of the run of ``make crossings`` on 2026-12-23, which simulated the core on its extraction and the bias and gain bank on their schematics. Where a row holds four gains, the result shown is the one nearest its limit. The sequencer's levels are fractions of dvdd. In that run the offset bench still held the ±100 mV sweeps that the range bench holds now, unchanged, so the cancel_range results are listed under offset.
+The table holds every result of the run of ``make crossings`` from 23:56 on 2026-12-23 to 00:14 on 2026-12-24, which simulated the core on its extraction and the bias and gain bank on their schematics. Its rows are taken from that run's ``build/crossings/results.csv``, and each names the day on which its ``signoff sim`` ended. Result, limit and verdict are those that ``signoff sim`` wrote in its table; where a row holds four gains, the result is the worst that it gives. The sequencer's levels are fractions of dvdd.
 
 .. csv-table::
-   :header: "Block", "Bench", "Corner", "Figure", "Result", "Limit", "Verdict", "Run"
-   :widths: 13 8 10 20 15 14 8 12
+   :header: "Block", "Bench", "Corner", "Row", "Result", "Limit", "Verdict", "Run"
+   :widths: 13 8 10 16 15 16 10 12
 
-   "eggdoc_bias", "startup", "ss_hot", "startup.startup_us", "0.275 us", "at most 2 us", "met", "make crossings, 2026-12-23"
-   "eggdoc_bias", "startup", "ff_hot_low", "startup.startup_us", "0.211 us", "at most 2 us", "met", "make crossings, 2026-12-23"
-   "eggdoc_bias", "startup", "ff_cold", "startup.startup_us", "0.167 us", "at most 2 us", "met", "make crossings, 2026-12-23"
-   "eggdoc_bias", "startup", "ss_cold_bcs", "startup.startup_us", "0.332 us", "at most 2 us", "met", "make crossings, 2026-12-23"
-   "eggdoc_bias", "startup", "ff_hot_wcs", "startup.startup_us", "0.226 us", "at most 2 us", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ss_hot", "offset.mode_step_mv", "0.727 mV", "-3 to 3 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_hot_low", "offset.mode_step_mv", "1.13 mV", "-3 to 3 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_cold", "offset.mode_step_mv", "0.636 mV", "-3 to 3 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ss_cold_bcs", "offset.mode_step_mv", "0.52 mV", "-3 to 3 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_hot_wcs", "offset.mode_step_mv", "1.2 mV", "-3 to 3 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ss_hot", "offset.residual_pos_mv", "1.36 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_hot_low", "offset.residual_pos_mv", "1.88 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_cold", "offset.residual_pos_mv", "1.1 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ss_cold_bcs", "offset.residual_pos_mv", "1.02 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_hot_wcs", "offset.residual_pos_mv", "1.86 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ss_hot", "offset.residual_neg_mv", "-1.35 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_hot_low", "offset.residual_neg_mv", "-1.88 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_cold", "offset.residual_neg_mv", "-1.1 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ss_cold_bcs", "offset.residual_neg_mv", "-1.01 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_hot_wcs", "offset.residual_neg_mv", "-1.87 mV", "-10 to 10 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ss_hot", "offset.cancel_range_mv", "59.3 mV", "at least 30 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_hot_low", "offset.cancel_range_mv", "62.2 mV", "at least 30 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_cold", "offset.cancel_range_mv", "51.6 mV", "at least 30 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ss_cold_bcs", "offset.cancel_range_mv", "44 mV", "at least 30 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_core", "offset", "ff_hot_wcs", "offset.cancel_range_mv", "62.4 mV", "at least 30 mV", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ss_hot", "ac.gain_error_db", "-0.504 dB at 0 dB", "-1 to 1 dB", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ff_hot_low", "ac.gain_error_db", "-0.503 dB at 0 dB", "-1 to 1 dB", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ff_cold", "ac.gain_error_db", "-0.343 dB at 0 dB", "-1 to 1 dB", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ss_cold_bcs", "ac.gain_error_db", "-0.367 dB at 0 dB", "-1 to 1 dB", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ff_hot_wcs", "ac.gain_error_db", "-0.486 dB at 0 dB", "-1 to 1 dB", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ss_hot", "ac.upper_cutoff_hz", "20.7 MHz at 0 dB", "at least 12 MHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ff_hot_low", "ac.upper_cutoff_hz", "31.2 MHz at 0 dB", "at least 12 MHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ff_cold", "ac.upper_cutoff_hz", "34.4 MHz at 0 dB", "at least 12 MHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ss_cold_bcs", "ac.upper_cutoff_hz", "29.4 MHz at 0 dB", "at least 12 MHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ff_hot_wcs", "ac.upper_cutoff_hz", "22.8 MHz at 0 dB", "at least 12 MHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ss_hot", "ac.lower_cutoff_hz", "7.6 kHz at 18 dB", "at most 30 kHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ff_hot_low", "ac.lower_cutoff_hz", "11.3 kHz at 18 dB", "at most 30 kHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ff_cold", "ac.lower_cutoff_hz", "14.3 kHz at 18 dB", "at most 30 kHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ss_cold_bcs", "ac.lower_cutoff_hz", "9.2 kHz at 18 dB", "at most 30 kHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_gain_bank", "ac", "ff_hot_wcs", "ac.lower_cutoff_hz", "11.0 kHz at 18 dB", "at most 30 kHz", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ss_hot", "sequence.enable_cycles", "22.02 cycles", "21 to 23 cycles", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_hot_low", "sequence.enable_cycles", "22.01 cycles", "21 to 23 cycles", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_cold", "sequence.enable_cycles", "none, stopped at 1.78 us", "21 to 23 cycles", "no figure", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ss_cold_bcs", "sequence.enable_cycles", "22.02 cycles", "21 to 23 cycles", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_hot_wcs", "sequence.enable_cycles", "22.01 cycles", "21 to 23 cycles", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ss_hot", "sequence.slow_cycles", "70.00 cycles", "69.5 to 70.5 cycles", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_hot_low", "sequence.slow_cycles", "70.00 cycles", "69.5 to 70.5 cycles", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_cold", "sequence.slow_cycles", "none, stopped at 1.78 us", "69.5 to 70.5 cycles", "no figure", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ss_cold_bcs", "sequence.slow_cycles", "70.00 cycles", "69.5 to 70.5 cycles", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_hot_wcs", "sequence.slow_cycles", "70.00 cycles", "69.5 to 70.5 cycles", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ss_hot", "sequence.enable_level", "1.000", "0.9 to 1.1", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_hot_low", "sequence.enable_level", "1.000", "0.9 to 1.1", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_cold", "sequence.enable_level", "none, stopped at 1.78 us", "0.9 to 1.1", "no figure", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ss_cold_bcs", "sequence.enable_level", "1.000", "0.9 to 1.1", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_hot_wcs", "sequence.enable_level", "1.000", "0.9 to 1.1", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ss_hot", "sequence.fast_level", "0.000", "-0.1 to 0.1", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_hot_low", "sequence.fast_level", "0.000", "-0.1 to 0.1", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_cold", "sequence.fast_level", "none, stopped at 1.78 us", "-0.1 to 0.1", "no figure", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ss_cold_bcs", "sequence.fast_level", "0.000", "-0.1 to 0.1", "met", "make crossings, 2026-12-23"
-   "eggdoc_sequencer", "sequence", "ff_hot_wcs", "sequence.fast_level", "0.000", "-0.1 to 0.1", "met", "make crossings, 2026-12-23"
-   "eggdoc", "tone_0db", "tt", "tone_0db.gain_db", "-0.453 dB", "-1 to 1 dB", "met", "make crossings, 2026-12-23"
-   "eggdoc", "tone_0db", "tt", "tone_0db.hd3_dbc", "-77 dBc", "at most -50 dBc", "met", "make crossings, 2026-12-23"
+   "eggdoc", "tone_0db", "tt", "tone_0db_gain", "-0.4526 dB", "at least -1, at most 1 dB", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc", "tone_0db", "tt", "tone_0db_hd3", "-77.03 dBc", "at most -50 dBc", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ss_hot", "sequence_enable", "22.02 cycles", "at least 21, at most 23 cycles", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ss_hot", "sequence_slow", "70 cycles", "at least 69.5, at most 70.5 cycles", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ss_hot", "sequence_enable_level", "1", "at least 0.9, at most 1.1", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ss_hot", "sequence_fast_level", "8.304e-08", "at least -0.1, at most 0.1", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ff_hot_low", "sequence_enable", "22.01 cycles", "at least 21, at most 23 cycles", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ff_hot_low", "sequence_slow", "70 cycles", "at least 69.5, at most 70.5 cycles", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ff_hot_low", "sequence_enable_level", "1", "at least 0.9, at most 1.1", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ff_hot_low", "sequence_fast_level", "4.358e-06", "at least -0.1, at most 0.1", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ff_cold", "sequence_enable", "none, stopped at 1.78 us", "at least 21, at most 23 cycles", "not measured", "make crossings, 2026-12-23"
+   "eggdoc_sequencer", "sequence", "ff_cold", "sequence_slow", "none, stopped at 1.78 us", "at least 69.5, at most 70.5 cycles", "not measured", "make crossings, 2026-12-23"
+   "eggdoc_sequencer", "sequence", "ff_cold", "sequence_enable_level", "none, stopped at 1.78 us", "at least 0.9, at most 1.1", "not measured", "make crossings, 2026-12-23"
+   "eggdoc_sequencer", "sequence", "ff_cold", "sequence_fast_level", "none, stopped at 1.78 us", "at least -0.1, at most 0.1", "not measured", "make crossings, 2026-12-23"
+   "eggdoc_sequencer", "sequence", "ss_cold_bcs", "sequence_enable", "22.02 cycles", "at least 21, at most 23 cycles", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ss_cold_bcs", "sequence_slow", "70 cycles", "at least 69.5, at most 70.5 cycles", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ss_cold_bcs", "sequence_enable_level", "1", "at least 0.9, at most 1.1", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ss_cold_bcs", "sequence_fast_level", "1.347e-09", "at least -0.1, at most 0.1", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ff_hot_wcs", "sequence_enable", "22.01 cycles", "at least 21, at most 23 cycles", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ff_hot_wcs", "sequence_slow", "70 cycles", "at least 69.5, at most 70.5 cycles", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ff_hot_wcs", "sequence_enable_level", "1", "at least 0.9, at most 1.1", "met", "make crossings, 2026-12-24"
+   "eggdoc_sequencer", "sequence", "ff_hot_wcs", "sequence_fast_level", "3.448e-06", "at least -0.1, at most 0.1", "met", "make crossings, 2026-12-24"
+   "eggdoc_bias", "startup", "ss_hot", "startup", "0.2746 us", "at most 2 us", "met on the schematic", "make crossings, 2026-12-23"
+   "eggdoc_bias", "startup", "ff_hot_low", "startup", "0.2114 us", "at most 2 us", "met on the schematic", "make crossings, 2026-12-23"
+   "eggdoc_bias", "startup", "ff_cold", "startup", "0.1674 us", "at most 2 us", "met on the schematic", "make crossings, 2026-12-23"
+   "eggdoc_bias", "startup", "ss_cold_bcs", "startup", "0.332 us", "at most 2 us", "met on the schematic", "make crossings, 2026-12-23"
+   "eggdoc_bias", "startup", "ff_hot_wcs", "startup", "0.2256 us", "at most 2 us", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ss_hot", "mode_step", "0.7266 mV", "at least -3, at most 3 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ss_hot", "cancel_positive", "1.36 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ss_hot", "cancel_negative", "-1.353 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ff_hot_low", "mode_step", "1.133 mV", "at least -3, at most 3 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ff_hot_low", "cancel_positive", "1.884 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ff_hot_low", "cancel_negative", "-1.884 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ff_cold", "mode_step", "0.6366 mV", "at least -3, at most 3 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ff_cold", "cancel_positive", "1.103 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ff_cold", "cancel_negative", "-1.103 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ss_cold_bcs", "mode_step", "0.52 mV", "at least -3, at most 3 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ss_cold_bcs", "cancel_positive", "1.023 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ss_cold_bcs", "cancel_negative", "-1.022 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ff_hot_wcs", "mode_step", "1.198 mV", "at least -3, at most 3 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ff_hot_wcs", "cancel_positive", "1.861 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "offset", "ff_hot_wcs", "cancel_negative", "-1.865 mV", "at least -10, at most 10 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "range", "ss_hot", "cancel_range", "59.28 mV", "at least 30 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "range", "ff_hot_low", "cancel_range", "62.2 mV", "at least 30 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "range", "ff_cold", "cancel_range", "51.57 mV", "at least 30 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "range", "ss_cold_bcs", "cancel_range", "44 mV", "at least 30 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_core", "range", "ff_hot_wcs", "cancel_range", "62.38 mV", "at least 30 mV", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ss_hot", "gain", "-0.5044 dB at 0 dB", "at least -1, at most 1 dB", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ss_hot", "upper_cutoff", "2.067e+07 Hz at 0 dB", "at least 1.2e+07 Hz", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ss_hot", "lower_cutoff", "7601 Hz at 18 dB", "at most 30000 Hz", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ff_hot_low", "gain", "-0.5034 dB at 0 dB", "at least -1, at most 1 dB", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ff_hot_low", "upper_cutoff", "3.12e+07 Hz at 0 dB", "at least 1.2e+07 Hz", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ff_hot_low", "lower_cutoff", "1.134e+04 Hz at 18 dB", "at most 30000 Hz", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ff_cold", "gain", "-0.3432 dB at 0 dB", "at least -1, at most 1 dB", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ff_cold", "upper_cutoff", "3.437e+07 Hz at 0 dB", "at least 1.2e+07 Hz", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ff_cold", "lower_cutoff", "1.43e+04 Hz at 18 dB", "at most 30000 Hz", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ss_cold_bcs", "gain", "-0.3668 dB at 0 dB", "at least -1, at most 1 dB", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ss_cold_bcs", "upper_cutoff", "2.942e+07 Hz at 0 dB", "at least 1.2e+07 Hz", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ss_cold_bcs", "lower_cutoff", "9165 Hz at 18 dB", "at most 30000 Hz", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ff_hot_wcs", "gain", "-0.4864 dB at 0 dB", "at least -1, at most 1 dB", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ff_hot_wcs", "upper_cutoff", "2.28e+07 Hz at 0 dB", "at least 1.2e+07 Hz", "met on the schematic", "make crossings, 2026-12-24"
+   "eggdoc_gain_bank", "ac", "ff_hot_wcs", "lower_cutoff", "1.102e+04 Hz at 18 dB", "at most 30000 Hz", "met on the schematic", "make crossings, 2026-12-24"
 
-Every row that gave a figure is met at every crossed corner. The lowest margins are the canceller range at ss_cold_bcs (44.0 mV against 30 mV, against 40.8 mV at ss_cold in the README, section Results) and the upper cutoff at ss_hot (20.7 MHz against 12 MHz). The mode step is largest at ff_hot_wcs (1.20 mV), a little above the 1.05 mV at ff_hot in the same section. At 0 dB and 0.6 Vpp out (0.598 Vpp measured), the whole stage from power-down has -77.0 dBc of HD3 and -0.45 dB of gain.
+Every row that gave a figure is met at every crossed corner, as in the first run of ``make crossings`` on 2026-12-23, whose script judged the rows itself. Of the 58 results with a figure, 57 agree with that run's within 0.6%. The offset residual at -20 mV at ss_cold_bcs read -1.01 mV then and -1.02 mV now; the offset bench has changed between the runs, its ±100 mV sweeps moved to the range bench and its figures became the mean of the middle three of five points. The lowest margins are the canceller range at ss_cold_bcs (44.0 mV against 30 mV, against 40.8 mV at ss_cold in the README, section Results) and the upper cutoff at ss_hot (20.7 MHz against 12 MHz). The mode step is largest at ff_hot_wcs (1.20 mV), a little above the 1.05 mV at ff_hot in the same section. At 0 dB and 0.6 Vpp out (0.598 Vpp measured), the whole stage from power-down has -77.0 dBc of HD3 and -0.45 dB of gain.
 
-The sequencer stops in ngspice at ff_cold. The run ends with "timestep too small" at 1.78 us, at a falling clock edge, with ngspice naming node pd, so that corner has no figure and ``make crossings`` fails. It is the same kind of stop as the sequencer-included wake-up runs that ``signoff/pending`` lists under eggdoc:spec:wakeup. At the other four corners cancel_en rises 22.0 periods after pd falls and cancel_fast falls 70.0 periods later, as at tt (22.01 and 70.00 periods in a ``signoff sim`` run of the same bench on the same day).
+The sequencer stops in ngspice at ff_cold. The run ends with "timestep too small" at 1.78 us, at a falling clock edge, with ngspice naming node pd, so that corner has no figure and ``make crossings`` fails, in both runs. It is the same kind of stop as the sequencer-included wake-up runs that ``signoff/pending`` lists under eggdoc:spec:wakeup. At the other four corners cancel_en rises 22.0 periods after pd falls and cancel_fast falls 70.0 periods later, as at tt (22.01 and 70.00 periods in a ``signoff sim`` run of the same bench on the same day).
 
 Not run
 -------

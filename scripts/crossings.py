@@ -1,16 +1,27 @@
 #!/usr/bin/env python3
-"""Table of the crossing runs: each row of each bench, judged at each corner from the values that signoff sim wrote."""
+"""The crossing runs: one signoff sim for each bench and corner, and a table of the verdicts that signoff gave.
+
+    python3 scripts/crossings.py CONFIG FOLDER --runs "BLOCK:BENCH:CORNER,CORNER ..." --jobs 6
+    python3 scripts/crossings.py CONFIG FOLDER          (tabulate the runs already in FOLDER)
+
+Each run is signoff sim CONFIG BENCH --corner CORNER --samples 0 --out FOLDER/BENCH/CORNER, with its
+output in FOLDER/BENCH/CORNER.log and a line in FOLDER/runs.tsv. The verdict, figure and limit of each
+row come from the table.md that signoff sim leaves in the run's spec folder; this script judges nothing
+itself. It only names each row of that table, whose first column is the row's about text, from CONFIG.
+"""
 
 import argparse
+import concurrent.futures
 import csv
-import math
+import datetime
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-RUN_FIELDS = ["block", "bench", "corners", "date", "status", "command"]
-VALUE_FIELDS = ["row", "where", "value", "unit", "netlist"]
+RUN_FIELDS = ["block", "bench", "corner", "date", "status", "command"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RESULT_FIELDS = ["block", "bench", "corner", "row", "figure", "value", "unit", "where", "limit", "status", "note",
                  "date", "command"]
 
@@ -20,6 +31,7 @@ class CrossingsError(Exception):
 
 
 def load(path, root, seen=None):
+    """The [[spec]] rows of a configuration and the files it includes."""
     seen = set() if seen is None else seen
     if path.resolve() in seen:
         raise CrossingsError(f"{path} includes itself")
@@ -35,10 +47,41 @@ def load(path, root, seen=None):
     for name in [include] if isinstance(include, str) else include:
         rows += load(root / name, root, seen)
     for row in data.get("spec", []):
-        if "name" not in row or "figure" not in row or ("min" not in row and "max" not in row):
-            raise CrossingsError(f"{path}: a row needs a name, a figure and a bound")
+        if "name" not in row or "figure" not in row:
+            raise CrossingsError(f"{path}: a row needs a name and a figure")
         rows.append(row)
     return rows
+
+
+def parse_runs(text):
+    """BLOCK:BENCH:CORNER,CORNER words, one run for each corner."""
+    runs = []
+    for word in text.split():
+        parts = word.split(":")
+        if len(parts) != 3 or not all(parts):
+            raise CrossingsError(f"run {word!r} is not BLOCK:BENCH:CORNERS")
+        block, bench, corners = parts
+        runs += [(block, bench, corner) for corner in corners.split(",") if corner]
+    if not runs:
+        raise CrossingsError("no runs given")
+    return runs
+
+
+def simulate(config, folder, block, bench, corner):
+    out = folder / bench / corner
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(folder / bench / f"{corner}.log", "w") as log:
+        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+    return [block, bench, corner, datetime.date.today().isoformat(), str(status), " ".join(command)]
+
+
+def run_all(config, folder, runs, jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        lines = list(pool.map(lambda run: simulate(config, folder, *run), runs))
+    for block, bench, corner, *_ in lines:
+        print((folder / bench / f"{corner}.log").read_text(), end="")
+    (folder / "runs.tsv").write_text("".join("\t".join(line) + "\n" for line in lines))
 
 
 def read_runs(path):
@@ -52,117 +95,75 @@ def read_runs(path):
         if len(fields) != len(RUN_FIELDS):
             raise CrossingsError(f"{path}:{number} has {len(fields)} fields, not {len(RUN_FIELDS)}")
         run = dict(zip(RUN_FIELDS, fields))
-        if not re.fullmatch(r"\d{4}-\d\d-\d\d", run["date"]) or not run["status"].isdigit():
+        if not re.fullmatch(r"\d{4}-\d\d-\d\d", run["date"]) or not run["status"].lstrip("-").isdigit():
             raise CrossingsError(f"{path}:{number} needs a date and an exit status")
-        run["corners"] = run["corners"].split(",")
         runs.append(run)
     if not runs:
         raise CrossingsError(f"{path} lists no runs")
     return runs
 
 
-def read_values(path):
-    if not path.exists():
-        raise CrossingsError(f"{path} is missing")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != VALUE_FIELDS:
-            raise CrossingsError(f"{path} does not start with the header {','.join(VALUE_FIELDS)}")
-        values = []
-        for number, record in enumerate(reader, 2):
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise CrossingsError(f"{path}:{number} has no number for its value")
-            if not math.isfinite(value) or not record["where"]:
-                raise CrossingsError(f"{path}:{number} has no finite value or no corner")
-            values.append((record["row"], record["where"], value))
-    return values
+def read_table(path):
+    """The rows of a table.md that signoff sim wrote, as dicts keyed by its header."""
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if len(cells) < 2 or cells[0] != TABLE_HEADER or set("".join(cells[1])) - set("-: "):
+        raise CrossingsError(f"{path} does not start with the header {' | '.join(TABLE_HEADER)}")
+    records = []
+    for number, row in enumerate(cells[2:], 3):
+        if len(row) != len(TABLE_HEADER) or not row[0] or not row[-1]:
+            raise CrossingsError(f"{path}:{number} has not the {len(TABLE_HEADER)} cells of the header")
+        records.append(dict(zip(TABLE_HEADER, row)))
+    return records
 
 
-def read_log(path, bench):
-    """Figures and failures that signoff sim printed for each run of the bench."""
-    figures, notes = [], {}
-    if not path.exists():
-        return figures, notes
-    for line in path.read_text().splitlines():
-        if line.startswith("SIGNOFF ERROR"):
-            notes.setdefault("*", line.strip())
-        match = re.match(rf"{re.escape(bench)} (\S+(?: \w+=\S+)*): (.*)$", line)
-        if not match:
-            continue
-        where, text = match.groups()
-        pairs = re.findall(r"(\w+)=([^,\s]+)", text)
-        if not re.match(r"\w+=", text):
-            notes.setdefault(where.split()[0], text.strip())
-            continue
-        for name, word in pairs:
-            try:
-                value = float(word)
-            except ValueError:
-                continue
-            if math.isfinite(value):
-                figures.append((name, where, value))
-    return figures, notes
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "min" in row:
-        return f"at least {row['min']:g}{unit}"
-    return f"at most {row['max']:g}{unit}"
-
-
-def margin(row, value):
-    low = value - row["min"] if "min" in row else math.inf
-    high = row["max"] - value if "max" in row else math.inf
-    return min(low, high)
-
-
-def judge(rows, run, values, printed, notes):
-    bench = run["bench"]
-    results = []
-    for row in rows:
-        if row["figure"].split(".")[0] != bench or row.get("samples"):
-            continue
-        for corner in run["corners"]:
-            found = [(where, value) for name, where, value in values if name == row["name"] and where.split()[0] == corner]
-
-            # signoff writes no values for a row when any of its runs failed, but prints each run's figures
-            if not found:
-                figure = row["figure"].split(".", 1)[1]
-                found = [(where, value) for name, where, value in printed if name == figure and where.split()[0] == corner]
-            result = {"block": run["block"], "bench": bench, "corner": corner, "row": row["name"],
-                      "figure": row["figure"], "value": "", "unit": row.get("unit", ""), "where": "",
-                      "limit": limit_text(row), "status": "no figure", "note": "",
-                      "date": run["date"], "command": run["command"]}
-            if found:
-                where, value = min(found, key=lambda pair: margin(row, pair[1]))
-                status = "met" if margin(row, value) >= 0 else "missed"
-                result.update(value=f"{value:.4g}", where=" ".join(where.split()[1:]),
-                              status=status + (" (stretch)" if row.get("stretch") else ""))
-            else:
-                result["note"] = notes.get(corner, notes.get("*", f"exit status {run['status']}"))
-            results.append(result)
-    return results
+def why(log_path):
+    """The first line of a run's output that tells why a row has no figure."""
+    if not log_path.exists():
+        return f"{log_path} is missing"
+    for line in log_path.read_text().splitlines():
+        if re.search(r"not measured|SIGNOFF ERROR|\berror\b|[Tt]imestep too small", line):
+            return line.strip()
+    return ""
 
 
 def collect(config, folder, root):
     rows = load(config, root)
     results = []
     for run in read_runs(folder / "runs.tsv"):
-        printed, notes = read_log(folder / f"{run['bench']}.log", run["bench"])
+        bench, corner = run["bench"], run["corner"]
+        mine = [row for row in rows if row["figure"].split(".")[0] == bench and not row.get("samples")]
+        if not mine:
+            raise CrossingsError(f"no row of {config} judges bench {bench}")
+        by_about = {}
+        for row in mine:
+            by_about.setdefault(row.get("about", row["name"]), []).append(row)
+        base = {"block": run["block"], "bench": bench, "corner": corner, "value": "", "unit": "", "where": "",
+                "limit": "", "note": "", "date": run["date"], "command": run["command"]}
+        log = folder / bench / f"{corner}.log"
+        table = folder / bench / corner / "spec" / "table.md"
         try:
-            values = read_values(folder / run["bench"] / "spec" / "values.csv")
+            records = read_table(table) if table.exists() else []
         except CrossingsError as error:
-            values, printed = [], []
-            notes.setdefault("*", str(error))
-        bench_results = judge(rows, run, values, printed, notes)
-        if not bench_results:
-            raise CrossingsError(f"no row of {config} judges bench {run['bench']}")
-        results += bench_results
+            records = []
+            base["note"] = str(error)
+        judged = set()
+        for record in records:
+            named = by_about.get(record["Row"], [])
+            if len(named) != 1:
+                raise CrossingsError(f"{table}: row {record['Row']!r} names {len(named)} rows of bench {bench}")
+            row = named[0]
+            judged.add(row["name"])
+            result = dict(base, row=row["name"], figure=row["figure"], value=record["Worst"], unit=record["Unit"],
+                          where=" ".join(record["Where"].split()[1:]), limit=record["Limit"],
+                          status=record["Status"])
+            if not record["Worst"]:
+                result["note"] = why(log) or f"exit status {run['status']}"
+            results.append(result)
+        for row in mine:
+            if row["name"] not in judged:
+                note = base["note"] or why(log) or f"no verdict from signoff sim, exit status {run['status']}"
+                results.append(dict(base, row=row["name"], figure=row["figure"], status="no verdict", note=note))
     return results
 
 
@@ -178,12 +179,16 @@ def show(results):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("config", type=Path)
     parser.add_argument("folder", type=Path, help="the runs' folder, with runs.tsv and a folder for each bench")
+    parser.add_argument("--runs", help="run these first, as BLOCK:BENCH:CORNER,CORNER words")
+    parser.add_argument("--jobs", type=int, default=2, help="signoff sim runs at a time, one thread each")
     parser.add_argument("--root", type=Path, default=Path("."), help="the project's root, for includes")
     args = parser.parse_args()
     try:
+        if args.runs is not None:
+            run_all(args.config, args.folder, parse_runs(args.runs), args.jobs)
         results = collect(args.config, args.folder, args.root)
     except CrossingsError as error:
         sys.exit(f"crossings: {error}")
@@ -194,10 +199,11 @@ def main():
         writer.writerows(results)
     print(show(results))
 
-    missing = [result for result in results if result["status"] == "no figure"]
-    missed = [result for result in results if result["status"].startswith("missed")]
-    print(f"{len(results)} results: {len(missed)} missed, {len(missing)} without a figure")
-    if missing:
+    met = [result for result in results if result["status"].startswith("met")]
+    empty = [result for result in results if not result["value"]]
+    print(f"{len(results)} results: {len(met)} met, {len(results) - len(met) - len(empty)} not met, "
+          f"{len(empty)} without a figure")
+    if empty:
         sys.exit("crossings: some runs gave no figure")
 
 
