@@ -62,6 +62,11 @@ stops: $(SEQ) layout
 	$(PYTHON) scripts/stops.py --remedies "$(STOP_REMEDIES)" --corners "$(STOP_CORNERS)" \
 	    --phases $(STOP_PHASES) --first $(STOP_FIRST) --until $(STOP_UNTIL) --jobs $(STOP_JOBS)
 
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 unit: $(SEQ) $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q tests
 

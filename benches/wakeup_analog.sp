@@ -2,13 +2,14 @@ eggdoc wake-up of the analog stage with its control pins at the sequencer's time
 .include ../blocks/eggdoc_analog.spice
 
 * pd falls at 1 us, cancel_en rises 1.10 us and cancel_fast falls 4.60 us after it
+.param t_en=2.1u t_fast=5.6u
 vavdd avdd 0 pwl(0 0 0.4u {vdd})
 vvss vss 0 0
 vpd pdsrc 0 pwl(0 0 0.4u {vdd} 1u {vdd} 1.001u 0)
 xrpd pdsrc pd vss rsil w=2u l=13u
-ven ensrc 0 pwl(0 0 2.1u 0 2.101u {vdd})
+ven ensrc 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 xren ensrc cancel_en vss rsil w=2u l=13u
-vfast fastsrc 0 pwl(0 0 0.4u {vdd} 5.6u {vdd} 5.601u 0)
+vfast fastsrc 0 pwl(0 0 0.4u {vdd} {t_fast} {vdd} {t_fast+1n} 0)
 xrfast fastsrc cancel_fast vss rsil w=2u l=13u
 xcwpd pd vss cparasitic c=100f
 xcwen cancel_en vss cparasitic c=5f
@@ -45,8 +46,9 @@ xclp2 outp2 vss cap_cmim w=18.3u l=18.3u
 xcln2 outn2 vss cap_cmim w=18.3u l=18.3u
 
 .control
-save outp outn outp2 outn2 pd
+save outp outn outp2 outn2 pd cancel_en cancel_fast
 tran 1n 7u 0 10n
+wrdata wakeup_analog.txt v(outp)-v(outn) v(outp2)-v(outn2) v(pd) v(cancel_en) v(cancel_fast)
 
 let error = 1000*(v(outp)-v(outn)-v(outp2)+v(outn2))
 let size = abs(error)

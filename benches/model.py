@@ -1,0 +1,388 @@
+#!/usr/bin/env python3
+"""Model bench: extracts the real-number model's parameters from the transistors at the run's
+corner, runs the model with the sequencer's RTL, and compares its wake-up with the transistors'."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+
+INPUT_OFFSET_V = 0.020
+SATURATION_OFFSET_V = 0.100
+BAND_V = 0.010
+CODES = 4
+
+
+class BenchError(Exception):
+    pass
+
+
+# readers
+
+def read_columns(path, count):
+    """Rows of a wrdata or sample file as lists of floats, with count columns in each."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != count:
+            raise BenchError(f"{path.name}:{number}: {len(fields)} columns, expected {count}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path.name}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 2:
+        raise BenchError(f"{path.name} holds fewer than two rows")
+    return [list(column) for column in zip(*rows)]
+
+
+def read_printed(text, name):
+    matches = re.findall(rf"^{name} = ([-+0-9.eE]+)$", text, re.MULTILINE)
+    if len(matches) != 1:
+        raise BenchError(f"'{name}' printed {len(matches)} times by the RTL run")
+    return float(matches[0])
+
+
+# small-signal measurements
+
+def interpolate(xs, ys, x):
+    if not xs[0] <= x <= xs[-1]:
+        raise BenchError(f"{x:g} is outside the data ({xs[0]:g} to {xs[-1]:g})")
+    for index in range(1, len(xs)):
+        if xs[index] >= x:
+            x0, x1 = xs[index - 1], xs[index]
+            if x1 == x0:
+                return ys[index]
+            return ys[index - 1] + (ys[index] - ys[index - 1]) * (x - x0) / (x1 - x0)
+    return ys[-1]
+
+
+def level_db(freqs, magnitudes, freq):
+    logs = [math.log10(f) for f in freqs]
+    return interpolate(logs, magnitudes, math.log10(freq))
+
+
+def crossing_log(f0, m0, f1, m1, level):
+    fraction = (level - m0) / (m1 - m0)
+    return 10 ** (math.log10(f0) + fraction * (math.log10(f1) - math.log10(f0)))
+
+
+def upper_cutoff(freqs, magnitudes, reference_hz, reference_db):
+    """First fall through reference_db - 3 dB above reference_hz."""
+    level = reference_db - 3.0
+    for index in range(1, len(freqs)):
+        if freqs[index] <= reference_hz:
+            continue
+        if magnitudes[index - 1] >= level > magnitudes[index]:
+            return crossing_log(freqs[index - 1], magnitudes[index - 1], freqs[index], magnitudes[index], level)
+    raise BenchError(f"no upper -3 dB cutoff above {reference_hz:g} Hz")
+
+
+def lower_cutoff(freqs, magnitudes, reference_hz, reference_db):
+    """Last rise through reference_db - 3 dB below reference_hz."""
+    level = reference_db - 3.0
+    found = None
+    for index in range(1, len(freqs)):
+        if freqs[index] > reference_hz:
+            break
+        if magnitudes[index - 1] < level <= magnitudes[index]:
+            found = crossing_log(freqs[index - 1], magnitudes[index - 1], freqs[index], magnitudes[index], level)
+    if found is None:
+        raise BenchError(f"no lower -3 dB cutoff below {reference_hz:g} Hz")
+    return found
+
+
+def flat_band(freqs, magnitudes, low_hz, high_hz):
+    """Frequency and level of the largest gain between low_hz and high_hz."""
+    band = [(m, f) for f, m in zip(freqs, magnitudes) if low_hz <= f <= high_hz]
+    if not band:
+        raise BenchError(f"no points between {low_hz:g} and {high_hz:g} Hz")
+    magnitude, freq = max(band)
+    return freq, magnitude
+
+
+def pole_pair(cutoff_hz, drop_db):
+    """Natural frequency and quality factor of a pole pair with its -3 dB point at cutoff_hz and
+    drop_db below the midband at twice cutoff_hz, or (cutoff_hz, 0) for one pole where the drop is
+    that of one pole (7 dB) or less, or where the pair's second pole would lie beyond ten times
+    cutoff_hz."""
+    loss = 10 ** (drop_db / 10.0)
+    ratio = math.sqrt(max(loss - 5.0, 0.0) / 12.0)
+    if ratio < 0.01:
+        return cutoff_hz, 0.0
+    damping = (1.0 - ratio * ratio) / ratio + 2.0
+    if damping <= 0.0:
+        raise BenchError(f"no pole pair falls {drop_db:g} dB at twice its cutoff")
+    return cutoff_hz / math.sqrt(ratio), 1.0 / math.sqrt(damping)
+
+
+def pair_level_db(freq, natural_hz, quality):
+    """Level of a pole pair (or one pole where quality is 0) at freq, against its midband."""
+    x = freq / natural_hz
+    if quality == 0.0:
+        return -10.0 * math.log10(1.0 + x * x)
+    return -10.0 * math.log10((1.0 - x * x) ** 2 + (x / quality) ** 2)
+
+
+# transient measurements
+
+def mean_between(times, values, start, stop):
+    window = [v for t, v in zip(times, values) if start <= t <= stop]
+    if not window:
+        raise BenchError(f"no samples between {start:g} and {stop:g} s")
+    return sum(window) / len(window)
+
+
+def falling_time(times, values, level, after=0.0):
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        if values[index - 1] >= level > values[index]:
+            fraction = (values[index - 1] - level) / (values[index - 1] - values[index])
+            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    raise BenchError(f"no fall through {level:g} after {after:g} s")
+
+
+def rising_time(times, values, level, after=0.0):
+    return falling_time(times, [-v for v in values], -level, after)
+
+
+def steepest_fall(times, values, start, stop, span):
+    """Largest fall rate over any interval of at least span seconds between start and stop."""
+    points = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    best = None
+    first = 0
+    for last in range(len(points)):
+        while first < last and points[last][0] - points[first + 1][0] >= span:
+            first += 1
+        if points[last][0] - points[first][0] >= span:
+            rate = (points[first][1] - points[last][1]) / (points[last][0] - points[first][0])
+            best = rate if best is None else max(best, rate)
+    if best is None:
+        raise BenchError(f"fewer than two samples {span:g} s apart between {start:g} and {stop:g} s")
+    return best
+
+
+def linear_range(slope, omega, excess):
+    """Integrator input range V with slope = omega * V * tanh(excess / V), by bisection."""
+    if excess <= 0.0 or slope <= 0.0 or omega <= 0.0:
+        raise BenchError(f"cannot solve the integrator's range (slope {slope:g}, omega {omega:g}, excess {excess:g})")
+    if slope >= omega * excess:
+        raise BenchError(f"the cancel slope {slope:g} V/s is above the linear loop's {omega * excess:g} V/s")
+    low, high = 1e-6, 100.0
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if omega * middle * math.tanh(excess / middle) < slope:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def wakeup_time(times, errors, start, band):
+    """Time from start to the last moment the error is band or more; fails if it ends outside."""
+    if abs(errors[-1]) >= band:
+        raise BenchError(f"the error ends at {errors[-1] * 1e3:.3f} mV, outside {band * 1e3:g} mV")
+    last = None
+    for index in range(1, len(times)):
+        if abs(errors[index - 1]) >= band > abs(errors[index]):
+            a, b = abs(errors[index - 1]), abs(errors[index])
+            last = times[index - 1] + (a - band) / (a - b) * (times[index] - times[index - 1])
+    if last is None or last < start:
+        raise BenchError(f"the error is never {band * 1e3:g} mV or more after {start:g} s")
+    return last - start
+
+
+def error_percent(model, reference):
+    if reference <= 0.0:
+        raise BenchError(f"reference wake-up of {reference:g} s")
+    return 100.0 * abs(model - reference) / reference
+
+
+# simulations
+
+def compose(deck, out, params=None):
+    """The deck with the run's header and netlist, and eggdoc_analog from the project."""
+    lines = Path(deck).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".include ../blocks/"):
+            line = f".include {ROOT / 'blocks' / line.split('/')[-1]}"
+        if params and line.startswith(".param ") and line.split()[1].split("=")[0] in params:
+            line = ".param " + " ".join(f"{name}={value}" for name, value in params.items())
+        body.append(line)
+    if params and not any(line.startswith(".param " + next(iter(params))) for line in body):
+        raise BenchError(f"{Path(deck).name} has no .param line for {', '.join(params)}")
+    header = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    Path(out).write_text("\n".join(header + body) + "\n")
+
+
+def ngspice(deck, workdir):
+    log = Path(workdir) / (Path(deck).stem + ".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    for sign in ("timestep too small", "simulation(s) aborted", "Error:", "error:"):
+        if sign in text:
+            raise BenchError(f"{log.name}: ngspice reports '{sign}'")
+    if result.returncode != 0:
+        raise BenchError(f"{log.name}: ngspice exit {result.returncode}")
+
+
+def icarus(workdir, parameters):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_VERILOG
+    cells = (kit / "sg13g2_stdcell.v").read_text()
+    gate = re.search(r"^module sg13g2_lgcp_1 .*?^endmodule", cells, re.MULTILINE | re.DOTALL)
+    if not gate:
+        raise BenchError("no sg13g2_lgcp_1 in the kit's Verilog")
+    Path(workdir, "sg13g2_lgcp_1.v").write_text("`timescale 1ns/10ps\n" + gate.group(0) + "\n")
+    lines = [f"    defparam model_tb.stage.{name} = {value:.9g};" for name, value in parameters.items()]
+    lines.append(f"    defparam model_tb.VDD = {float(os.environ.get('SIGNOFF_VDD', '1.2')):.6g};")
+    Path(workdir, "model_parameters.sv").write_text("module model_parameters;\n" + "\n".join(lines) + "\nendmodule\n")
+
+    sources = [ROOT / "benches/model_tb.sv", ROOT / "rtl/eggdoc_model.sv", ROOT / "rtl/eggdoc_sequencer.sv",
+               Path(workdir, "sg13g2_lgcp_1.v"), kit / "sg13g2_udp.v", Path(workdir, "model_parameters.sv")]
+    compile_ = subprocess.run(["iverilog", "-g2012", "-gspecify", "-s", "model_tb", "-s", "model_parameters",
+                               "-o", "model_tb.vvp"] + [str(s) for s in sources],
+                              cwd=workdir, capture_output=True, text=True)
+    Path(workdir, "iverilog.log").write_text(compile_.stdout + compile_.stderr)
+    if compile_.returncode != 0:
+        raise BenchError("iverilog failed, see iverilog.log")
+    run = subprocess.run(["vvp", "-n", "model_tb.vvp"], cwd=workdir, capture_output=True, text=True)
+    Path(workdir, "vvp.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "$finish called" not in run.stdout:
+        raise BenchError("the RTL run did not finish, see vvp.log")
+    return run.stdout
+
+
+# extraction
+
+def extract(workdir):
+    parameters = {}
+    figures = {}
+
+    compose(ROOT / "benches/model_ac.sp", Path(workdir, "model_ac.sp"))
+    ngspice(Path(workdir, "model_ac.sp"), workdir)
+    gains = []
+    for code in range(CODES):
+        freqs, magnitudes = read_columns(Path(workdir, f"model_ac_code{code}.txt"), 2)
+        midband = level_db(freqs, magnitudes, 1e6)
+        cutoff = upper_cutoff(freqs, magnitudes, 1e6, midband)
+        drop = midband - level_db(freqs, magnitudes, 2 * cutoff)
+        gains.append(10 ** (midband / 20.0))
+        parameters[f"GAIN_{code}"] = gains[-1]
+        figures[f"gain_db_{code}"] = midband
+        figures[f"upper_cutoff_mhz_{code}"] = cutoff / 1e6
+        figures[f"upper_drop_db_{code}"] = drop
+        parameters[f"POLE_{code}_HZ"], parameters[f"Q_{code}"] = pole_pair(cutoff, drop)
+        if code == CODES - 1:
+            figures["lower_cutoff_slow_khz"] = lower_cutoff(freqs, magnitudes, 1e6, midband) / 1e3
+
+    freqs, magnitudes = read_columns(Path(workdir, "model_ac_fast.txt"), 2)
+    flat_hz, flat_db = flat_band(freqs, magnitudes, 1e6, 10e6)
+    parameters["CUTOFF_FAST_HZ"] = lower_cutoff(freqs, magnitudes, flat_hz, flat_db)
+    parameters["CUTOFF_SLOW_HZ"] = figures["lower_cutoff_slow_khz"] * 1e3
+    figures["lower_cutoff_fast_khz"] = parameters["CUTOFF_FAST_HZ"] / 1e3
+
+    compose(ROOT / "benches/model_params.sp", Path(workdir, "model_params.sp"))
+    ngspice(Path(workdir, "model_params.sp"), workdir)
+    columns = read_columns(Path(workdir, "model_params.txt"), 6)
+    times, vod, pd = columns[0], columns[1], columns[3]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    pd_fall = falling_time(times, pd, vdd / 2, after=0.9e-6)
+
+    # held output, with the sign of the stage
+    held = mean_between(times, vod, 2.3e-6, 2.5e-6)
+    sign = 1.0 if held > 0 else -1.0
+    signed = [sign * v for v in vod]
+    figures["held_output_mv"] = 1e3 * held
+    figures["dc_gain"] = held / INPUT_OFFSET_V
+    half = rising_time(times, signed, abs(held) / 2, after=pd_fall)
+    pole_lag = 1.0 / (2 * math.pi * parameters["POLE_3_HZ"])
+    parameters["BIAS_DELAY_NS"] = max(0.0, (half - pd_fall - pole_lag) * 1e9)
+
+    # residuals in each mode, and the step between them
+    fast = mean_between(times, vod, 4.8e-6, 5.0e-6)
+    slow = mean_between(times, vod, 5.8e-6, 6.0e-6)
+    parameters["RESIDUAL_FAST_V"] = fast
+    parameters["RESIDUAL_SLOW_V"] = slow
+    figures["mode_step_mv"] = 1e3 * (slow - fast)
+
+    # slew of the correction from the held output, and the input range of the integrator
+    slope = steepest_fall(times, signed, 2.5e-6, 3.5e-6, 20e-9)
+    omega = 2 * math.pi * parameters["CUTOFF_FAST_HZ"]
+    parameters["LINEAR_RANGE_V"] = linear_range(slope, omega, abs(held) - sign * fast)
+    figures["cancel_slew_v_per_us"] = slope / 1e6
+
+    # current limit, from the output left over at 100 mV of input offset
+    saturated = mean_between(times, vod, 7.8e-6, 8.0e-6)
+    correction = figures["dc_gain"] * SATURATION_OFFSET_V - saturated
+    if abs(saturated) < 2 * BAND_V:
+        raise BenchError(f"the injector is not at its limit at {SATURATION_OFFSET_V * 1e3:g} mV of input offset")
+    parameters["CORRECTION_MAX_V"] = abs(correction)
+    figures["correction_max_mv"] = 1e3 * abs(correction) / figures["dc_gain"]
+
+    return parameters, figures
+
+
+def transistor_wakeup(workdir, en_rise, fast_fall):
+    compose(ROOT / "benches/wakeup_analog.sp", Path(workdir, "wakeup_analog.sp"),
+            params={"t_en": f"{en_rise:.4g}", "t_fast": f"{fast_fall:.4g}"})
+    ngspice(Path(workdir, "wakeup_analog.sp"), workdir)
+    columns = read_columns(Path(workdir, "wakeup_analog.txt"), 10)
+    times, vod, reference, pd = columns[0], columns[1], columns[3], columns[5]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    pd_fall = falling_time(times, pd, vdd / 2, after=0.9e-6)
+    errors = [v - r for v, r in zip(vod, reference)]
+    return wakeup_time(times, errors, pd_fall, BAND_V)
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model")
+    workdir.mkdir(parents=True, exist_ok=True)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set: run the bench through signoff")
+
+    parameters, figures = extract(workdir)
+
+    printed = icarus(workdir, parameters)
+    pd_fall = read_printed(printed, "pd_fall_ns") * 1e-9
+    en_rise = read_printed(printed, "cancel_en_rise_ns") * 1e-9
+    fast_fall = read_printed(printed, "cancel_fast_fall_ns") * 1e-9
+    times, vod = read_columns(Path(workdir, "model_wakeup.txt"), 2)
+    times = [t * 1e-9 for t in times]
+    errors = [v - parameters["RESIDUAL_SLOW_V"] for v in vod]
+    model = wakeup_time(times, errors, pd_fall, BAND_V)
+
+    transistors = transistor_wakeup(workdir, en_rise, fast_fall)
+
+    for name, value in figures.items():
+        print(f"model_{name} = {value:.6g}")
+    for code in range(CODES):
+        print(f"model_pole_mhz_{code} = {parameters[f'POLE_{code}_HZ'] / 1e6:.6g}")
+        print(f"model_q_{code} = {parameters[f'Q_{code}']:.6g}")
+    print(f"model_bias_delay_ns = {parameters['BIAS_DELAY_NS']:.6g}")
+    print(f"model_linear_range_mv = {parameters['LINEAR_RANGE_V'] * 1e3:.6g}")
+    print(f"cancel_en_us = {(en_rise - pd_fall) * 1e6:.6g}")
+    print(f"cancel_fast_us = {(fast_fall - pd_fall) * 1e6:.6g}")
+    print(f"model_wakeup_us = {model * 1e6:.6g}")
+    print(f"transistor_wakeup_us = {transistors * 1e6:.6g}")
+    print(f"wakeup_error_pct = {error_percent(model, transistors):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

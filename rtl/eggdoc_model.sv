@@ -1,0 +1,144 @@
+`timescale 1ns / 1ps
+
+// Real-number model of eggdoc_analog. Differential voltages are in volts, outputs sit around vcm.
+// The defaults are the typical corner's parameters; the model bench overrides them with those that
+// it extracts from the transistors at its own corner.
+module eggdoc_model #(
+    // closed-loop gain of codes 0 to 3
+    parameter real GAIN_0 = 1.0,
+    parameter real GAIN_1 = 2.0,
+    parameter real GAIN_2 = 4.0,
+    parameter real GAIN_3 = 7.94,
+
+    // upper poles of codes 0 to 3: a pair with natural frequency POLE and quality factor Q, or
+    // one real pole at POLE where Q is 0
+    parameter real POLE_0_HZ = 27e6,
+    parameter real POLE_1_HZ = 31e6,
+    parameter real POLE_2_HZ = 36e6,
+    parameter real POLE_3_HZ = 40e6,
+    parameter real Q_0 = 0.0,
+    parameter real Q_1 = 0.0,
+    parameter real Q_2 = 0.0,
+    parameter real Q_3 = 0.0,
+
+    // canceller loop at 18 dB: lower cutoff in each mode
+    parameter real CUTOFF_FAST_HZ = 500e3,
+    parameter real CUTOFF_SLOW_HZ = 10e3,
+
+    // integrator input range, output-referred: beyond it the pair's tail current limits Coc's slew
+    parameter real LINEAR_RANGE_V = 0.1,
+
+    // injector current limit, as output-referred correction at 18 dB
+    parameter real CORRECTION_MAX_V = 0.43,
+
+    // settled output at 18 dB with 20 mV of input offset
+    parameter real RESIDUAL_FAST_V = 0.0,
+    parameter real RESIDUAL_SLOW_V = 0.0,
+
+    // bias start-up, from pd falling to the stage's output at half its final value
+    parameter real BIAS_DELAY_NS = 200.0,
+
+    parameter real AVDD_MIN_V = 1.0,
+    parameter real STEP_NS = 0.1
+) (
+    input  real  avdd,
+    input  real  vss,
+    input  logic pd,
+    input  logic cancel_en,
+    input  logic cancel_fast,
+    input  real  inp,
+    input  real  inn,
+    output real  outp,
+    output real  outn,
+    input  real  vcm,
+    input  logic g0,
+    input  logic g1
+);
+
+    localparam real PI = 3.141592653589793;
+    localparam real STEP_S = STEP_NS * 1e-9;
+
+    // the correction is injected inside the opamp, so it sees the noise gain 1 + A
+    localparam real NOISE_GAIN_18 = 1.0 + GAIN_3;
+    localparam real RATE_FAST = 2.0 * PI * CUTOFF_FAST_HZ / NOISE_GAIN_18;
+    localparam real RATE_SLOW = 2.0 * PI * CUTOFF_SLOW_HZ / NOISE_GAIN_18;
+    localparam real INJECTOR_MAX = CORRECTION_MAX_V / NOISE_GAIN_18;
+    localparam real MODE_STEP_V = RESIDUAL_SLOW_V - RESIDUAL_FAST_V;
+
+    real gain;
+    real pole_hz;
+    real quality;
+    real omega;
+    real vod;             // differential output
+    real vod_rate;
+    real correction;      // opamp-input-referred correction, set by Coc
+    real target;
+    real rate;
+    real residual;
+    real slope;
+    real pd_fall_ns;
+    logic awake;
+    logic was_fast;
+
+    always @* begin
+        case ({g1, g0})
+            2'd0: begin gain = GAIN_0; pole_hz = POLE_0_HZ; quality = Q_0; end
+            2'd1: begin gain = GAIN_1; pole_hz = POLE_1_HZ; quality = Q_1; end
+            2'd2: begin gain = GAIN_2; pole_hz = POLE_2_HZ; quality = Q_2; end
+            default: begin gain = GAIN_3; pole_hz = POLE_3_HZ; quality = Q_3; end
+        endcase
+    end
+
+    function automatic real tanh(input real x);
+        real e;
+        e = $exp(-2.0 * ((x < 0.0) ? -x : x));
+        return ((x < 0.0) ? -1.0 : 1.0) * (1.0 - e) / (1.0 + e);
+    endfunction
+
+    initial begin
+        vod = 0.0;
+        vod_rate = 0.0;
+        correction = 0.0;
+        pd_fall_ns = 0.0;
+        awake = 1'b0;
+        was_fast = 1'b1;
+    end
+
+    // bias
+    always @(negedge pd) pd_fall_ns = $realtime;
+
+    always #(STEP_NS) begin
+        awake = (pd === 1'b0) && (avdd - vss >= AVDD_MIN_V) && ($realtime - pd_fall_ns >= BIAS_DELAY_NS);
+
+        // canceller: Coc held at neutral until cancel_en, then a Gm-C integrator on the output
+        if (!awake || cancel_en !== 1'b1) begin
+            correction = 0.0;
+        end else begin
+            rate = (cancel_fast === 1'b1) ? RATE_FAST : RATE_SLOW;
+            residual = (cancel_fast === 1'b1) ? RESIDUAL_FAST_V : RESIDUAL_SLOW_V;
+            slope = rate * LINEAR_RANGE_V * tanh((vod - residual) / LINEAR_RANGE_V);
+            correction = correction + slope * STEP_S;
+
+            // charge that the mode switch leaves on Coc
+            if (was_fast && cancel_fast !== 1'b1) correction = correction - MODE_STEP_V / (1.0 + gain);
+
+            if (correction > INJECTOR_MAX) correction = INJECTOR_MAX;
+            if (correction < -INJECTOR_MAX) correction = -INJECTOR_MAX;
+        end
+        was_fast = (cancel_fast === 1'b1);
+
+        // amplifier
+        target = awake ? gain * (inp - inn) - (1.0 + gain) * correction : 0.0;
+        omega = 2.0 * PI * pole_hz;
+        if (quality > 0.0) begin
+            vod_rate = vod_rate + (omega * omega * (target - vod) - omega / quality * vod_rate) * STEP_S;
+            vod = vod + vod_rate * STEP_S;
+        end else begin
+            vod = vod + (target - vod) * (1.0 - $exp(-omega * STEP_S));
+        end
+    end
+
+    assign outp = vcm + vod / 2.0;
+    assign outn = vcm - vod / 2.0;
+
+endmodule

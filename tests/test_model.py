@@ -1,0 +1,185 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model  # noqa: E402
+from model import BenchError  # noqa: E402
+
+
+def grid(start, stop, per_decade=40):
+    count = int(round(per_decade * math.log10(stop / start)))
+    return [start * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def band_pass_db(freqs, gain_db, low_hz, high_hz):
+    return [gain_db - 10 * math.log10(1 + (low_hz / f) ** 2) - 10 * math.log10(1 + (f / high_hz) ** 2)
+            for f in freqs]
+
+
+# small-signal
+
+def test_cutoffs_of_a_band_pass():
+    freqs = grid(100, 1e9)
+    magnitudes = band_pass_db(freqs, 18.0, 10e3, 40e6)
+    midband = model.level_db(freqs, magnitudes, 1e6)
+    assert midband == pytest.approx(18.0, abs=0.01)
+    assert model.upper_cutoff(freqs, magnitudes, 1e6, midband) == pytest.approx(40e6, rel=0.01)
+    assert model.lower_cutoff(freqs, magnitudes, 1e6, midband) == pytest.approx(10e3, rel=0.01)
+
+
+def test_cutoff_missing_fails():
+    freqs = grid(1e3, 1e6)
+    magnitudes = band_pass_db(freqs, 0.0, 1.0, 1e9)
+    with pytest.raises(BenchError):
+        model.upper_cutoff(freqs, magnitudes, 1e4, 0.0)
+    with pytest.raises(BenchError):
+        model.lower_cutoff(freqs, magnitudes, 1e4, 0.0)
+
+
+def test_flat_band_takes_the_largest_gain_in_either_order():
+    assert model.flat_band([1e6, 2e6, 4e6], [10.0, 12.0, 11.0], 1e6, 1e7) == (2e6, 12.0)
+    assert model.flat_band([1e6, 2e6, 4e6], [12.0, 10.0, 11.0], 1e6, 1e7) == (1e6, 12.0)
+    with pytest.raises(BenchError):
+        model.flat_band([1e6], [0.0], 2e6, 3e6)
+
+
+@pytest.mark.parametrize("natural_hz, quality", [(40e6, 0.73), (100e6, 0.27), (30e6, 1.2)])
+def test_pole_pair_round_trip(natural_hz, quality):
+    freqs = grid(1e5, 1e9, 200)
+    magnitudes = [model.pair_level_db(f, natural_hz, quality) for f in freqs]
+    cutoff = model.upper_cutoff(freqs, magnitudes, 1e5, 0.0)
+    drop = -model.level_db(freqs, magnitudes, 2 * cutoff)
+    fitted_hz, fitted_quality = model.pole_pair(cutoff, drop)
+    assert fitted_hz == pytest.approx(natural_hz, rel=0.1)
+    assert fitted_quality == pytest.approx(quality, rel=0.1)
+    for freq in (cutoff, 2 * cutoff, 4 * cutoff):
+        assert model.pair_level_db(freq, fitted_hz, fitted_quality) == pytest.approx(
+            model.pair_level_db(freq, natural_hz, quality), abs=0.1)
+
+
+def test_one_pole_where_the_drop_is_that_of_one_pole():
+    assert model.pole_pair(30e6, 10 * math.log10(5.0)) == (30e6, 0.0)
+    assert model.pole_pair(30e6, 10 * math.log10(5.0) + 1e-4) == (30e6, 0.0)
+    assert model.pole_pair(30e6, 6.0) == (30e6, 0.0)
+    assert model.pair_level_db(30e6, 30e6, 0.0) == pytest.approx(-3.0103, abs=1e-3)
+
+
+# transient
+
+def test_edges_and_their_direction():
+    times = [0.0, 1.0, 2.0, 3.0]
+    falling = [1.0, 1.0, 0.0, 0.0]
+    assert model.falling_time(times, falling, 0.25) == pytest.approx(1.75)
+    assert model.rising_time(times, [1 - v for v in falling], 0.25) == pytest.approx(1.25)
+    with pytest.raises(BenchError):
+        model.falling_time(times, [1 - v for v in falling], 0.5)
+    with pytest.raises(BenchError):
+        model.falling_time(times, falling, 0.5, after=2.5)
+
+
+def test_mean_between():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert model.mean_between(times, [1.0, 2.0, 4.0, 8.0], 1.0, 2.0) == pytest.approx(3.0)
+    with pytest.raises(BenchError):
+        model.mean_between(times, [0.0] * 4, 5.0, 6.0)
+
+
+def test_steepest_fall_picks_the_steeper_ramp_in_either_order():
+    times = [index * 1e-9 for index in range(200)]
+    slow_then_fast = [-1e5 * t if t < 100e-9 else -1e-2 - 2e5 * (t - 100e-9) for t in times]
+    fast_then_slow = [-2e5 * t if t < 100e-9 else -2e-2 - 1e5 * (t - 100e-9) for t in times]
+    assert model.steepest_fall(times, slow_then_fast, 0, 1, 20e-9) == pytest.approx(2e5, rel=1e-6)
+    assert model.steepest_fall(times, fast_then_slow, 0, 1, 20e-9) == pytest.approx(2e5, rel=1e-6)
+    rising = [1e5 * t for t in times]
+    assert model.steepest_fall(times, rising, 0, 1, 20e-9) == pytest.approx(-1e5, rel=1e-6)
+    with pytest.raises(BenchError):
+        model.steepest_fall(times, rising, 0, 10e-9, 20e-9)
+
+
+def test_linear_range_round_trip():
+    omega = 2 * math.pi * 600e3
+    slope = omega * 0.07 * math.tanh(0.15 / 0.07)
+    assert model.linear_range(slope, omega, 0.15) == pytest.approx(0.07, rel=1e-4)
+    with pytest.raises(BenchError):
+        model.linear_range(omega * 0.16, omega, 0.15)
+    with pytest.raises(BenchError):
+        model.linear_range(-slope, omega, 0.15)
+
+
+def exponential(sign, tau=0.3e-6, start=1e-6, height=0.159):
+    times = [index * 1e-9 for index in range(7000)]
+    return times, [sign * height * math.exp(-(t - start) / tau) if t >= start else sign * height for t in times]
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_wakeup_time_of_an_exponential(sign):
+    times, errors = exponential(sign)
+    expected = 0.3e-6 * math.log(0.159 / 0.010)
+    assert model.wakeup_time(times, errors, 1e-6, 0.010) == pytest.approx(expected, rel=1e-3)
+    assert model.wakeup_time(times, errors, 0.5e-6, 0.010) == pytest.approx(expected + 0.5e-6, rel=1e-3)
+
+
+def test_wakeup_time_fails_outside_the_band_or_never_out():
+    times, errors = exponential(1.0, tau=10e-6)
+    with pytest.raises(BenchError):
+        model.wakeup_time(times, errors, 1e-6, 0.010)
+    times, errors = exponential(1.0, height=0.005)
+    with pytest.raises(BenchError):
+        model.wakeup_time(times, errors, 1e-6, 0.010)
+
+
+def test_error_percent_is_against_the_transistors():
+    assert model.error_percent(1.1e-6, 1.0e-6) == pytest.approx(10.0)
+    assert model.error_percent(1.0e-6, 1.1e-6) == pytest.approx(9.0909, rel=1e-4)
+    with pytest.raises(BenchError):
+        model.error_percent(1.0e-6, 0.0)
+
+
+# readers
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" 1.0e-9  2.5\n 2.0e-9 -3.5\n\n")
+    assert model.read_columns(path, 2) == [[1e-9, 2e-9], [2.5, -3.5]]
+
+
+@pytest.mark.parametrize("text", ["1.0 2.0\n2.0 nan-ish\n", "1.0 2.0\n2.0\n", "1.0 2.0\n", ""])
+def test_read_columns_garbled_fails(tmp_path, text):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        model.read_columns(path, 2)
+
+
+def test_read_columns_missing_fails(tmp_path):
+    with pytest.raises(BenchError):
+        model.read_columns(tmp_path / "absent.txt", 2)
+
+
+def test_read_printed():
+    text = "pd_fall_ns = 1000.000\ncancel_en_rise_ns = 2075.000\n"
+    assert model.read_printed(text, "cancel_en_rise_ns") == pytest.approx(2075.0)
+    with pytest.raises(BenchError):
+        model.read_printed(text, "cancel_fast_fall_ns")
+    with pytest.raises(BenchError):
+        model.read_printed(text + text, "pd_fall_ns")
+
+
+def test_compose_sets_the_times_and_includes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include ../blocks/eggdoc_analog.spice\n.param t_en=2.1u t_fast=5.6u\n.end\n")
+    model.compose(deck, tmp_path / "out.sp", params={"t_en": "2.075e-06", "t_fast": "5.575e-06"})
+    lines = (tmp_path / "out.sp").read_text().splitlines()
+    assert lines[:3] == ["title", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".param t_en=2.075e-06 t_fast=5.575e-06" in lines
+    assert lines[3].endswith("/blocks/eggdoc_analog.spice") and not lines[3].startswith(".include ..")
+
+    deck.write_text("title\n.param other=1\n.end\n")
+    with pytest.raises(BenchError):
+        model.compose(deck, tmp_path / "out.sp", params={"t_en": "1e-6"})
