@@ -156,13 +156,13 @@ Findings of the review of the drawn-core plan
    * - D2
      - A fault planted in a drawn block's schematic alone never reaches the extraction.
      - Major
-     - The planted Miller-capacitor fault changes the layout script and the opamp netlist together and is built with ``make layout``. The planted gain-bank fault touches a block that stays schematic, and the layout fault (one input-pair unit on the wrong side) touches the layout script alone.
-     - Faults of ``signoff/eggdoc.toml`` (rows vg_stability and gain) and of ``signoff/eggdoc_core.toml`` (lvs).
+     - The planted Miller-capacitor and canceller faults change the layout script and the block's netlist together and are built with ``make layout``. The canceller fault leaves the canceller never fast, which no locked row sees, so the project's row lower_cutoff_fast holds the fast-mode cutoff inside 300 kHz to 1 MHz. The model bench prints the same cutoff among its parameters. The planted gain-bank fault touches a block that stays schematic, and the layout fault (one input-pair unit on the wrong side) touches the layout script alone.
+     - Faults of ``signoff/eggdoc.toml`` (rows vg_stability, lower_cutoff_fast and gain) and of ``signoff/eggdoc_core.toml`` (lvs).
    * - D3
      - The model's own transistor wake-ups would break the 30-minute aim.
      - Major
-     - wakeup_analog has no kit cells and runs in about 6 s a corner.
-     - Row wakeup_analog. The model bench is not built yet.
+     - The model bench's transistor reference is the deck of wakeup_analog, which has no kit cells, with cancel_en and cancel_fast at the times of the RTL run. It runs in about a minute a corner, and the whole model bench in about two.
+     - Rows wakeup_analog and model_agreement.
    * - D4
      - The stability rows would be judged on a netlist with neither extraction nor wire loads.
      - Major
