@@ -36,22 +36,23 @@ print vos_mv
 
 * slow mode, +20 and -20 mv of input offset
 * ngspice now and then lands a swept point on a spurious solution after its stepping fails, so each
-* figure is the mean of the middle three of the five points from 19 to 21 mv, which drops one such point
-dc vdiff 0 21m 0.5m
-let near = 1000*(v(outp)-v(outn))[38,42]
+* figure is the mean of the middle three of the five points from 18 to 22 mv, which drops one such point.
+* steps of 1 mv fall back less often than steps of 0.5 mv, and take two thirds of the time
+dc vdiff 0 22m 1m
+let near = 1000*(v(outp)-v(outn))[18,22]
 let residual_pos_mv = (5*mean(near) - vecmax(near) - vecmin(near))/3
 print residual_pos_mv
 set slow = "$&residual_pos_mv"
-dc vdiff 0 -21m -0.5m
-let near = 1000*(v(outp)-v(outn))[38,42]
+dc vdiff 0 -22m -1m
+let near = 1000*(v(outp)-v(outn))[18,22]
 let residual_neg_mv = (5*mean(near) - vecmax(near) - vecmin(near))/3
 print residual_neg_mv
 
 * fast mode at the same +20 mV
 alterparam fast=1
 reset
-dc vdiff 0 21m 0.5m
-let near = 1000*(v(outp)-v(outn))[38,42]
+dc vdiff 0 22m 1m
+let near = 1000*(v(outp)-v(outn))[18,22]
 let fast_mv = (5*mean(near) - vecmax(near) - vecmin(near))/3
 let mode_step_mv = $slow - fast_mv
 print mode_step_mv

@@ -6,3 +6,5 @@ The offset bench sweeps a differential source from 0 to ±100 mV, so that each o
 More Newton iterations on each point (`itl2=500`) left the fallback in place. Steps of 0.1 mV in place of 0.5 mV made it more frequent (5 runs of 51 at tt against 1).
 
 The range is now taken at the last crossing of ±10 mV, which equals the first on a monotonic curve and passes over such a lone point. The fallback itself is listed as pending.
+
+Steps of 1 mV from 0 to ±22 mV, with the figures taken as the mean of the middle three points from 18 to 22 mV, made the fallback less frequent. Over the typical corner and 12 mismatch samples on the extracted core (`signoff sim signoff/eggdoc.toml offset --corner tt --samples 12 -j 2`, 2026-12-24), ngspice reported source stepping or a transient operating point in 4 runs of 13 with 1 mV steps against 6 with 0.5 mV steps, and the 13 runs took 9 min 39 s of CPU against 14 min 24 s. Each figure moved by 0.025 mV at most. The offset bench now uses 1 mV steps. The fallback remains, and stays pending.
