@@ -62,6 +62,12 @@ stops: $(SEQ) layout
 	$(PYTHON) scripts/stops.py --remedies "$(STOP_REMEDIES)" --corners "$(STOP_CORNERS)" \
 	    --phases $(STOP_PHASES) --first $(STOP_FIRST) --until $(STOP_UNTIL) --jobs $(STOP_JOBS)
 
+# records too long for the transistors, on the model with the parameters that its bench extracts at
+# each corner; writes doc/model_records.rst
+.PHONY: model-records
+model-records: layout
+	$(PYTHON) scripts/model_records.py --fresh
+
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow
 flow:

@@ -238,13 +238,24 @@ def ngspice(deck, workdir):
         raise BenchError(f"{log.name}: ngspice exit {result.returncode}")
 
 
-def icarus(workdir, parameters):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_VERILOG
-    cells = (kit / "sg13g2_stdcell.v").read_text()
+def kit_verilog():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_VERILOG
+
+
+def write_clock_gate(workdir):
+    """The kit's clock gate alone, since Icarus cannot read the specify blocks of the other cells."""
+    cells = (kit_verilog() / "sg13g2_stdcell.v").read_text()
     gate = re.search(r"^module sg13g2_lgcp_1 .*?^endmodule", cells, re.MULTILINE | re.DOTALL)
     if not gate:
         raise BenchError("no sg13g2_lgcp_1 in the kit's Verilog")
-    Path(workdir, "sg13g2_lgcp_1.v").write_text("`timescale 1ns/10ps\n" + gate.group(0) + "\n")
+    path = Path(workdir, "sg13g2_lgcp_1.v")
+    path.write_text("`timescale 1ns/10ps\n" + gate.group(0) + "\n")
+    return path
+
+
+def icarus(workdir, parameters):
+    kit = kit_verilog()
+    write_clock_gate(workdir)
     lines = [f"    defparam model_tb.stage.{name} = {value:.9g};" for name, value in parameters.items()]
     lines.append(f"    defparam model_tb.VDD = {float(os.environ.get('SIGNOFF_VDD', '1.2')):.6g};")
     Path(workdir, "model_parameters.sv").write_text("module model_parameters;\n" + "\n".join(lines) + "\nendmodule\n")
@@ -287,9 +298,13 @@ def extract(workdir):
         if code == CODES - 1:
             figures["lower_cutoff_slow_khz"] = lower_cutoff(freqs, magnitudes, 1e6, midband) / 1e3
 
+    # the fast loop peaks by about 1.7 dB near 2 MHz, which the model's one-pole loop does not have;
+    # its cutoff is taken against that peak, which matches the transistors' settling, and not against
+    # the slow passband as in row lower_cutoff_fast
     freqs, magnitudes = read_columns(Path(workdir, "model_ac_fast.txt"), 2)
-    flat_hz, flat_db = flat_band(freqs, magnitudes, 1e6, 10e6)
-    parameters["CUTOFF_FAST_HZ"] = lower_cutoff(freqs, magnitudes, flat_hz, flat_db)
+    peak_hz, peak_db = flat_band(freqs, magnitudes, 1e6, 10e6)
+    parameters["CUTOFF_FAST_HZ"] = lower_cutoff(freqs, magnitudes, peak_hz, peak_db)
+    figures["fast_peaking_db"] = peak_db - figures["gain_db_3"]
     parameters["CUTOFF_SLOW_HZ"] = figures["lower_cutoff_slow_khz"] * 1e3
     figures["lower_cutoff_fast_khz"] = parameters["CUTOFF_FAST_HZ"] / 1e3
 
@@ -363,6 +378,7 @@ def main():
     times = [t * 1e-9 for t in times]
     errors = [v - parameters["RESIDUAL_SLOW_V"] for v in vod]
     model = wakeup_time(times, errors, pd_fall, BAND_V)
+    model_error = interpolate(times, errors, pd_fall + 6e-6)
 
     transistors = transistor_wakeup(workdir, en_rise, fast_fall)
 
@@ -373,6 +389,9 @@ def main():
         print(f"model_q_{code} = {parameters[f'Q_{code}']:.6g}")
     print(f"model_bias_delay_ns = {parameters['BIAS_DELAY_NS']:.6g}")
     print(f"model_linear_range_mv = {parameters['LINEAR_RANGE_V'] * 1e3:.6g}")
+    print(f"model_residual_fast_mv = {parameters['RESIDUAL_FAST_V'] * 1e3:.6g}")
+    print(f"model_residual_slow_mv = {parameters['RESIDUAL_SLOW_V'] * 1e3:.6g}")
+    print(f"model_wakeup_error_mv = {abs(model_error) * 1e3:.6g}")
     print(f"cancel_en_us = {(en_rise - pd_fall) * 1e6:.6g}")
     print(f"cancel_fast_us = {(fast_fall - pd_fall) * 1e6:.6g}")
     print(f"model_wakeup_us = {model * 1e6:.6g}")

@@ -21,14 +21,14 @@ module eggdoc_model #(
     parameter real Q_2 = 0.0,
     parameter real Q_3 = 0.0,
 
-    // canceller loop at 18 dB: lower cutoff in each mode
+    // canceller loop: lower cutoff in each mode
     parameter real CUTOFF_FAST_HZ = 500e3,
     parameter real CUTOFF_SLOW_HZ = 10e3,
 
     // integrator input range, output-referred: beyond it the pair's tail current limits Coc's slew
     parameter real LINEAR_RANGE_V = 0.1,
 
-    // injector current limit, as output-referred correction at 18 dB
+    // injector current limit, as output-referred correction
     parameter real CORRECTION_MAX_V = 0.43,
 
     // settled output at 18 dB with 20 mV of input offset
@@ -58,11 +58,12 @@ module eggdoc_model #(
     localparam real PI = 3.141592653589793;
     localparam real STEP_S = STEP_NS * 1e-9;
 
-    // the correction is injected inside the opamp, so it sees the noise gain 1 + A
-    localparam real NOISE_GAIN_18 = 1.0 + GAIN_3;
-    localparam real RATE_FAST = 2.0 * PI * CUTOFF_FAST_HZ / NOISE_GAIN_18;
-    localparam real RATE_SLOW = 2.0 * PI * CUTOFF_SLOW_HZ / NOISE_GAIN_18;
-    localparam real INJECTOR_MAX = CORRECTION_MAX_V / NOISE_GAIN_18;
+    // the correction is injected inside the opamp, so it reaches the output through the noise gain,
+    // which the gain bank's shunt arms hold at 9 for every code
+    localparam real NOISE_GAIN = 9.0;
+    localparam real RATE_FAST = 2.0 * PI * CUTOFF_FAST_HZ / NOISE_GAIN;
+    localparam real RATE_SLOW = 2.0 * PI * CUTOFF_SLOW_HZ / NOISE_GAIN;
+    localparam real INJECTOR_MAX = CORRECTION_MAX_V / NOISE_GAIN;
     localparam real MODE_STEP_V = RESIDUAL_SLOW_V - RESIDUAL_FAST_V;
 
     real gain;
@@ -120,7 +121,7 @@ module eggdoc_model #(
             correction = correction + slope * STEP_S;
 
             // charge that the mode switch leaves on Coc
-            if (was_fast && cancel_fast !== 1'b1) correction = correction - MODE_STEP_V / (1.0 + gain);
+            if (was_fast && cancel_fast !== 1'b1) correction = correction - MODE_STEP_V / NOISE_GAIN;
 
             if (correction > INJECTOR_MAX) correction = INJECTOR_MAX;
             if (correction < -INJECTOR_MAX) correction = -INJECTOR_MAX;
@@ -128,7 +129,7 @@ module eggdoc_model #(
         was_fast = (cancel_fast === 1'b1);
 
         // amplifier
-        target = awake ? gain * (inp - inn) - (1.0 + gain) * correction : 0.0;
+        target = awake ? gain * (inp - inn) - NOISE_GAIN * correction : 0.0;
         omega = 2.0 * PI * pole_hz;
         if (quality > 0.0) begin
             vod_rate = vod_rate + (omega * omega * (target - vod) - omega / quality * vod_rate) * STEP_S;
