@@ -1,4 +1,4 @@
-eggdoc offset and mode step at 18 dB
+eggdoc output offset at 18 dB, canceller settled in slow mode
 .include ../blocks/eggdoc_analog.spice
 
 .param fast=0
@@ -12,7 +12,7 @@ vvcm vcm 0 0.35
 vg0 g0 0 {vdd}
 vg1 g1 0 {vdd}
 
-* source with its input offset, swept so that each point starts from the last
+* source, swept in the offset_sweep bench
 vdiff diff 0 0
 bsp sp 0 v=0.35+v(diff)/2
 bsn sn 0 v=0.35-v(diff)/2
@@ -27,34 +27,8 @@ xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u
 
 .control
-* more newton steps on each swept point; ngspice still now and then falls back to a transient
-* operating point, which signoff/pending lists as offset_operating_point
-option itl2=500
 op
 let vos_mv = 1000*(v(outp)-v(outn))
 print vos_mv
-
-* slow mode, +20 and -20 mv of input offset
-* ngspice now and then lands a swept point on a spurious solution after its stepping fails, so each
-* figure is the mean of the middle three of the five points from 18 to 22 mv, which drops one such point.
-* steps of 1 mv fall back less often than steps of 0.5 mv, and take two thirds of the time
-dc vdiff 0 22m 1m
-let near = 1000*(v(outp)-v(outn))[18,22]
-let residual_pos_mv = (5*mean(near) - vecmax(near) - vecmin(near))/3
-print residual_pos_mv
-set slow = "$&residual_pos_mv"
-dc vdiff 0 -22m -1m
-let near = 1000*(v(outp)-v(outn))[18,22]
-let residual_neg_mv = (5*mean(near) - vecmax(near) - vecmin(near))/3
-print residual_neg_mv
-
-* fast mode at the same +20 mV
-alterparam fast=1
-reset
-dc vdiff 0 22m 1m
-let near = 1000*(v(outp)-v(outn))[18,22]
-let fast_mv = (5*mean(near) - vecmax(near) - vecmin(near))/3
-let mode_step_mv = $slow - fast_mv
-print mode_step_mv
 .endc
 .end
