@@ -88,7 +88,7 @@ signoff: $(SEQ) $(VENV)/ok layout
 # at tt, as BLOCK:BENCH:CORNERS
 CROSSINGS := crossings/eggdoc_crossings.toml
 CROSSED := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
-CROSSING_RUNS := eggdoc:tone_0db:tt eggdoc_sequencer:sequence:$(CROSSED) eggdoc_bias:startup:$(CROSSED) eggdoc_core:offset:$(CROSSED) \
+CROSSING_RUNS := eggdoc:tone_0db:tt eggdoc_sequencer:sequence:$(CROSSED) eggdoc_bias:startup:$(CROSSED) eggdoc_core:offset:$(CROSSED) eggdoc_core:offset_sweep:$(CROSSED) \
     eggdoc_core:range:$(CROSSED) eggdoc_gain_bank:ac:$(CROSSED)
 
 # one signoff sim for each bench and corner, CROSSING_JOBS at a time; every run goes on when one fails,
@@ -105,17 +105,36 @@ test: unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the README's table: every bench on the schematic, and the stage's last sign-off run on the extracted core
-BENCHES := offset range wakeup wakeup_analog ac loop loop_vg cm_step cancel_step psrr psrr_offset startup tone noise powerdown recovery
-SIGNED := $(BUILD)/signoff/eggdoc/spec/values.csv
+# the tables of the README and the datasheet: every bench on the schematic, and a sign-off run of the
+# stage on the extracted core, by default the last one here (SIGNED_SPEC names another run's spec folder,
+# and RESULTS_RUN names both runs in the tables)
+BENCHES := offset offset_sweep range wakeup wakeup_analog ac ac_fast loop loop_vg cm_step cancel_step psrr psrr_offset startup tone noise powerdown recovery model
+SIGNED_SPEC ?= $(BUILD)/signoff/eggdoc/spec
 RESULTS_DATE := $(shell date +%Y-%m-%d)
+RESULTS_RUN ?= signoff sim of every bench with --schematic (make results-schematic) and signoff run signoff/eggdoc.toml, $(RESULTS_DATE)
+RESULTS_JOBS ?= 2
+PLOT_VENV := $(BUILD)/venv-plots
 
 results-schematic: $(SEQ) $(VENV)/ok
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml $(BENCHES) -j 2 --schematic --out $(BUILD)/results/schematic
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml $(BENCHES) -j $(RESULTS_JOBS) --schematic --out $(BUILD)/results/schematic
 
-results: $(SIGNED)
-	$(PYTHON) scripts/results_table.py $(BUILD)/results/schematic/spec/values.csv $(SIGNED) \
-	    --run "signoff sim of every bench with --schematic (make results-schematic) and signoff run signoff/eggdoc.toml, $(RESULTS_DATE)" --readme README.md
+results:
+	$(PYTHON) scripts/results_table.py $(BUILD)/results/schematic/spec/values.csv $(SIGNED_SPEC)/values.csv \
+	    --run "$(RESULTS_RUN)" --readme README.md \
+	    --model tt=$(SIGNED_SPEC)/model/tt/command.log ss_cold=$(SIGNED_SPEC)/model/ss_cold/command.log \
+	        ff_hot=$(SIGNED_SPEC)/model/ff_hot/command.log \
+	    --model-run "the model bench in the same sign-off run" --datasheet doc/datasheet.rst
+
+$(PLOT_VENV)/ok: requirements-plots.txt
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q -r requirements-plots.txt
+	touch $@
+
+# the datasheet's curves, from the same sign-off run
+.PHONY: plots
+plots: $(PLOT_VENV)/ok
+	$(PLOT_VENV)/bin/python scripts/datasheet_plots.py --out doc --offset $(SIGNED_SPEC)/offset \
+	    --model $(SIGNED_SPEC)/model/tt $(SIGNED_SPEC)/model/ss_cold $(SIGNED_SPEC)/model/ff_hot
 
 clean:
 	rm -rf $(BUILD)

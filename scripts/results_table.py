@@ -1,9 +1,13 @@
-"""Table of results for the README: the worst value of each row at each corner, schematic and extracted.
+"""Tables of results for the README and the datasheet: the worst value of each row at each corner,
+from the model, the schematic and the extracted core.
 
-    python3 scripts/results_table.py SCHEMATIC.csv EXTRACTED.csv --run "make results, 2026-12-23" --readme README.md
+    python3 scripts/results_table.py SCHEMATIC.csv EXTRACTED.csv [MORE.csv ...] --run "..." --readme README.md \
+        --model tt=LOG ss_cold=LOG ff_hot=LOG --datasheet doc/datasheet.rst
 
-The two files are the values.csv that `signoff sim` leaves, one run with --schematic and one without.
-The rows, their limits and order come from signoff/eggdoc.toml and the files it includes.
+The files are the values.csv that `signoff sim` or `signoff run` leaves, the first from a run with
+--schematic; later files add rows that the earlier ones lack. The model's figures are read from the
+model bench's command.log at each corner. The rows, their limits and order come from
+signoff/eggdoc.toml and the files it includes.
 """
 
 import argparse
@@ -17,6 +21,41 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- results table: written by scripts/results_table.py, do not edit -->"
 END = "<!-- end of results table -->"
+SHEET_BEGIN = ".. results table: written by scripts/results_table.py, do not edit"
+SHEET_END = ".. end of results table"
+MODEL_BEGIN = ".. model table: written by scripts/results_table.py, do not edit"
+MODEL_END = ".. end of model table"
+NOMINAL_DB = (0.0, 6.0, 12.0, 18.0)
+
+# the model's figure for each row, from the figures that the model bench prints at one corner
+MODEL_ROWS = {
+    "gain": lambda f: [f[f"model_gain_db_{code}"] - nominal for code, nominal in enumerate(NOMINAL_DB)],
+    "upper_cutoff": lambda f: [1e6 * f[f"model_upper_cutoff_mhz_{code}"] for code in range(len(NOMINAL_DB))],
+    "lower_cutoff": lambda f: [1e3 * f["model_lower_cutoff_slow_khz"]],
+    "mode_step": lambda f: [f["model_mode_step_mv"]],
+    "cancel_positive": lambda f: [f["model_residual_slow_mv"]],
+    "cancel_range": lambda f: [f["model_correction_max_mv"] + 10.0 / f["model_dc_gain"]],
+    "wakeup_analog": lambda f: [f["model_wakeup_error_mv"]],
+}
+
+# the model bench's figures shown in the datasheet, with their units
+MODEL_FIGURES = [
+    ("model_gain_db_0", "Gain, code 0", "dB"), ("model_gain_db_1", "Gain, code 1", "dB"),
+    ("model_gain_db_2", "Gain, code 2", "dB"), ("model_gain_db_3", "Gain, code 3", "dB"),
+    ("model_pole_mhz_0", "Upper pole pair, code 0", "MHz"), ("model_q_0", "Quality factor, code 0", ""),
+    ("model_pole_mhz_3", "Upper pole pair, code 3", "MHz"), ("model_q_3", "Quality factor, code 3", ""),
+    ("model_lower_cutoff_slow_khz", "Lower cutoff, slow", "kHz"),
+    ("model_lower_cutoff_fast_khz", "Lower cutoff, fast, against the peak", "kHz"),
+    ("model_fast_peaking_db", "Peaking of the fast response", "dB"),
+    ("model_cancel_slew_v_per_us", "Output slew while cancelling", "V/us"),
+    ("model_linear_range_mv", "Integrator input range", "mV"),
+    ("model_correction_max_mv", "Injector limit, input-referred", "mV"),
+    ("model_residual_fast_mv", "Settled output, fast", "mV"), ("model_residual_slow_mv", "Settled output, slow", "mV"),
+    ("model_bias_delay_ns", "Bias start-up delay", "ns"),
+    ("cancel_en_us", "cancel_en after pd falls (RTL)", "us"), ("cancel_fast_us", "cancel_fast falls after pd (RTL)", "us"),
+    ("model_wakeup_us", "Wake-up to 10 mV, model", "us"), ("transistor_wakeup_us", "Wake-up to 10 mV, transistors", "us"),
+    ("wakeup_error_pct", "Model against transistors", "%"),
+]
 
 
 class TableError(Exception):
@@ -78,15 +117,62 @@ def limit_text(row):
     return (f">= {low:g} {unit}" if low is not None else f"<= {high:g} {unit}").strip()
 
 
+def read_model_log(path):
+    """Figures that the model bench printed, as name = number lines."""
+    path = Path(path)
+    if not path.exists():
+        raise TableError(f"{path} is missing")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if " = " not in line:
+            continue
+        name, text = line.split(" = ", 1)
+        try:
+            value = float(text)
+        except ValueError:
+            raise TableError(f"{path}:{number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise TableError(f"{path}:{number}: not finite")
+        figures[name.strip()] = value
+    if "wakeup_error_pct" not in figures:
+        raise TableError(f"{path} has no wakeup_error_pct, so the bench did not finish")
+    return figures
+
+
+def model_values(logs):
+    """The model's figure of each row at each corner, in the form that read_values gives."""
+    values = {}
+    for corner, figures in logs.items():
+        for row, figure in MODEL_ROWS.items():
+            try:
+                values.setdefault(row, {})[corner] = figure(figures)
+            except KeyError as missing:
+                raise TableError(f"the model's figures at {corner} have no {missing}") from None
+    return values
+
+
+def merge(sources):
+    merged = {}
+    for source in sources:
+        for row, corners in source.items():
+            if row not in merged:
+                merged[row] = corners
+    return merged
+
+
+def judged_rows(config):
+    for row in rows(config):
+        if row.get("min") is not None or row.get("max") is not None:
+            yield row
+
+
 def table(config, schematic, extracted, run):
     lines = [BEGIN, "",
              f"Worst value at each corner, from {run}. A dash means the row gave no figure there, or is not judged there.", "",
              "| Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |",
              "|---|---|---|---|---|---|---|---|"]
-    for row in rows(config):
+    for row in judged_rows(config):
         low, high = row.get("min"), row.get("max")
-        if low is None and high is None:
-            continue
         cells = []
         for source in (schematic, extracted):
             for corner in CORNERS:
@@ -98,28 +184,88 @@ def table(config, schematic, extracted, run):
     return "\n".join(lines + ["", END])
 
 
-def write_readme(path, text):
-    readme = Path(path).read_text()
-    if readme.count(BEGIN) != 1 or readme.count(END) != 1:
-        raise TableError(f"{path} needs exactly one pair of results-table markers")
-    head, rest = readme.split(BEGIN)
-    _, tail = rest.split(END)
+def worst_corner(source, row):
+    """The worst value over the corners, with its corner, as text."""
+    low, high = row.get("min"), row.get("max")
+    pairs = [(worst(values, low, high), corner)
+             for corner, values in source.get(row["name"], {}).items() if corner in CORNERS and values]
+    if not pairs:
+        return "-"
+    value = worst([value for value, _ in pairs], low, high)
+    corner = next(corner for candidate, corner in pairs if candidate == value)
+    return f"{value:.4g} ({corner})"
+
+
+def sheet_table(config, model, schematic, extracted, run):
+    lines = [SHEET_BEGIN, "", f"Worst value over the corners tt, ss_cold and ff_hot, from {run}. A dash means that the",
+             "source gives no figure for the row.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Model", "     - Schematic", "     - Extracted"]
+    for row in judged_rows(config):
+        cells = [worst_corner(source, row) for source in (model, schematic, extracted)]
+        if all(cell == "-" for cell in cells):
+            continue
+        lines += [f"   * - {row['name']}", f"     - {limit_text(row)}"] + [f"     - {cell}" for cell in cells]
+    return "\n".join(lines + ["", SHEET_END])
+
+
+def model_table(logs, run):
+    lines = [MODEL_BEGIN, "", f"From {run}.", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Figure", "     - Unit"] + [f"     - {corner}" for corner in logs]
+    for name, label, unit in MODEL_FIGURES:
+        cells = []
+        for corner, figures in logs.items():
+            if name not in figures:
+                raise TableError(f"the model's figures at {corner} have no {name}")
+            cells.append(f"{figures[name]:.4g}")
+        lines += [f"   * - {label}", f"     - {unit}"] + [f"     - {cell}" for cell in cells]
+    return "\n".join(lines + ["", MODEL_END])
+
+
+def replace_between(path, begin, end, text):
+    document = Path(path).read_text()
+    if document.count(begin) != 1 or document.count(end) != 1:
+        raise TableError(f"{path} needs exactly one pair of markers '{begin}'")
+    head, rest = document.split(begin)
+    _, tail = rest.split(end)
     Path(path).write_text(head + text + tail)
+
+
+def write_readme(path, text):
+    replace_between(path, BEGIN, END, text)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("schematic")
-    parser.add_argument("extracted")
+    parser.add_argument("extracted", nargs="+")
     parser.add_argument("--run", required=True, help="the runs that made the values, named in the table")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "eggdoc.toml"))
     parser.add_argument("--readme", help="replace the table between the markers in this file")
+    parser.add_argument("--model", nargs=3, metavar="CORNER=LOG", help="the model bench's command.log at each corner")
+    parser.add_argument("--model-run", help="the runs of the model bench, named in the model table")
+    parser.add_argument("--datasheet", help="replace the datasheet's tables between their markers in this file")
     args = parser.parse_args()
     try:
-        text = table(args.config, read_values(args.schematic), read_values(args.extracted), args.run)
+        schematic = read_values(args.schematic)
+        extracted = merge(read_values(path) for path in args.extracted)
+        text = table(args.config, schematic, extracted, args.run)
+        if args.datasheet:
+            if not args.model or not args.model_run:
+                raise TableError("the datasheet needs --model and --model-run")
+            logs = {}
+            for item in args.model:
+                corner, _, path = item.partition("=")
+                if corner not in CORNERS or not path:
+                    raise TableError(f"--model {item!r} is not CORNER=LOG with a corner of {', '.join(CORNERS)}")
+                logs[corner] = read_model_log(path)
+            run = f"{args.run}, and for the model {args.model_run}"
+            replace_between(args.datasheet, SHEET_BEGIN, SHEET_END,
+                            sheet_table(args.config, model_values(logs), schematic, extracted, run))
+            replace_between(args.datasheet, MODEL_BEGIN, MODEL_END, model_table(logs, args.model_run))
         if args.readme:
             write_readme(args.readme, text)
-        else:
+        elif not args.datasheet:
             print(text)
     except TableError as error:
         sys.exit(f"results_table: {error}")

@@ -78,3 +78,81 @@ def test_no_header_fails(tmp_path):
     bad.write_text("gain,tt,-0.4,dB,schematic\n")
     code, out = run(bad, bad, "--run", "r")
     assert code != 0 and out == ""
+
+
+MODEL_LOG = """model_gain_db_0 = -0.4
+model_gain_db_1 = 5.5
+model_gain_db_2 = 11.7
+model_gain_db_3 = 17.7
+model_upper_cutoff_mhz_0 = 26.6
+model_upper_cutoff_mhz_1 = 30.6
+model_upper_cutoff_mhz_2 = 35.9
+model_upper_cutoff_mhz_3 = 39.6
+model_lower_cutoff_slow_khz = 10.3
+model_mode_step_mv = 0.9
+model_residual_slow_mv = 1.2
+model_correction_max_mv = 53.0
+model_dc_gain = 8.0
+model_wakeup_error_mv = 0.05
+wakeup_error_pct = 6.0
+"""
+
+
+def test_model_log_and_its_rows(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("model: some text without a figure\n" + MODEL_LOG)
+    figures = results_table.read_model_log(log)
+    assert figures["model_gain_db_1"] == 5.5
+    values = results_table.model_values({"tt": figures})
+    assert values["gain"]["tt"] == pytest.approx([-0.4, -0.5, -0.3, -0.3])
+    assert values["upper_cutoff"]["tt"][0] == pytest.approx(26.6e6)
+    assert values["lower_cutoff"]["tt"] == [pytest.approx(10.3e3)]
+    assert values["cancel_range"]["tt"] == [pytest.approx(54.25)]
+
+
+@pytest.mark.parametrize("text", [MODEL_LOG.replace("wakeup_error_pct = 6.0\n", ""),
+                                  MODEL_LOG.replace("= 5.5", "= 5.5x"), MODEL_LOG.replace("= 5.5", "= nan")])
+def test_model_log_garbled_or_unfinished_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(results_table.TableError):
+        results_table.read_model_log(log)
+    with pytest.raises(results_table.TableError):
+        results_table.read_model_log(tmp_path / "absent.log")
+
+
+def test_model_log_without_a_figure_of_a_row_fails():
+    with pytest.raises(results_table.TableError):
+        results_table.model_values({"tt": {"wakeup_error_pct": 6.0}})
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_worst_corner_in_either_order(order):
+    values = {"tt": [-0.2], "ff_hot": [-0.6]}
+    source = {"gain": {corner: values[corner] for corner in order}}
+    assert results_table.worst_corner(source, {"name": "gain", "min": -1.0, "max": 1.0}) == "-0.6 (ff_hot)"
+    source = {"upper_cutoff": {corner: [2e7 if corner == "tt" else 3e7] for corner in order}}
+    assert results_table.worst_corner(source, {"name": "upper_cutoff", "min": 1.2e7}) == "2e+07 (tt)"
+    assert results_table.worst_corner(source, {"name": "gain", "min": -1.0}) == "-"
+
+
+def test_datasheet_tables_are_replaced(tmp_path):
+    values = write(tmp_path / "v.csv", ["gain,tt gain_db=0,-0.45,dB,schematic"])
+    logs = []
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        log = tmp_path / f"{corner}.log"
+        log.write_text(MODEL_LOG + "".join(f"{name} = 1.0\n" for name, _, _ in results_table.MODEL_FIGURES
+                                           if name not in MODEL_LOG))
+        logs.append(f"{corner}={log}")
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text("Head\n\n" + "\n".join([results_table.SHEET_BEGIN, "STALE", results_table.SHEET_END, "",
+                                             results_table.MODEL_BEGIN, "STALE", results_table.MODEL_END]) + "\nTail\n")
+    code, _ = run(values, values, "--run", "r", "--model", *logs, "--model-run", "m", "--datasheet", sheet)
+    assert code == 0
+    text = sheet.read_text()
+    assert "STALE" not in text and text.startswith("Head") and text.endswith("Tail\n")
+    assert "   * - gain\n     - -1 to 1 dB\n     - -0.5 (tt)\n     - -0.45 (tt)\n     - -0.45 (tt)" in text
+    assert "   * - Wake-up to 10 mV, model\n     - us\n     - 1\n" in text
+    code, _ = run(values, values, "--run", "r", "--model", "tt=" + logs[0].split("=")[1], "nokit=x", "ff_hot=y",
+                  "--model-run", "m", "--datasheet", sheet)
+    assert code != 0

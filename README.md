@@ -103,7 +103,7 @@ CI (`.ci/run` with an empty HOME on a clean clone of e772670, 2026-12-23) took 3
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine, with ngspice 45 (OSDI), Yosys with read_slang, Magic, a Python with the klayout module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/eggdoc.toml` includes the locked limits of the specification (`signoff/eggdoc.limits.toml`, a copy that is never edited), lists the leaf cells, eggdoc_core with its layout, and names every bench. `signoff/eggdoc_core.toml` signs off the drawn core alone. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every part not built yet.
+The project needs `signoff`, the sign-off command installed on the build machine, with ngspice 45 (OSDI), Yosys with read_slang, Magic, Icarus Verilog, OpenROAD-flow-scripts under `/opt/orfs` with OpenROAD and KLayout, a Python with the klayout module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/eggdoc.toml` includes the locked limits of the specification (`signoff/eggdoc.limits.toml`, a copy that is never edited), lists the leaf cells, eggdoc_core with its layout, and names every bench. `signoff/eggdoc_core.toml` signs off the drawn core alone. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every part not built yet.
 
 On a fresh machine two commands do all the set-up:
 
@@ -119,6 +119,7 @@ make test      # unit tests, make layout, signoff run on every configuration in 
 | Bench | Circuit | Figures |
 |---|---|---|
 | ac | eggdoc_analog, canceller slow | gain_error_db, upper_cutoff_hz, lower_cutoff_hz |
+| ac_fast | eggdoc_analog at 18 dB, canceller fast, cutoff against the slow passband at 1 MHz | passband_db, fast_peaking_db, lower_cutoff_fast_hz |
 | loop | probed copies of the levels, schematic core with its estimated wire loads | phase_margin_deg, cm_phase_margin_deg, canceller_phase_margin_deg |
 | loop_vg | eggdoc_analog opened between the gain bank and the core's inputs (`benches/vg_probed_analog.spice`), canceller held | vg_phase_margin_deg |
 | cm_step | eggdoc_analog, vcm steps 10 mV | cm_step_mv, cm_overshoot_pct |
@@ -126,7 +127,8 @@ make test      # unit tests, make layout, signoff run on every configuration in 
 | psrr_offset | eggdoc_analog at 18 dB, 7 mV in series with the core's vgp input (the same copy as loop_vg) | offset_out_mv, psrr_offset_db |
 | core_ac | eggdoc_core alone at 18 dB, ideal feedback resistors and bias currents | core_cutoff_hz |
 | startup | eggdoc_analog | startup_us |
-| offset | eggdoc_analog at 18 dB, input offset swept from 0 to ±20 mV | vos_mv, mode_step_mv, residual_pos_mv, residual_neg_mv |
+| offset | eggdoc_analog at 18 dB, operating point with the canceller slow | vos_mv |
+| offset_sweep | eggdoc_analog at 18 dB, input offset swept from 0 to ±22 mV in slow and fast mode | mode_step_mv, residual_pos_mv, residual_neg_mv |
 | range | eggdoc_analog at 18 dB, input offset swept from 0 to ±100 mV | cancel_range_mv |
 | psrr | eggdoc_analog at 18 dB | psrr_db |
 | wakeup | eggdoc and a settled eggdoc_analog on its own supplies | wakeup_error_mv, wakeup_us, power_mw, canceller bias fractions |
@@ -135,11 +137,14 @@ make test      # unit tests, make layout, signoff run on every configuration in 
 | noise | eggdoc_analog at 18 dB | input_noise_nv |
 | powerdown | eggdoc, pd high, clock running | pd_current_ua, pd_avdd_ua, pd_dvdd_ua, pd_input_ua |
 | recovery | eggdoc_analog at 0 dB, outputs starting at avdd | output_cm_mv |
+| model | command: the model's parameters from one ac run and one transient of eggdoc_analog, the model with the sequencer's RTL in Icarus, and the transistors' wake-up at the RTL's times (`benches/model.py`) | wakeup_error_pct, the model's parameters and wake-up |
+| sequencer | command, no corners: self-checking testbench around the sequencer's RTL and the model, and a reset test, in Icarus (`benches/sequencer.py`) | failures, unknown_outputs |
+| flow | command, no corners: the sequencer through the stock OpenROAD flow, timed at the slow and fast corners with a 5% derate (`flow/run.sh`) | setup_slack_ns, hold_slack_ns, route_violations, sequencer_area_um2 |
 
 Every deck reads `{vdd}`, drives its inputs through 50 Ω rsil and loads the outputs with 4 kΩ rppd between them and 0.5 pF cap_cmim on each. pd and clk of the whole stage are driven through 50 Ω rsil with 1 ns edges and 100 fF of pin and wiring capacitance.
 
-The project adds its own rows to the specification's: mode_step (offset.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner) wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner), and four rows on the extracted core at every corner: vg_stability (at least 55 degrees at 0 and 18 dB, the locked margin of the differential loop), cm_step_overshoot and cancel_step_overshoot (at most 23.3%, the overshoot of a two-pole loop with the locked 45 degrees of margin) and psrr_offset (at least 40 dB, the locked supply rejection). The loop bench opens loops inside the core, which an extracted netlist cannot, so it stays on the schematic core.
+The project adds its own rows to the specification's: lower_cutoff_fast (ac_fast.lower_cutoff_fast_hz from 300 kHz to 1 MHz, the fast-mode band that the wake-up needs, every corner), mode_step (offset_sweep.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner) wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner), and four rows on the extracted core at every corner: vg_stability (at least 55 degrees at 0 and 18 dB, the locked margin of the differential loop), cm_step_overshoot and cancel_step_overshoot (at most 23.3%, the overshoot of a two-pole loop with the locked 45 degrees of margin) and psrr_offset (at least 40 dB, the locked supply rejection). The loop bench opens loops inside the core, which an extracted netlist cannot, so it stays on the schematic core.
 
 ## Documents
 
-`doc/design_review.rst` holds the design review and its cases. `doc/crossings.rst` records the stage at the corners of the range that the lock does not hold (`make crossings`), and `doc/transient_stops.rst` the counts of ngspice's stops in the sequencer-included wake-up (`make stops`). The notes in `doc/failures/` record each design failure met so far, with its cause and fix.
+`doc/datasheet.rst` is the stage's datasheet, with its curves, its results against the model, the schematic and the extraction, and its area. `doc/design_review.rst` holds the design review and its cases. `doc/model_records.rst` holds the long records of the real-number model (`make model-records`). `doc/crossings.rst` records the stage at the corners of the range that the lock does not hold (`make crossings`), and `doc/transient_stops.rst` the counts of ngspice's stops in the sequencer-included wake-up (`make stops`). The notes in `doc/failures/` record each design failure met so far, with its cause and fix.
