@@ -61,7 +61,7 @@ module model_tb;
 
     initial begin
         samples = $fopen("model_wakeup.txt", "w");
-        while ($realtime < STOP_NS) begin
+        while ($realtime <= STOP_NS) begin
             $fdisplay(samples, "%0.3f %0.9f", $realtime, outp - outn);
             #(SAMPLE_NS);
         end
