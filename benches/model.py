@@ -368,20 +368,8 @@ def main():
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set: run the bench through signoff")
 
+    # parameters first, so that a run whose wake-up fails still shows them
     parameters, figures = extract(workdir)
-
-    printed = icarus(workdir, parameters)
-    pd_fall = read_printed(printed, "pd_fall_ns") * 1e-9
-    en_rise = read_printed(printed, "cancel_en_rise_ns") * 1e-9
-    fast_fall = read_printed(printed, "cancel_fast_fall_ns") * 1e-9
-    times, vod = read_columns(Path(workdir, "model_wakeup.txt"), 2)
-    times = [t * 1e-9 for t in times]
-    errors = [v - parameters["RESIDUAL_SLOW_V"] for v in vod]
-    model = wakeup_time(times, errors, pd_fall, BAND_V)
-    model_error = interpolate(times, errors, pd_fall + 6e-6)
-
-    transistors = transistor_wakeup(workdir, en_rise, fast_fall)
-
     for name, value in figures.items():
         print(f"model_{name} = {value:.6g}")
     for code in range(CODES):
@@ -390,14 +378,25 @@ def main():
     print(f"model_bias_delay_ns = {parameters['BIAS_DELAY_NS']:.6g}")
     print(f"model_linear_range_mv = {parameters['LINEAR_RANGE_V'] * 1e3:.6g}")
     print(f"model_residual_fast_mv = {parameters['RESIDUAL_FAST_V'] * 1e3:.6g}")
-    print(f"model_residual_slow_mv = {parameters['RESIDUAL_SLOW_V'] * 1e3:.6g}")
-    print(f"model_wakeup_error_mv = {abs(model_error) * 1e3:.6g}")
+    print(f"model_residual_slow_mv = {parameters['RESIDUAL_SLOW_V'] * 1e3:.6g}", flush=True)
+
+    printed = icarus(workdir, parameters)
+    pd_fall = read_printed(printed, "pd_fall_ns") * 1e-9
+    en_rise = read_printed(printed, "cancel_en_rise_ns") * 1e-9
+    fast_fall = read_printed(printed, "cancel_fast_fall_ns") * 1e-9
     print(f"cancel_en_us = {(en_rise - pd_fall) * 1e6:.6g}")
-    print(f"cancel_fast_us = {(fast_fall - pd_fall) * 1e6:.6g}")
-    print(f"model_wakeup_us = {model * 1e6:.6g}")
+    print(f"cancel_fast_us = {(fast_fall - pd_fall) * 1e6:.6g}", flush=True)
+    times, vod = read_columns(Path(workdir, "model_wakeup.txt"), 2)
+    times = [t * 1e-9 for t in times]
+    errors = [v - parameters["RESIDUAL_SLOW_V"] for v in vod]
+    model_error = interpolate(times, errors, pd_fall + 6e-6)
+    print(f"model_wakeup_error_mv = {abs(model_error) * 1e3:.6g}", flush=True)
+    model = wakeup_time(times, errors, pd_fall, BAND_V)
+    print(f"model_wakeup_us = {model * 1e6:.6g}", flush=True)
+
+    transistors = transistor_wakeup(workdir, en_rise, fast_fall)
     print(f"transistor_wakeup_us = {transistors * 1e6:.6g}")
     print(f"wakeup_error_pct = {error_percent(model, transistors):.6g}")
-
 
 if __name__ == "__main__":
     try:

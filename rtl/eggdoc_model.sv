@@ -1,42 +1,41 @@
 `timescale 1ns / 1ps
 
-// Real-number model of eggdoc_analog. Differential voltages are in volts, outputs sit around vcm.
-// The defaults are the typical corner's parameters; the model bench overrides them with those that
-// it extracts from the transistors at its own corner.
+// real-number model of eggdoc_analog; the defaults are those that the model bench extracted at tt on
+// 2026-12-24, and the bench sets its own at each corner
 module eggdoc_model #(
     // closed-loop gain of codes 0 to 3
-    parameter real GAIN_0 = 1.0,
-    parameter real GAIN_1 = 2.0,
-    parameter real GAIN_2 = 4.0,
-    parameter real GAIN_3 = 7.94,
+    parameter real GAIN_0 = 0.953,
+    parameter real GAIN_1 = 1.916,
+    parameter real GAIN_2 = 3.842,
+    parameter real GAIN_3 = 7.691,
 
     // upper poles of codes 0 to 3: a pair with natural frequency POLE and quality factor Q, or
     // one real pole at POLE where Q is 0
-    parameter real POLE_0_HZ = 27e6,
-    parameter real POLE_1_HZ = 31e6,
-    parameter real POLE_2_HZ = 36e6,
-    parameter real POLE_3_HZ = 40e6,
-    parameter real Q_0 = 0.0,
-    parameter real Q_1 = 0.0,
-    parameter real Q_2 = 0.0,
-    parameter real Q_3 = 0.0,
+    parameter real POLE_0_HZ = 90.8e6,
+    parameter real POLE_1_HZ = 66.9e6,
+    parameter real POLE_2_HZ = 51.4e6,
+    parameter real POLE_3_HZ = 38.3e6,
+    parameter real Q_0 = 0.272,
+    parameter real Q_1 = 0.390,
+    parameter real Q_2 = 0.530,
+    parameter real Q_3 = 0.732,
 
     // canceller loop: lower cutoff in each mode
-    parameter real CUTOFF_FAST_HZ = 500e3,
-    parameter real CUTOFF_SLOW_HZ = 10e3,
+    parameter real CUTOFF_FAST_HZ = 677e3,
+    parameter real CUTOFF_SLOW_HZ = 10.3e3,
 
     // integrator input range, output-referred: beyond it the pair's tail current limits Coc's slew
-    parameter real LINEAR_RANGE_V = 0.1,
+    parameter real LINEAR_RANGE_V = 0.0707,
 
     // injector current limit, as output-referred correction
-    parameter real CORRECTION_MAX_V = 0.43,
+    parameter real CORRECTION_MAX_V = 0.407,
 
     // settled output at 18 dB with 20 mV of input offset
-    parameter real RESIDUAL_FAST_V = 0.0,
-    parameter real RESIDUAL_SLOW_V = 0.0,
+    parameter real RESIDUAL_FAST_V = 0.51e-3,
+    parameter real RESIDUAL_SLOW_V = 1.41e-3,
 
     // bias start-up, from pd falling to the stage's output at half its final value
-    parameter real BIAS_DELAY_NS = 200.0,
+    parameter real BIAS_DELAY_NS = 106.0,
 
     parameter real AVDD_MIN_V = 1.0,
     parameter real STEP_NS = 0.1
