@@ -277,7 +277,7 @@ def icarus(workdir, parameters):
 
 # extraction
 
-def extract(workdir):
+def extract_small_signal(workdir):
     parameters = {}
     figures = {}
 
@@ -308,6 +308,10 @@ def extract(workdir):
     parameters["CUTOFF_SLOW_HZ"] = figures["lower_cutoff_slow_khz"] * 1e3
     figures["lower_cutoff_fast_khz"] = parameters["CUTOFF_FAST_HZ"] / 1e3
 
+    return parameters, figures
+
+
+def extract_transient(workdir, parameters, figures):
     compose(ROOT / "benches/model_params.sp", Path(workdir, "model_params.sp"))
     ngspice(Path(workdir, "model_params.sp"), workdir)
     columns = read_columns(Path(workdir, "model_params.txt"), 6)
@@ -368,13 +372,18 @@ def main():
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set: run the bench through signoff")
 
-    # parameters first, so that a run whose wake-up fails still shows them
-    parameters, figures = extract(workdir)
+    # parameters as they are found, so that a run that fails later still shows them
+    parameters, figures = extract_small_signal(workdir)
     for name, value in figures.items():
         print(f"model_{name} = {value:.6g}")
     for code in range(CODES):
         print(f"model_pole_mhz_{code} = {parameters[f'POLE_{code}_HZ'] / 1e6:.6g}")
-        print(f"model_q_{code} = {parameters[f'Q_{code}']:.6g}")
+        print(f"model_q_{code} = {parameters[f'Q_{code}']:.6g}", flush=True)
+    shown = set(figures)
+    parameters, figures = extract_transient(workdir, parameters, figures)
+    for name, value in figures.items():
+        if name not in shown:
+            print(f"model_{name} = {value:.6g}")
     print(f"model_bias_delay_ns = {parameters['BIAS_DELAY_NS']:.6g}")
     print(f"model_linear_range_mv = {parameters['LINEAR_RANGE_V'] * 1e3:.6g}")
     print(f"model_residual_fast_mv = {parameters['RESIDUAL_FAST_V'] * 1e3:.6g}")
