@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import sequencer
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
@@ -243,13 +245,11 @@ def kit_verilog():
 
 
 def write_clock_gate(workdir):
-    """The kit's clock gate alone, since Icarus cannot read the specify blocks of the other cells."""
-    cells = (kit_verilog() / "sg13g2_stdcell.v").read_text()
-    gate = re.search(r"^module sg13g2_lgcp_1 .*?^endmodule", cells, re.MULTILINE | re.DOTALL)
-    if not gate:
-        raise BenchError("no sg13g2_lgcp_1 in the kit's Verilog")
-    path = Path(workdir, "sg13g2_lgcp_1.v")
-    path.write_text("`timescale 1ns/10ps\n" + gate.group(0) + "\n")
+    path = Path(workdir, f"{sequencer.CELL}.v")
+    try:
+        sequencer.extract_cell(kit_verilog() / "sg13g2_stdcell.v", path)
+    except sequencer.BenchError as error:
+        raise BenchError(str(error)) from None
     return path
 
 
