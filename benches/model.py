@@ -158,20 +158,13 @@ def rising_time(times, values, level, after=0.0):
     return falling_time(times, [-v for v in values], -level, after)
 
 
-def steepest_fall(times, values, start, stop, span):
-    """Largest fall rate over any interval of at least span seconds between start and stop."""
-    points = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
-    best = None
-    first = 0
-    for last in range(len(points)):
-        while first < last and points[last][0] - points[first + 1][0] >= span:
-            first += 1
-        if points[last][0] - points[first][0] >= span:
-            rate = (points[first][1] - points[last][1]) / (points[last][0] - points[first][0])
-            best = rate if best is None else max(best, rate)
-    if best is None:
-        raise BenchError(f"fewer than two samples {span:g} s apart between {start:g} and {stop:g} s")
-    return best
+def fall_rate(times, values, start, high, low):
+    """Mean fall rate from high to low, on the first fall through both after start."""
+    if not high > low:
+        raise BenchError(f"a fall from {high:g} to {low:g} is no fall")
+    first = falling_time(times, values, high, after=start)
+    last = falling_time(times, values, low, after=first)
+    return (high - low) / (last - first)
 
 
 def linear_range(slope, omega, excess):
@@ -337,9 +330,10 @@ def extract_transient(workdir, parameters, figures):
     figures["mode_step_mv"] = 1e3 * (slow - fast)
 
     # slew of the correction from the held output, and the input range of the integrator
-    slope = steepest_fall(times, signed, 2.5e-6, 3.5e-6, 20e-9)
+    # taken from 80 to 60 % of the held output, past the kick that the release of Coc gives
+    slope = fall_rate(times, signed, 2.5e-6, 0.8 * abs(held), 0.6 * abs(held))
     omega = 2 * math.pi * parameters["CUTOFF_FAST_HZ"]
-    parameters["LINEAR_RANGE_V"] = linear_range(slope, omega, abs(held) - sign * fast)
+    parameters["LINEAR_RANGE_V"] = linear_range(slope, omega, 0.7 * abs(held) - sign * fast)
     figures["cancel_slew_v_per_us"] = slope / 1e6
 
     # current limit, from the output left over at 100 mV of input offset

@@ -88,16 +88,15 @@ def test_mean_between():
         model.mean_between(times, [0.0] * 4, 5.0, 6.0)
 
 
-def test_steepest_fall_picks_the_steeper_ramp_in_either_order():
-    times = [index * 1e-9 for index in range(200)]
-    slow_then_fast = [-1e5 * t if t < 100e-9 else -1e-2 - 2e5 * (t - 100e-9) for t in times]
-    fast_then_slow = [-2e5 * t if t < 100e-9 else -2e-2 - 1e5 * (t - 100e-9) for t in times]
-    assert model.steepest_fall(times, slow_then_fast, 0, 1, 20e-9) == pytest.approx(2e5, rel=1e-6)
-    assert model.steepest_fall(times, fast_then_slow, 0, 1, 20e-9) == pytest.approx(2e5, rel=1e-6)
-    rising = [1e5 * t for t in times]
-    assert model.steepest_fall(times, rising, 0, 1, 20e-9) == pytest.approx(-1e5, rel=1e-6)
+def test_fall_rate_between_two_levels():
+    times = [index * 1e-9 for index in range(800)]
+    kicked = [0.15 if t < 100e-9 else (0.13 if t < 110e-9 else 0.15 - 2e5 * (t - 110e-9)) for t in times]
+    assert model.fall_rate(times, kicked, 0.0, 0.12, 0.09) == pytest.approx(2e5, rel=1e-3)
+    assert model.fall_rate(times, kicked, 0.0, 0.12, 0.10) == pytest.approx(2e5, rel=1e-3)
     with pytest.raises(BenchError):
-        model.steepest_fall(times, rising, 0, 10e-9, 20e-9)
+        model.fall_rate(times, kicked, 0.0, 0.09, 0.12)
+    with pytest.raises(BenchError):
+        model.fall_rate(times, [0.15] * 800, 0.0, 0.12, 0.09)
 
 
 def test_linear_range_round_trip():
