@@ -99,7 +99,8 @@ def corner_records(corner, stop_ns, fresh):
     settled = residual_slow(text)
     rows = []
 
-    workdir = out / "record_hold"
+    records = ROOT / "build/records" / f"{corner}_records"
+    workdir = records / "hold"
     workdir.mkdir(parents=True, exist_ok=True)
     times, vod, pd = run_record(workdir, text, 0, stop_ns)
     errors = [v - settled for v in vod]
@@ -107,7 +108,7 @@ def corner_records(corner, stop_ns, fresh):
     rows.append((corner, "slow_hold", f"{worst * 1e3:.3f} mV worst from 6 us to {stop_ns / 1e6:g} ms, "
                  f"{last * 1e3:.3f} mV at the end", "met" if worst <= BAND_V else "missed"))
 
-    workdir = out / "record_wakeups"
+    workdir = records / "wakeups"
     workdir.mkdir(parents=True, exist_ok=True)
     times, vod, pd = run_record(workdir, text, 1, stop_ns)
     errors = [v - settled for v in vod]
@@ -115,7 +116,7 @@ def corner_records(corner, stop_ns, fresh):
     rows.append((corner, "repeated_wakeups", f"{count} releases, wake-up {worst_time * 1e6:.3f} us worst, "
                  f"{worst_error * 1e3:.3f} mV worst at 6 us", "met" if worst_error <= BAND_V else "missed"))
 
-    workdir = out / "record_step"
+    workdir = records / "step"
     workdir.mkdir(parents=True, exist_ok=True)
     times, vod, pd = run_record(workdir, text, 2, stop_ns)
     peak, recovery = step_figures(times, [v - settled for v in vod], STEP_AT_S)
@@ -139,6 +140,8 @@ def write_table(rows, stop_ns, path):
         "mode. repeated_wakeups releases pd for 12 us and raises it for 2 us, again and again. offset_step",
         "steps the input offset from 20 to 30 mV 100 us after the release, in slow mode, and records how long",
         "the slow canceller takes to bring the output back. No limit of the specification applies to it.",
+        "The model has no leakage into Coc, so slow_hold shows only that its slow loop holds the residual. The",
+        "transistors' leakage is judged by the offset and wake-up rows at ff_hot.",
         "",
         f"Results of the run of {datetime.date.today().isoformat()}:",
         "",
