@@ -27,6 +27,9 @@ xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u
 
 .control
+* ngspice's gmin and source stepping take itl2 as their iteration limit, so a larger one keeps the
+* operating point from falling back to a transient one that stops before the slow integrator settles
+option itl2=500
 op
 let vos_mv = 1000*(v(outp)-v(outn))
 print vos_mv

@@ -8,3 +8,5 @@ More Newton iterations on each point (`itl2=500`) left the fallback in place. St
 The range is now taken at the last crossing of ±10 mV, which equals the first on a monotonic curve and passes over such a lone point. The fallback itself is listed as pending.
 
 Steps of 1 mV from 0 to ±22 mV, with the figures taken as the mean of the middle three points from 18 to 22 mV, made the fallback less frequent. Over the typical corner and 12 mismatch samples on the extracted core (`signoff sim signoff/eggdoc.toml offset --corner tt --samples 12 -j 2`, 2026-12-24), ngspice reported source stepping or a transient operating point in 4 runs of 13 with 1 mV steps against 6 with 0.5 mV steps, and the 13 runs took 9 min 39 s of CPU against 14 min 24 s. Each figure moved by 0.025 mV at most. The offset bench now uses 1 mV steps. The fallback remains, and stays pending.
+
+When the offset bench was split into its operating point (offset) and its sweeps (offset_sweep), the operating point lost the `itl2=500` option, which ngspice's gmin and source stepping take as their iteration limit. In the sign-off run of CI on a clean clone of e5d6bf0 (2026-12-24), mismatch sample 39 at tt then fell back to a transient operating point and read -17.70 mV in place of -2.46 mV, and offset_sigma rose from 1.82 to 3.13 mV. The option is back ahead of the operating point, and the 50 samples at tt (`signoff sim signoff/eggdoc.toml offset --corner tt --samples 50`, 2026-12-24) give 1.82 mV again.
