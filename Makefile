@@ -107,19 +107,22 @@ test: unit signoff
 
 # the tables of the README and the datasheet: every bench on the schematic, and a sign-off run of the
 # stage on the extracted core, by default the last one here (SIGNED_SPEC names another run's spec folder,
-# and RESULTS_RUN names both runs in the tables)
+# RESULTS_RUN names the runs in the tables, and RERUN_VALUES lists the values.csv of reruns whose rows
+# take the place of the sign-off run's; OFFSET_SPEC names the run of the offset histogram)
 BENCHES := offset offset_sweep range wakeup wakeup_analog ac ac_fast loop loop_vg cm_step cancel_step psrr psrr_offset startup tone noise powerdown recovery model
 SIGNED_SPEC ?= $(BUILD)/signoff/eggdoc/spec
 RESULTS_DATE := $(shell date +%Y-%m-%d)
 RESULTS_RUN ?= signoff sim of every bench with --schematic (make results-schematic) and signoff run signoff/eggdoc.toml, $(RESULTS_DATE)
 RESULTS_JOBS ?= 2
+RERUN_VALUES ?=
+OFFSET_SPEC ?= $(SIGNED_SPEC)
 PLOT_VENV := $(BUILD)/venv-plots
 
 results-schematic: $(SEQ) $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml $(BENCHES) -j $(RESULTS_JOBS) --schematic --out $(BUILD)/results/schematic
 
 results:
-	$(PYTHON) scripts/results_table.py $(BUILD)/results/schematic/spec/values.csv $(SIGNED_SPEC)/values.csv \
+	$(PYTHON) scripts/results_table.py $(BUILD)/results/schematic/spec/values.csv $(RERUN_VALUES) $(SIGNED_SPEC)/values.csv \
 	    --run "$(RESULTS_RUN)" --readme README.md \
 	    --model tt=$(SIGNED_SPEC)/model/tt/command.log ss_cold=$(SIGNED_SPEC)/model/ss_cold/command.log \
 	        ff_hot=$(SIGNED_SPEC)/model/ff_hot/command.log \
@@ -133,7 +136,7 @@ $(PLOT_VENV)/ok: requirements-plots.txt
 # the datasheet's curves, from the same sign-off run
 .PHONY: plots
 plots: $(PLOT_VENV)/ok
-	$(PLOT_VENV)/bin/python scripts/datasheet_plots.py --out doc --offset $(SIGNED_SPEC)/offset \
+	$(PLOT_VENV)/bin/python scripts/datasheet_plots.py --out doc --offset $(OFFSET_SPEC)/offset \
 	    --model $(SIGNED_SPEC)/model/tt $(SIGNED_SPEC)/model/ss_cold $(SIGNED_SPEC)/model/ff_hot
 
 clean:

@@ -87,7 +87,7 @@ Wake-up
 
 .. image:: wakeup.png
 
-The figure shows the output offset error of the stage on its extracted core at the three corners, with cancel_en and cancel_fast driven at the times that the sequencer's RTL gives, and the real-number model's wake-up with the same RTL dashed. The gray band is the 10 mV of the wake-up row. The error before pd falls is the reference instance's own settling and carries no meaning. The traces come from the model bench (`signoff sim signoff/eggdoc.toml model --corner C`, runs of 2026-12-24).
+The figure shows the output offset error of the stage on its extracted core at the three corners, with cancel_en and cancel_fast driven at the times that the sequencer's RTL gives, and the real-number model's wake-up with the same RTL dashed. The gray band is the 10 mV of the wake-up row. The error before pd falls is the reference instance's own settling and carries no meaning. The traces come from the model bench in the sign-off run of CI on a clean clone of e5d6bf0 (2026-12-24).
 
 The wake-up row itself runs the whole stage with the sequencer as kit transistor netlists. It gives a figure only at tt, because ngspice stops with "timestep too small" in that transient at ss_cold and ff_hot (see Limitations). The rows wakeup_analog and model_agreement hold the canceller and the model at every corner.
 
@@ -96,11 +96,11 @@ Frequency response and offset
 
 .. image:: gain_vs_frequency.png
 
-Gain at each code with the canceller in slow mode, extracted core at tt, from the model bench's ac run (2026-12-24). The dashed lines are the model's response with the parameters that the bench extracted from these curves.
+Gain at each code with the canceller in slow mode, extracted core at tt, from the model bench's ac run in the same sign-off run. The dashed lines are the model's response with the parameters that the bench extracted from these curves.
 
 .. image:: offset_histogram.png
 
-Output offset with the canceller settled at 18 dB over the 50 mismatch samples of the offset row at tt on the extracted core, from the sign-off run of CI on a clean clone of 1673f54 (2026-12-23 to 24).
+Output offset with the canceller settled at 18 dB over the 50 mismatch samples of row offset_sigma at tt on the extracted core, from a rerun of the offset bench after the fix of c1139db (`signoff sim signoff/eggdoc.toml offset --corner tt --samples 50`, 2026-12-24).
 
 Results
 -------
@@ -108,6 +108,189 @@ Results
 Each row of the specification and of the project, with its worst value over the corners. The model column gives the real-number model's own figure where it has one. The schematic column comes from simulation of every bench on the schematic core, and the extracted column from the sign-off run on the extraction of the drawn core, with the bias, the gain bank and the sequencer on their schematics.
 
 .. results table: written by scripts/results_table.py, do not edit
+
+Worst value over the corners tt, ss_cold and ff_hot, from make results-schematic (2026-12-24), the sign-off run of CI on a clean clone of e5d6bf0 (2026-12-24), and for offset_sigma a rerun of its 50 samples after the fix of c1139db (signoff sim signoff/eggdoc.toml offset --corner tt --samples 50, 2026-12-24), and for the model the model bench in the same sign-off run. A dash means that the
+source gives no figure for the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Model
+     - Schematic
+     - Extracted
+   * - function_tt
+     - 17.5 to 18.5 dB
+     - -
+     - 17.67 (tt)
+     - 17.7 (tt)
+   * - gain
+     - -1 to 1 dB
+     - -0.4807 (ff_hot)
+     - -0.4981 (ff_hot)
+     - -0.4807 (ff_hot)
+   * - upper_cutoff
+     - >= 1.2e+07 Hz
+     - 2.088e+07 (ss_cold)
+     - 2.074e+07 (ss_cold)
+     - 2.091e+07 (ss_cold)
+   * - lower_cutoff
+     - <= 30000 Hz
+     - 1.339e+04 (ff_hot)
+     - 1.431e+04 (ff_hot)
+     - 1.338e+04 (ff_hot)
+   * - offset_sigma
+     - <= 8 mV
+     - -
+     - 1.872 (tt)
+     - 1.821 (tt)
+   * - psrr
+     - >= 40 dB
+     - -
+     - 63.62 (tt)
+     - 59.88 (tt)
+   * - hd3
+     - <= -50 dBc
+     - -
+     - -77.46 (tt)
+     - -80.28 (tt)
+   * - power
+     - <= 4.6 mW
+     - -
+     - 2.324 (tt)
+     - 2.325 (tt)
+   * - stability
+     - >= 55 deg
+     - -
+     - 62.38 (ff_hot)
+     - 62.38 (ff_hot)
+   * - cm_stability
+     - >= 45 deg
+     - -
+     - 86.4 (ff_hot)
+     - 86.4 (ff_hot)
+   * - canceller_stability
+     - >= 45 deg
+     - -
+     - 73.28 (ff_hot)
+     - 73.28 (ff_hot)
+   * - startup
+     - <= 2 us
+     - -
+     - 0.3381 (ss_cold)
+     - 0.4081 (ss_cold)
+   * - model_agreement
+     - <= 15 %
+     - -
+     - 7.578 (ff_hot)
+     - 7.657 (ff_hot)
+   * - sequencer_failures
+     - <= 0
+     - -
+     - -
+     - 0 (tt)
+   * - sequencer_reset
+     - <= 0
+     - -
+     - -
+     - 0 (tt)
+   * - sequencer_setup_slack
+     - >= 0 ns
+     - -
+     - -
+     - 4.05 (tt)
+   * - sequencer_hold_slack
+     - >= 0 ns
+     - -
+     - -
+     - 0.1597 (tt)
+   * - sequencer_route_violations
+     - <= 0
+     - -
+     - -
+     - 0 (tt)
+   * - pd_current
+     - <= 2 uA
+     - -
+     - 1.717 (ff_hot)
+     - 1.715 (ff_hot)
+   * - noise
+     - <= 15 nV/rtHz
+     - -
+     - 13.35 (ff_hot)
+     - 13.34 (ff_hot)
+   * - lower_cutoff_fast
+     - 300000 to 1e+06 Hz
+     - -
+     - 4.491e+05 (ss_cold)
+     - 4.177e+05 (ss_cold)
+   * - mode_step
+     - -3 to 3 mV
+     - 1.033 (ff_hot)
+     - 1.029 (ff_hot)
+     - 0.8771 (ff_hot)
+   * - mode_step_samples
+     - -3 to 3 mV
+     - -
+     - -1.68 (tt)
+     - 2.326 (tt)
+   * - cancel_positive
+     - -10 to 10 mV
+     - 1.909 (ff_hot)
+     - 1.909 (ff_hot)
+     - 1.754 (ff_hot)
+   * - cancel_negative
+     - -10 to 10 mV
+     - -
+     - -1.908 (ff_hot)
+     - -1.754 (ff_hot)
+   * - cancel_positive_samples
+     - -25 to 25 mV
+     - -
+     - 3.81 (tt)
+     - 4.361 (tt)
+   * - cancel_negative_samples
+     - -25 to 25 mV
+     - -
+     - -5.888 (tt)
+     - -6.332 (tt)
+   * - zero_db_recovery
+     - -25 to 25 mV
+     - -
+     - 20.15 (ss_cold)
+     - -20.45 (ff_hot)
+   * - cancel_range
+     - >= 30 mV
+     - 41.15 (ss_cold)
+     - 41.1 (ss_cold)
+     - 41.1 (ss_cold)
+   * - wakeup_analog
+     - <= 10 mV
+     - 0.002915 (ss_cold)
+     - 1.416 (ss_cold)
+     - 1.856 (ss_cold)
+   * - vg_stability
+     - >= 55 deg
+     - -
+     - 61.28 (ff_hot)
+     - 60.59 (ff_hot)
+   * - cm_step_overshoot
+     - <= 23.3 %
+     - -
+     - 9.265 (ff_hot)
+     - 12.8 (ff_hot)
+   * - cancel_step_overshoot
+     - <= 23.3 %
+     - -
+     - 0.4983 (ff_hot)
+     - 0.4934 (ff_hot)
+   * - psrr_offset
+     - >= 40 dB
+     - -
+     - 82.95 (ss_cold)
+     - 63.71 (ss_cold)
+
 .. end of results table
 
 Real-number model
@@ -123,6 +306,128 @@ Real-number model
 The model bench (``benches/model.py``, a command bench of ``signoff/eggdoc.toml``) extracts these parameters from the transistors at the corner of its run: the gain and upper response of each code and the lower cutoff in each mode from one ac run of eggdoc_analog, and the bias delay, the cancelling slew, the residuals and the current limit from one 8 us transient. It then runs the model with the sequencer's RTL in Icarus, simulates the transistors' wake-up with the control pins at the RTL's times, and compares the two wake-up times to 10 mV. The fast loop peaks by about 1.7 dB near 2 MHz, which a one-pole loop cannot show, so the model takes its fast cutoff against that peak. The wake-up times of the model and the transistors are compared by row model_agreement in the table of results, whose limit is 15 %.
 
 .. model table: written by scripts/results_table.py, do not edit
+
+From the model bench in the same sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain, code 0
+     - dB
+     - -0.4171
+     - -0.3703
+     - -0.4807
+   * - Gain, code 1
+     - dB
+     - 5.65
+     - 5.691
+     - 5.594
+   * - Gain, code 2
+     - dB
+     - 11.69
+     - 11.73
+     - 11.64
+   * - Gain, code 3
+     - dB
+     - 17.72
+     - 17.74
+     - 17.67
+   * - Upper pole pair, code 0
+     - MHz
+     - 90.81
+     - 88.76
+     - 101.2
+   * - Quality factor, code 0
+     - 
+     - 0.2717
+     - 0.2235
+     - 0.2936
+   * - Upper pole pair, code 3
+     - MHz
+     - 38.26
+     - 33.83
+     - 43.12
+   * - Quality factor, code 3
+     - 
+     - 0.7323
+     - 0.6435
+     - 0.7876
+   * - Lower cutoff, slow
+     - kHz
+     - 10.33
+     - 7.359
+     - 13.39
+   * - Lower cutoff, fast, against the peak
+     - kHz
+     - 676.8
+     - 533.7
+     - 790.3
+   * - Peaking of the fast response
+     - dB
+     - 1.671
+     - 1.495
+     - 1.854
+   * - Output slew while cancelling
+     - V/us
+     - 0.2639
+     - 0.1753
+     - 0.3739
+   * - Integrator input range
+     - mV
+     - 67.62
+     - 54.37
+     - 92.32
+   * - Injector limit, input-referred
+     - mV
+     - 53.26
+     - 39.84
+     - 66.27
+   * - Settled output, fast
+     - mV
+     - 0.5138
+     - 0.5673
+     - 0.8759
+   * - Settled output, slow
+     - mV
+     - 1.408
+     - 1.278
+     - 1.909
+   * - Bias start-up delay
+     - ns
+     - 106.2
+     - 168.4
+     - 76.13
+   * - cancel_en after pd falls (RTL)
+     - us
+     - 1.075
+     - 1.075
+     - 1.075
+   * - cancel_fast falls after pd (RTL)
+     - us
+     - 4.575
+     - 4.575
+     - 4.575
+   * - Wake-up to 10 mV, model
+     - us
+     - 1.866
+     - 2.188
+     - 1.682
+   * - Wake-up to 10 mV, transistors
+     - us
+     - 1.748
+     - 2.167
+     - 1.562
+   * - Model against transistors
+     - %
+     - 6.757
+     - 0.9969
+     - 7.657
+
 .. end of model table
 
 Longer records run on the model alone (``make model-records``), and ``doc/model_records.rst`` holds their results.

@@ -59,7 +59,7 @@ eggdoc_core is 167.4 um by 293.9 um (49 207 um² in the sign-off figure eggdoc_c
 
 <!-- results table: written by scripts/results_table.py, do not edit -->
 
-Worst value at each corner, from two runs of 2026-12-23: schematic, make results-schematic (signoff sim of every bench with --schematic); extracted, the sign-off run of CI on a clean clone of e772670 (signoff run signoff/eggdoc.toml). A dash means the row gave no figure there, or is not judged there.
+Worst value at each corner, from make results-schematic (2026-12-24), the sign-off run of CI on a clean clone of e5d6bf0 (2026-12-24), and for offset_sigma a rerun of its 50 samples after the fix of c1139db (signoff sim signoff/eggdoc.toml offset --corner tt --samples 50, 2026-12-24). A dash means the row gave no figure there, or is not judged there.
 
 | Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -75,17 +75,24 @@ Worst value at each corner, from two runs of 2026-12-23: schematic, make results
 | cm_stability | >= 45 deg | 87.4 | 88.54 | 86.4 | 87.4 | 88.54 | 86.4 |
 | canceller_stability | >= 45 deg | 75.11 | 76.99 | 73.28 | 75.11 | 76.99 | 73.28 |
 | startup | <= 2 us | 0.1981 | 0.3381 | 0.1782 | 0.2128 | 0.4081 | 0.1888 |
+| model_agreement | <= 15 % | 6.734 | 7.035 | 7.578 | 6.757 | 0.9969 | 7.657 |
+| sequencer_failures | <= 0 | - | - | - | 0 | - | - |
+| sequencer_reset | <= 0 | - | - | - | 0 | - | - |
+| sequencer_setup_slack | >= 0 ns | - | - | - | 4.05 | - | - |
+| sequencer_hold_slack | >= 0 ns | - | - | - | 0.1597 | - | - |
+| sequencer_route_violations | <= 0 | - | - | - | 0 | - | - |
 | pd_current | <= 2 uA | - | - | 1.717 | - | - | 1.715 |
 | noise | <= 15 nV/rtHz | 12.73 | 12.45 | 13.35 | 12.72 | 12.44 | 13.34 |
-| mode_step | -3 to 3 mV | 0.6886 | 0.5088 | 1.029 | 0.651 | 0.509 | 0.8733 |
-| mode_step_samples | -3 to 3 mV | -1.681 | - | - | 2.326 | - | - |
-| cancel_positive | -10 to 10 mV | 1.203 | 1.031 | 1.909 | 1.165 | 1.031 | 1.75 |
-| cancel_negative | -10 to 10 mV | -1.201 | -1.031 | -1.908 | -1.165 | -1.022 | -1.754 |
-| cancel_positive_samples | -25 to 25 mV | 3.809 | - | - | 4.361 | - | - |
+| lower_cutoff_fast | 300000 to 1e+06 Hz | 5.607e+05 | 4.491e+05 | 6.449e+05 | 5.215e+05 | 4.177e+05 | 6.005e+05 |
+| mode_step | -3 to 3 mV | 0.6886 | 0.5091 | 1.029 | 0.6507 | 0.5 | 0.8771 |
+| mode_step_samples | -3 to 3 mV | -1.68 | - | - | 2.326 | - | - |
+| cancel_positive | -10 to 10 mV | 1.203 | 1.032 | 1.909 | 1.165 | 1.023 | 1.754 |
+| cancel_negative | -10 to 10 mV | -1.201 | -1.031 | -1.908 | -1.165 | -1.023 | -1.754 |
+| cancel_positive_samples | -25 to 25 mV | 3.81 | - | - | 4.361 | - | - |
 | cancel_negative_samples | -25 to 25 mV | -5.888 | - | - | -6.332 | - | - |
 | zero_db_recovery | -25 to 25 mV | -2.769 | 20.15 | -19.75 | -3.514 | 19.08 | -20.45 |
 | cancel_range | >= 30 mV | 54.69 | 41.1 | 65.78 | 54.69 | 41.1 | 66.47 |
-| wakeup_analog | <= 10 mV | 0.04907 | 1.416 | 0.1789 | 0.0755 | 1.856 | 0.2024 |
+| wakeup_analog | <= 10 mV | 0.04907 | 1.416 | 0.1789 | 0.07549 | 1.856 | 0.2024 |
 | vg_stability | >= 55 deg | 64.67 | 68.91 | 61.28 | 63.93 | 68.21 | 60.59 |
 | cm_step_overshoot | <= 23.3 % | 8.15 | 7.62 | 9.265 | 10.82 | 9.795 | 12.8 |
 | cancel_step_overshoot | <= 23.3 % | 0.3093 | 0.3167 | 0.4983 | 0.3073 | 0.3148 | 0.4934 |
@@ -93,13 +100,16 @@ Worst value at each corner, from two runs of 2026-12-23: schematic, make results
 
 <!-- end of results table -->
 
-Rows not in the table, and what the two columns share:
+Rows not in the table, and what was not run:
 
-- The wakeup row gives a figure only at tt, because the sequencer-included transient stops in ngspice at the other corners (`signoff/pending`, and "Transient stops of the sequencer-included wake-up", which counts the stops of each remedy over ten clock phases a corner). At tt the wake-up error is 0.058 mV on the schematic and 0.57 mV on the extracted core, 1.71 and 1.78 us after pd falls, from the same two runs. The schematic run stopped at ss_cold at 2.10 us and at ff_hot at 3.48 us, the extracted one at ss_cold at 0.199 us and at ff_hot at 3.48 us.
+- The wakeup row gives a figure only at tt, because the sequencer-included transient stops in ngspice at the other corners (`signoff/pending`, and "Transient stops of the sequencer-included wake-up", which counts the stops of each remedy over ten clock phases a corner). At tt the wake-up error is 0.058 mV on the schematic and 0.57 mV on the extracted core, 1.71 and 1.78 us after pd falls, from the same two runs. Both runs stopped at ff_hot at 3.48 us, and at ss_cold at 2.10 us on the schematic and 0.199 us on the extracted core. So the sign-off of the stage ends OPEN, and no release can be cut while this row has no figure.
 - The rows stability, cm_stability and canceller_stability come from the loop bench, which opens loops inside the core and so simulates the schematic core in both columns. The extracted core's own loop margin is the row vg_stability.
+- The sequencer's and the flow's rows do not depend on the analog netlists, so they appear in the extracted column alone, from the sign-off run.
 - The core alone (`signoff/eggdoc_core.toml`, row core_cutoff, at least 12 MHz) reaches 35.1, 35.9 and 32.6 MHz at tt, ss_cold and ff_hot on its extraction, from the same CI run.
+- `make crossings` and `make stops` were not rerun after the model, the new rows and the split of the offset bench. Their documents give the runs of 2026-12-23.
+- The datasheet (`doc/datasheet.rst`) holds the same table, reduced to the worst corner, next to the model's own figures.
 
-CI (`.ci/run` with an empty HOME on a clean clone of e772670, 2026-12-23) took 38 min 44 s on 8 cores. It built the layout and ran both configurations: the stage ended SIGNOFF OPEN with 25 of 32 spec items met and every other item on the pending list, the core ended SIGNOFF PASS, and all three planted faults were caught. The longest single simulations were the sequencer-included wake-up at tt (25 min) and the tone at tt (20 min) on the extracted core, each on one thread.
+CI (`.ci/run` with an empty HOME on a clean clone of e5d6bf0, 2026-12-24) took 26 min 22 s on 8 cores. It built the layout and ran both configurations. The stage ended SIGNOFF OPEN with 32 of 33 spec items met, the open one being the wakeup row above, which is on the pending list, and all four planted faults were caught. The core ended SIGNOFF PASS. The longest single simulation was the sequencer-included wake-up at tt on the extracted core, 23 min on one thread, and the next was the tone at tt, 15 min. That run's offset_sigma read 3.13 mV, because the offset bench had lost an ngspice option (see the failure notes); the table gives the rerun after the fix.
 
 ## Sign-off
 
@@ -112,7 +122,7 @@ make wakeup    # builds the sequencer netlist and runs the wake-up of the whole 
 make test      # unit tests, make layout, signoff run on every configuration in signoff/, then prints signoff/pending
 ```
 
-`make test` is the test command that CI (`.ci/run`) calls. Its time is given under Results. The wake-up and tone benches are the longest, because the sequencer is simulated with the kit's transistor netlists. `make results-schematic` reruns every bench on the schematic, and `make results` then writes the table above from that run and the last sign-off run.
+`make test` is the test command that CI (`.ci/run`) calls. Its time is given under Results. The wake-up and tone benches are the longest, because the sequencer is simulated with the kit's transistor netlists. `make results-schematic` reruns every bench on the schematic, `make results` then writes the tables of this README and of the datasheet from that run and a sign-off run, and `make plots` draws the datasheet's curves from the same sign-off run (in a separate virtual environment with matplotlib). `make model-records` runs the model's long records, and `make flow` the sequencer through the stock OpenROAD flow.
 
 ## Benches
 
