@@ -135,6 +135,50 @@ def pair_level_db(freq, natural_hz, quality):
     return -10.0 * math.log10((1.0 - x * x) ** 2 + (x / quality) ** 2)
 
 
+def loop_level_db(freq, loop_hz, inner_hz):
+    """Level of the stage's high-pass against its passband, for a canceller loop with an integrator
+    of unity-gain frequency loop_hz and a pole at inner_hz inside the loop (0 for none)."""
+    s = 1j * freq
+    if inner_hz == 0.0:
+        response = s / (s + loop_hz)
+    else:
+        response = s * (s + inner_hz) / (s * s + inner_hz * s + inner_hz * loop_hz)
+    return 20.0 * math.log10(abs(response))
+
+
+def loop_peak_db(ratio):
+    """Peak of the high-pass of a loop whose inner pole is ratio times its unity-gain frequency."""
+    return max(loop_level_db(10 ** (index / 100.0), 1.0, ratio) for index in range(-200, 201))
+
+
+def loop_fit(cutoff_hz, peak_db):
+    """Unity-gain frequency and inner pole of the canceller loop with its -3 dB point at cutoff_hz
+    and peak_db of peaking, or (cutoff_hz, 0) where the peaking is that of one pole (none)."""
+    if peak_db <= loop_peak_db(1e4):
+        return cutoff_hz, 0.0
+    if peak_db >= loop_peak_db(1e-2):
+        raise BenchError(f"{peak_db:g} dB of peaking is more than the canceller loop can have")
+    low, high = 1e-2, 1e4
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if loop_peak_db(middle) > peak_db:
+            low = middle
+        else:
+            high = middle
+    ratio = math.sqrt(low * high)
+
+    # -3 dB point of the loop with a unity-gain frequency of 1, on the rise below the peak
+    lower, upper = 1e-4, 10.0
+    for _ in range(100):
+        middle = math.sqrt(lower * upper)
+        if loop_level_db(middle, 1.0, ratio) < -3.0103:
+            lower = middle
+        else:
+            upper = middle
+    loop_hz = cutoff_hz / math.sqrt(lower * upper)
+    return loop_hz, ratio * loop_hz
+
+
 # transient measurements
 
 def mean_between(times, values, start, stop):
@@ -276,14 +320,12 @@ def extract_small_signal(workdir):
 
     compose(ROOT / "benches/model_ac.sp", Path(workdir, "model_ac.sp"))
     ngspice(Path(workdir, "model_ac.sp"), workdir)
-    gains = []
     for code in range(CODES):
         freqs, magnitudes = read_columns(Path(workdir, f"model_ac_code{code}.txt"), 2)
         midband = level_db(freqs, magnitudes, 1e6)
         cutoff = upper_cutoff(freqs, magnitudes, 1e6, midband)
         drop = midband - level_db(freqs, magnitudes, 2 * cutoff)
-        gains.append(10 ** (midband / 20.0))
-        parameters[f"GAIN_{code}"] = gains[-1]
+        parameters[f"GAIN_{code}"] = 10 ** (midband / 20.0)
         figures[f"gain_db_{code}"] = midband
         figures[f"upper_cutoff_mhz_{code}"] = cutoff / 1e6
         figures[f"upper_drop_db_{code}"] = drop
@@ -291,16 +333,17 @@ def extract_small_signal(workdir):
         if code == CODES - 1:
             figures["lower_cutoff_slow_khz"] = lower_cutoff(freqs, magnitudes, 1e6, midband) / 1e3
 
-    # the fast loop peaks by about 1.7 dB near 2 MHz, which the model's one-pole loop does not have;
-    # its cutoff is taken against that peak, which matches the transistors' settling, and not against
-    # the slow passband as in row lower_cutoff_fast
+    # each mode's loop from its -3 dB point against the slow passband and its peaking, which the pole
+    # of the integrator's diode node inside the loop gives (about 1.7 dB fast and 0.3 dB slow)
+    freqs, magnitudes = read_columns(Path(workdir, "model_ac_code3.txt"), 2)
+    slow_peak = flat_band(freqs, magnitudes, 100.0, 1e6)[1] - figures["gain_db_3"]
+    parameters["LOOP_SLOW_HZ"], parameters["INNER_SLOW_HZ"] = loop_fit(1e3 * figures["lower_cutoff_slow_khz"], slow_peak)
     freqs, magnitudes = read_columns(Path(workdir, "model_ac_fast.txt"), 2)
-    peak_hz, peak_db = flat_band(freqs, magnitudes, 1e6, 10e6)
-    parameters["CUTOFF_FAST_HZ"] = lower_cutoff(freqs, magnitudes, peak_hz, peak_db)
-    figures["fast_peaking_db"] = peak_db - figures["gain_db_3"]
-    parameters["CUTOFF_SLOW_HZ"] = figures["lower_cutoff_slow_khz"] * 1e3
-    figures["lower_cutoff_fast_khz"] = parameters["CUTOFF_FAST_HZ"] / 1e3
-
+    figures["lower_cutoff_fast_khz"] = lower_cutoff(freqs, magnitudes, 10e6, figures["gain_db_3"]) / 1e3
+    fast_peak = flat_band(freqs, magnitudes, 100.0, 10e6)[1] - figures["gain_db_3"]
+    parameters["LOOP_FAST_HZ"], parameters["INNER_FAST_HZ"] = loop_fit(1e3 * figures["lower_cutoff_fast_khz"], fast_peak)
+    figures["slow_peaking_db"] = slow_peak
+    figures["fast_peaking_db"] = fast_peak
     return parameters, figures
 
 
@@ -332,7 +375,7 @@ def extract_transient(workdir, parameters, figures):
     # slew of the correction from the held output, and the input range of the integrator
     # taken from 80 to 60 % of the held output, past the kick that the release of Coc gives
     slope = fall_rate(times, signed, 2.5e-6, 0.8 * abs(held), 0.6 * abs(held))
-    omega = 2 * math.pi * parameters["CUTOFF_FAST_HZ"]
+    omega = 2 * math.pi * parameters["LOOP_FAST_HZ"]
     parameters["LINEAR_RANGE_V"] = linear_range(slope, omega, 0.7 * abs(held) - sign * fast)
     figures["cancel_slew_v_per_us"] = slope / 1e6
 
@@ -372,7 +415,10 @@ def main():
         print(f"model_{name} = {value:.6g}")
     for code in range(CODES):
         print(f"model_pole_mhz_{code} = {parameters[f'POLE_{code}_HZ'] / 1e6:.6g}")
-        print(f"model_q_{code} = {parameters[f'Q_{code}']:.6g}", flush=True)
+        print(f"model_q_{code} = {parameters[f'Q_{code}']:.6g}")
+    for mode in ("FAST", "SLOW"):
+        print(f"model_loop_{mode.lower()}_khz = {parameters[f'LOOP_{mode}_HZ'] / 1e3:.6g}")
+        print(f"model_inner_{mode.lower()}_khz = {parameters[f'INNER_{mode}_HZ'] / 1e3:.6g}", flush=True)
     shown = set(figures)
     parameters, figures = extract_transient(workdir, parameters, figures)
     for name, value in figures.items():

@@ -299,11 +299,11 @@ Real-number model
 ``rtl/eggdoc_model.sv`` models eggdoc_analog with the same ports, its analog pins real-valued. Its equations are:
 
 - The stage's output is the gain of the code times the input, less the correction times the noise gain of 9, through a pole pair of the code (natural frequency and quality factor, or one real pole where one fits).
-- The canceller's state is the opamp-input-referred correction. It is held at zero until cancel_en rises and while the bias starts, and then integrates the output's distance from its settled value through a tanh, so that beyond the integrator's input range the rate is limited as the pair's tail current limits Coc's slew. Its rate in each mode gives the lower cutoff of that mode, and its magnitude stops at the injector's current limit.
+- The canceller's state is the opamp-input-referred correction. It is held at zero until cancel_en rises and while the bias starts. It then integrates the output's distance from its settled value through a tanh, so that beyond the integrator's input range the rate is limited as the pair's tail current limits Coc's slew, and through the pole of the integrator's diode node. The integrator's unity-gain frequency and that pole are set in each mode, and the correction stops at the injector's current limit.
 - The fall of cancel_fast leaves a charge on Coc that steps the output from the fast-mode to the slow-mode residual.
 - The bias is ready a fixed delay after pd falls.
 
-The model bench (``benches/model.py``, a command bench of ``signoff/eggdoc.toml``) extracts these parameters from the transistors at the corner of its run: the gain and upper response of each code and the lower cutoff in each mode from one ac run of eggdoc_analog, and the bias delay, the cancelling slew, the residuals and the current limit from one 8 us transient. It then runs the model with the sequencer's RTL in Icarus, simulates the transistors' wake-up with the control pins at the RTL's times, and compares the two wake-up times to 10 mV. The fast loop peaks by about 1.7 dB near 2 MHz, which a one-pole loop cannot show, so the model takes its fast cutoff against that peak. The wake-up times of the model and the transistors are compared by row model_agreement in the table of results, whose limit is 15 %.
+The model bench (``benches/model.py``, a command bench of ``signoff/eggdoc.toml``) extracts these parameters from the transistors at the corner of its run: the gain and upper response of each code and the lower cutoff in each mode from one ac run of eggdoc_analog, and the bias delay, the cancelling slew, the residuals and the current limit from one 8 us transient. It then runs the model with the sequencer's RTL in Icarus, simulates the transistors' wake-up with the control pins at the RTL's times, and compares the two wake-up times to 10 mV. The pole inside the loop makes the response peak, by about 1.7 dB near 2 MHz in fast mode and 0.3 dB in slow mode, so the bench fits each mode's loop to its -3 dB point against the passband and to its peaking. The wake-up times of the model and the transistors are compared by row model_agreement in the table of results, whose limit is 15 %.
 
 .. model table: written by scripts/results_table.py, do not edit
 

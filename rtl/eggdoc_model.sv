@@ -20,12 +20,15 @@ module eggdoc_model #(
     parameter real Q_2 = 0.530,
     parameter real Q_3 = 0.732,
 
-    // canceller loop: lower cutoff in each mode
-    parameter real CUTOFF_FAST_HZ = 677e3,
-    parameter real CUTOFF_SLOW_HZ = 10.3e3,
+    // canceller loop in each mode: unity-gain frequency of the integrator, and the pole of the
+    // integrator's diode node inside the loop (0 for none)
+    parameter real LOOP_FAST_HZ = 702e3,
+    parameter real LOOP_SLOW_HZ = 10.87e3,
+    parameter real INNER_FAST_HZ = 1.91e6,
+    parameter real INNER_SLOW_HZ = 207e3,
 
     // integrator input range, output-referred: beyond it the pair's tail current limits Coc's slew
-    parameter real LINEAR_RANGE_V = 0.0707,
+    parameter real LINEAR_RANGE_V = 0.0644,
 
     // injector current limit, as output-referred correction
     parameter real CORRECTION_MAX_V = 0.407,
@@ -60,8 +63,8 @@ module eggdoc_model #(
     // the correction is injected inside the opamp, so it reaches the output through the noise gain,
     // which the gain bank's shunt arms hold at 9 for every code
     localparam real NOISE_GAIN = 9.0;
-    localparam real RATE_FAST = 2.0 * PI * CUTOFF_FAST_HZ / NOISE_GAIN;
-    localparam real RATE_SLOW = 2.0 * PI * CUTOFF_SLOW_HZ / NOISE_GAIN;
+    localparam real RATE_FAST = 2.0 * PI * LOOP_FAST_HZ / NOISE_GAIN;
+    localparam real RATE_SLOW = 2.0 * PI * LOOP_SLOW_HZ / NOISE_GAIN;
     localparam real INJECTOR_MAX = CORRECTION_MAX_V / NOISE_GAIN;
     localparam real MODE_STEP_V = RESIDUAL_SLOW_V - RESIDUAL_FAST_V;
 
@@ -72,10 +75,12 @@ module eggdoc_model #(
     real vod;             // differential output
     real vod_rate;
     real correction;      // opamp-input-referred correction, set by Coc
+    real sensed;          // the integrator pair's output, after its diode node
+    real inner_hz;
     real target;
     real rate;
     real residual;
-    real slope;
+    real pair;
     real pd_fall_ns;
     logic awake;
     logic was_fast;
@@ -99,6 +104,7 @@ module eggdoc_model #(
         vod = 0.0;
         vod_rate = 0.0;
         correction = 0.0;
+        sensed = 0.0;
         pd_fall_ns = 0.0;
         awake = 1'b0;
         was_fast = 1'b1;
@@ -113,11 +119,14 @@ module eggdoc_model #(
         // canceller: Coc held at neutral until cancel_en, then a Gm-C integrator on the output
         if (!awake || cancel_en !== 1'b1) begin
             correction = 0.0;
+            sensed = 0.0;
         end else begin
             rate = (cancel_fast === 1'b1) ? RATE_FAST : RATE_SLOW;
+            inner_hz = (cancel_fast === 1'b1) ? INNER_FAST_HZ : INNER_SLOW_HZ;
             residual = (cancel_fast === 1'b1) ? RESIDUAL_FAST_V : RESIDUAL_SLOW_V;
-            slope = rate * LINEAR_RANGE_V * tanh((vod - residual) / LINEAR_RANGE_V);
-            correction = correction + slope * STEP_S;
+            pair = LINEAR_RANGE_V * tanh((vod - residual) / LINEAR_RANGE_V);
+            sensed = (inner_hz > 0.0) ? sensed + (pair - sensed) * (1.0 - $exp(-2.0 * PI * inner_hz * STEP_S)) : pair;
+            correction = correction + rate * sensed * STEP_S;
 
             // charge that the mode switch leaves on Coc
             if (was_fast && cancel_fast !== 1'b1) correction = correction - MODE_STEP_V / NOISE_GAIN;

@@ -32,8 +32,8 @@ def parameters(folder):
     return {name: float(value) for name, value in found.items()}
 
 
-def model_level_db(freq, gain, natural_hz, quality, cutoff_hz):
-    high_pass = -10 * math.log10(1 + (cutoff_hz / freq) ** 2)
+def model_level_db(freq, gain, natural_hz, quality, loop_hz, inner_hz):
+    high_pass = model.loop_level_db(freq, loop_hz, inner_hz)
     return 20 * math.log10(gain) + model.pair_level_db(freq, natural_hz, quality) + high_pass
 
 
@@ -44,7 +44,7 @@ def gain_plot(folder, out):
         freqs, magnitudes = model.read_columns(Path(folder, f"model_ac_code{code}.txt"), 2)
         line, = axes.semilogx(freqs, magnitudes, label=f"{label}, extracted")
         levels = [model_level_db(f, values[f"GAIN_{code}"], values[f"POLE_{code}_HZ"], values[f"Q_{code}"],
-                                 values["CUTOFF_SLOW_HZ"]) for f in freqs]
+                                 values["LOOP_SLOW_HZ"], values["INNER_SLOW_HZ"]) for f in freqs]
         axes.semilogx(freqs, levels, "--", color=line.get_color(), linewidth=0.8)
     axes.set_xlim(100, 1e9)
     axes.set_ylim(-20, 25)

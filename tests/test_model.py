@@ -68,6 +68,24 @@ def test_one_pole_where_the_drop_is_that_of_one_pole():
     assert model.pair_level_db(30e6, 30e6, 0.0) == pytest.approx(-3.0103, abs=1e-3)
 
 
+@pytest.mark.parametrize("loop_hz, inner_hz", [(700e3, 1.9e6), (11e3, 210e3), (500e3, 800e3)])
+def test_loop_fit_round_trip(loop_hz, inner_hz):
+    freqs = grid(100, 1e8, 400)
+    magnitudes = [model.loop_level_db(f, loop_hz, inner_hz) for f in freqs]
+    cutoff = model.lower_cutoff(freqs, magnitudes, 1e8, 0.0)
+    peak = model.flat_band(freqs, magnitudes, 100, 1e8)[1]
+    fitted_loop, fitted_inner = model.loop_fit(cutoff, peak)
+    assert fitted_loop == pytest.approx(loop_hz, rel=0.02)
+    assert fitted_inner == pytest.approx(inner_hz, rel=0.05)
+
+
+def test_loop_fit_of_one_pole_and_of_too_much_peaking():
+    assert model.loop_level_db(10e3, 10e3, 0.0) == pytest.approx(-3.0103, abs=1e-3)
+    assert model.loop_fit(10e3, 0.0) == (10e3, 0.0)
+    with pytest.raises(BenchError):
+        model.loop_fit(10e3, 40.0)
+
+
 # transient
 
 def test_edges_and_their_direction():

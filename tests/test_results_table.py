@@ -89,6 +89,7 @@ model_upper_cutoff_mhz_1 = 30.6
 model_upper_cutoff_mhz_2 = 35.9
 model_upper_cutoff_mhz_3 = 39.6
 model_lower_cutoff_slow_khz = 10.3
+model_lower_cutoff_fast_khz = 520.0
 model_mode_step_mv = 0.9
 model_residual_slow_mv = 1.2
 model_correction_max_mv = 53.0
@@ -107,6 +108,7 @@ def test_model_log_and_its_rows(tmp_path):
     assert values["gain"]["tt"] == pytest.approx([-0.4, -0.5, -0.3, -0.3])
     assert values["upper_cutoff"]["tt"][0] == pytest.approx(26.6e6)
     assert values["lower_cutoff"]["tt"] == [pytest.approx(10.3e3)]
+    assert values["lower_cutoff_fast"]["tt"] == [pytest.approx(520e3)]
     assert values["cancel_range"]["tt"] == [pytest.approx(54.25)]
 
 
