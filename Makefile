@@ -105,31 +105,25 @@ test: unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the tables of the README and the datasheet: every bench on the schematic, and a sign-off run of the
-# stage on the extracted core, by default the last one here (SIGNED_SPEC names another run's spec folder,
-# RESULTS_RUN names the runs in the tables, and RERUN_VALUES lists the values.csv of reruns whose rows
-# take the place of the sign-off run's; OFFSET_SPEC and MODEL_SPEC name the runs of the offset histogram
-# and of the model's figures and curves, and MODEL_RUN names the latter in the tables)
+# the tables and curves of the README and the datasheet: every bench on the schematic, and a sign-off run
+# of the stage on the extracted core, by default the last one here (SIGNED_SPEC names another run's spec
+# folder, and RESULTS_RUN names both runs in the tables)
 BENCHES := offset offset_sweep range wakeup wakeup_analog ac ac_fast loop loop_vg cm_step cancel_step psrr psrr_offset startup tone noise powerdown recovery model
 SIGNED_SPEC ?= $(BUILD)/signoff/eggdoc/spec
 RESULTS_DATE := $(shell date +%Y-%m-%d)
 RESULTS_RUN ?= signoff sim of every bench with --schematic (make results-schematic) and signoff run signoff/eggdoc.toml, $(RESULTS_DATE)
 RESULTS_JOBS ?= 2
-RERUN_VALUES ?=
-OFFSET_SPEC ?= $(SIGNED_SPEC)
-MODEL_SPEC ?= $(SIGNED_SPEC)
-MODEL_RUN ?= the model bench in the same sign-off run
 PLOT_VENV := $(BUILD)/venv-plots
 
 results-schematic: $(SEQ) $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml $(BENCHES) -j $(RESULTS_JOBS) --schematic --out $(BUILD)/results/schematic
 
 results:
-	$(PYTHON) scripts/results_table.py $(BUILD)/results/schematic/spec/values.csv $(RERUN_VALUES) $(SIGNED_SPEC)/values.csv \
+	$(PYTHON) scripts/results_table.py $(BUILD)/results/schematic/spec/values.csv $(SIGNED_SPEC)/values.csv \
 	    --run "$(RESULTS_RUN)" --readme README.md \
-	    --model tt=$(MODEL_SPEC)/model/tt/command.log ss_cold=$(MODEL_SPEC)/model/ss_cold/command.log \
-	        ff_hot=$(MODEL_SPEC)/model/ff_hot/command.log \
-	    --model-run "$(MODEL_RUN)" --datasheet doc/datasheet.rst
+	    --model tt=$(SIGNED_SPEC)/model/tt/command.log ss_cold=$(SIGNED_SPEC)/model/ss_cold/command.log \
+	        ff_hot=$(SIGNED_SPEC)/model/ff_hot/command.log \
+	    --model-run "the model bench in the same sign-off run" --datasheet doc/datasheet.rst
 
 $(PLOT_VENV)/ok: requirements-plots.txt
 	$(PYTHON) -m venv $(PLOT_VENV)
@@ -139,8 +133,8 @@ $(PLOT_VENV)/ok: requirements-plots.txt
 # the datasheet's curves, from the same sign-off run
 .PHONY: plots
 plots: $(PLOT_VENV)/ok
-	$(PLOT_VENV)/bin/python scripts/datasheet_plots.py --out doc --offset $(OFFSET_SPEC)/offset \
-	    --model $(MODEL_SPEC)/model/tt $(MODEL_SPEC)/model/ss_cold $(MODEL_SPEC)/model/ff_hot
+	$(PLOT_VENV)/bin/python scripts/datasheet_plots.py --out doc --offset $(SIGNED_SPEC)/offset \
+	    --model $(SIGNED_SPEC)/model/tt $(SIGNED_SPEC)/model/ss_cold $(SIGNED_SPEC)/model/ff_hot
 
 clean:
 	rm -rf $(BUILD)

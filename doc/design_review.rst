@@ -157,7 +157,7 @@ Findings of the review of the drawn-core plan
      - A fault planted in a drawn block's schematic alone never reaches the extraction.
      - Major
      - The planted Miller-capacitor and canceller faults change the layout script and the block's netlist together and are built with ``make layout``. The canceller fault leaves the canceller never fast, which no locked row sees, so the project's row lower_cutoff_fast holds the fast-mode cutoff inside 300 kHz to 1 MHz. The model bench prints the same cutoff among its parameters. The planted gain-bank fault touches a block that stays schematic, and the layout fault (one input-pair unit on the wrong side) touches the layout script alone.
-     - Faults of ``signoff/eggdoc.toml`` (rows vg_stability, lower_cutoff_fast and gain) and of ``signoff/eggdoc_core.toml`` (lvs). The model bench at tt on a copy with the canceller fault built in (``signoff sim signoff/eggdoc.toml model --corner tt``, 2026-12-24) printed a fast cutoff of 10.33 kHz against 676.8 kHz without it, and then stopped, because the fast-mode output had not settled.
+     - Faults of ``signoff/eggdoc.toml`` (rows vg_stability, lower_cutoff_fast and gain) and of ``signoff/eggdoc_core.toml`` (lvs). The model bench at tt on a copy with the canceller fault built in (``signoff sim signoff/eggdoc.toml model --corner tt``, 2026-12-24) printed a fast-mode cutoff of 10.33 kHz and a fast loop of 10.87 kHz, against 521.8 kHz and 701.9 kHz without it (the same run at tt on main), and then stopped, because the fast-mode output had not settled.
    * - D3
      - The model's own transistor wake-ups would break the 30-minute aim.
      - Major

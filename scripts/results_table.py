@@ -1,11 +1,11 @@
 """Tables of results for the README and the datasheet: the worst value of each row at each corner,
 from the model, the schematic and the extracted core.
 
-    python3 scripts/results_table.py SCHEMATIC.csv EXTRACTED.csv [MORE.csv ...] --run "..." --readme README.md \
+    python3 scripts/results_table.py SCHEMATIC.csv EXTRACTED.csv --run "..." --readme README.md \
         --model tt=LOG ss_cold=LOG ff_hot=LOG --datasheet doc/datasheet.rst
 
-The files are the values.csv that `signoff sim` or `signoff run` leaves, the first from a run with
---schematic; later files add rows that the earlier ones lack. The model's figures are read from the
+The two files are the values.csv that `signoff sim` and `signoff run` leave, the first from a run with
+--schematic. The model's figures are read from the
 model bench's command.log at each corner. The rows, their limits and order come from
 signoff/eggdoc.toml and the files it includes.
 """
@@ -155,15 +155,6 @@ def model_values(logs):
     return values
 
 
-def merge(sources):
-    merged = {}
-    for source in sources:
-        for row, corners in source.items():
-            if row not in merged:
-                merged[row] = corners
-    return merged
-
-
 def judged_rows(config):
     for row in rows(config):
         if row.get("min") is not None or row.get("max") is not None:
@@ -242,7 +233,7 @@ def write_readme(path, text):
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("schematic")
-    parser.add_argument("extracted", nargs="+")
+    parser.add_argument("extracted")
     parser.add_argument("--run", required=True, help="the runs that made the values, named in the table")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "eggdoc.toml"))
     parser.add_argument("--readme", help="replace the table between the markers in this file")
@@ -252,7 +243,7 @@ def main():
     args = parser.parse_args()
     try:
         schematic = read_values(args.schematic)
-        extracted = merge(read_values(path) for path in args.extracted)
+        extracted = read_values(args.extracted)
         text = table(args.config, schematic, extracted, args.run)
         if args.datasheet:
             if not args.model or not args.model_run:

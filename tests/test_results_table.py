@@ -158,3 +158,4 @@ def test_datasheet_tables_are_replaced(tmp_path):
     code, _ = run(values, values, "--run", "r", "--model", "tt=" + logs[0].split("=")[1], "nokit=x", "ff_hot=y",
                   "--model-run", "m", "--datasheet", sheet)
     assert code != 0
+
