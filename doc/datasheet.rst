@@ -74,9 +74,11 @@ Ports
 Operation
 ---------
 
+The times and figures of this section come from the runs named under Results, and the sequencer's cycle counts from its RTL.
+
 **Power-up.** pd must be held high while avdd and dvdd ramp, and may fall only once both are in range. In power-down the whole stage draws less than 2 uA (1.7 uA at ff_hot), the sequencer's clock is gated off, and the canceller's capacitor Coc is held at its neutral point.
 
-**Wake-up.** When pd falls, the bias starts within 0.5 us and the opamp and canceller bias settle at the fast current, with Coc still held. A two-flop synchroniser releases the sequencer's counter, and cancel_en rises after the synchroniser's two cycles and T_EN = 20 more, 1.05 to 1.10 us after pd falls at 20 MHz depending on the clock phase. The canceller then integrates in fast mode, with a lower cutoff between 300 kHz and 1 MHz, and the output offset falls from the gain times the input offset to a few millivolts. cancel_fast falls after T_SLOW = 90 cycles, 4.55 to 4.60 us after pd falls, which drops the canceller to its slow mode with a lower cutoff of 7 to 14 kHz and a step of at most 3 mV at the output. The sequencer then stops its own clock. With 20 mV of input offset at 18 dB, the output is within 10 mV of its settled value 1.6 to 2.2 us after pd falls.
+**Wake-up.** When pd falls, the bias starts within 0.5 us and the opamp and canceller bias settle at the fast current, with Coc still held. A two-flop synchroniser releases the sequencer's counter, and cancel_en rises after the synchroniser's two cycles and T_EN = 20 more, 1.05 to 1.10 us after pd falls at 20 MHz depending on the clock phase. The canceller then integrates in fast mode, with a lower cutoff between 300 kHz and 1 MHz, and the output offset falls from the gain times the input offset to a few millivolts. cancel_fast falls after T_SLOW = 90 cycles, 4.55 to 4.60 us after pd falls, which drops the canceller to its slow mode with a lower cutoff of 7 to 14 kHz and a step of at most 3 mV at the output. The sequencer then stops its own clock. With 20 mV of input offset at 18 dB, the output is within 10 mV of its settled value 1.6 to 2.2 us after pd falls (transistor wake-ups of the model bench).
 
 **Gain codes.** g1 and g0 are static, and no bench changes them while the stage runs. A change of code moves the output offset by the change of gain times the input offset. The slow canceller removes that with its time constant of about 15 us, and a new wake-up (pd raised and released) removes it in 6 us.
 
@@ -87,7 +89,7 @@ Wake-up
 
 .. image:: wakeup.png
 
-The figure shows the output offset error of the stage on its extracted core at the three corners, with cancel_en and cancel_fast driven at the times that the sequencer's RTL gives, and the real-number model's wake-up with the same RTL dashed. The gray band is the 10 mV of the wake-up row. The error before pd falls is the reference instance's own settling and carries no meaning. The traces come from the model bench in the sign-off run of CI on a clean clone of e5d6bf0 (2026-12-24).
+The figure shows the output offset error of the stage on its extracted core at the three corners, with cancel_en and cancel_fast driven at the times that the sequencer's RTL gives, and the real-number model's wake-up with the same RTL dashed. The gray band is the 10 mV of the wake-up row. The error before pd falls is the reference instance's own settling and carries no meaning. The traces come from the model bench in the sign-off run of CI on a clean clone of 7c6bd51 (2026-12-24).
 
 The wake-up row itself runs the whole stage with the sequencer as kit transistor netlists. It gives a figure only at tt, because ngspice stops with "timestep too small" in that transient at ss_cold and ff_hot (see Limitations). The rows wakeup_analog and model_agreement hold the canceller and the model at every corner.
 
@@ -100,7 +102,7 @@ Gain at each code with the canceller in slow mode, extracted core at tt, from th
 
 .. image:: offset_histogram.png
 
-Output offset with the canceller settled at 18 dB over the 50 mismatch samples of row offset_sigma at tt on the extracted core, from a rerun of the offset bench after the fix of c1139db (`signoff sim signoff/eggdoc.toml offset --corner tt --samples 50`, 2026-12-24).
+Output offset with the canceller settled at 18 dB over the 50 mismatch samples of row offset_sigma at tt on the extracted core, from the same sign-off run.
 
 Results
 -------
@@ -109,7 +111,7 @@ Each row of the specification and of the project, with its worst value over the 
 
 .. results table: written by scripts/results_table.py, do not edit
 
-Worst value over the corners tt, ss_cold and ff_hot, from make results-schematic (2026-12-24), the sign-off run of CI on a clean clone of e5d6bf0 (2026-12-24), and for offset_sigma a rerun of its 50 samples after the fix of c1139db (signoff sim signoff/eggdoc.toml offset --corner tt --samples 50, 2026-12-24), and for the model the model bench in the same sign-off run. A dash means that the
+Worst value over the corners tt, ss_cold and ff_hot, from make results-schematic (2026-12-24, on bb72a5b) and the sign-off run of CI on a clean clone of 7c6bd51 (2026-12-24), and for the model the model bench in the same sign-off run. A dash means that the
 source gives no figure for the row.
 
 .. list-table::
@@ -183,8 +185,8 @@ source gives no figure for the row.
    * - model_agreement
      - <= 15 %
      - -
-     - 7.578 (ff_hot)
-     - 7.657 (ff_hot)
+     - 4.699 (ss_cold)
+     - 3.139 (tt)
    * - sequencer_failures
      - <= 0
      - -
@@ -222,7 +224,7 @@ source gives no figure for the row.
      - 13.34 (ff_hot)
    * - lower_cutoff_fast
      - 300000 to 1e+06 Hz
-     - -
+     - 4.18e+05 (ss_cold)
      - 4.491e+05 (ss_cold)
      - 4.177e+05 (ss_cold)
    * - mode_step
@@ -267,7 +269,7 @@ source gives no figure for the row.
      - 41.1 (ss_cold)
    * - wakeup_analog
      - <= 10 mV
-     - 0.002915 (ss_cold)
+     - 0.0003764 (ff_hot)
      - 1.416 (ss_cold)
      - 1.856 (ss_cold)
    * - vg_stability
@@ -362,16 +364,41 @@ From the model bench in the same sign-off run.
      - 10.33
      - 7.359
      - 13.39
-   * - Lower cutoff, fast, against the peak
+   * - Lower cutoff, fast
      - kHz
-     - 676.8
-     - 533.7
-     - 790.3
+     - 521.8
+     - 418
+     - 600.8
+   * - Peaking of the slow response
+     - dB
+     - 0.3431
+     - 0.3213
+     - 0.314
    * - Peaking of the fast response
      - dB
      - 1.671
      - 1.495
      - 1.854
+   * - Canceller loop, slow
+     - kHz
+     - 10.87
+     - 7.716
+     - 14.03
+   * - Pole inside the loop, slow
+     - kHz
+     - 207.4
+     - 158.6
+     - 296
+   * - Canceller loop, fast
+     - kHz
+     - 701.9
+     - 543.7
+     - 836.6
+   * - Pole inside the loop, fast
+     - kHz
+     - 1911
+     - 1719
+     - 1976
    * - Output slew while cancelling
      - V/us
      - 0.2639
@@ -379,9 +406,9 @@ From the model bench in the same sign-off run.
      - 0.3739
    * - Integrator input range
      - mV
-     - 67.62
-     - 54.37
-     - 92.32
+     - 64.4
+     - 53.19
+     - 83.44
    * - Injector limit, input-referred
      - mV
      - 53.26
@@ -414,9 +441,9 @@ From the model bench in the same sign-off run.
      - 4.575
    * - Wake-up to 10 mV, model
      - us
-     - 1.866
-     - 2.188
-     - 1.682
+     - 1.803
+     - 2.136
+     - 1.604
    * - Wake-up to 10 mV, transistors
      - us
      - 1.748
@@ -424,9 +451,9 @@ From the model bench in the same sign-off run.
      - 1.562
    * - Model against transistors
      - %
-     - 6.757
-     - 0.9969
-     - 7.657
+     - 3.139
+     - 1.422
+     - 2.645
 
 .. end of model table
 
@@ -470,7 +497,7 @@ The drawn core holds the opamp, the CMFB and the canceller, with the common-cent
      - Source
    * - eggdoc_core
      - 49 207 um² (167.4 x 293.9 um)
-     - Layout, figure eggdoc_core.area_um2 of the core's sign-off
+     - Layout, figure eggdoc_core.area_um2 of the core's sign-off in the CI run named under Results
    * - eggdoc_bias
      - about 1 100 um²
      - Estimate: 283 um² of drawn MOS and rppd area, times 4 for spacing, guard rings and wiring

@@ -51,7 +51,7 @@ The sequencer is synthesised by Yosys onto sg13g2_stdcell, and `scripts/gate_spi
 
 ![eggdoc_core layout](doc/eggdoc_core_layout.png)
 
-eggdoc_core is 167.4 um by 293.9 um (49 207 um² in the sign-off figure eggdoc_core.area_um2). The CMFB is at the top, the opamp in the middle and the canceller at the bottom, each mirrored about the vertical axis, and Metal3 and Metal4 channels between them join the blocks and carry the supplies and bias lines to the edges. Each block is a Magic Tcl script in `layout/` that places the kit's device generators and draws its wiring, and `make layout` builds them into `build/layout/`. The input pair is a common centroid of four 60 um units a side (P N N P over N P P N) with dummies at the row ends, and the fold sinks, the first-stage loads, the injector pair and the two Coc capacitors are interdigitated or common-centroid. The picture is drawn by `scripts/layout_png.py` from the built GDS.
+eggdoc_core is 167.4 um by 293.9 um (49 207 um², the sign-off figure eggdoc_core.area_um2 of the CI run named under Results). The CMFB is at the top, the opamp in the middle and the canceller at the bottom, each mirrored about the vertical axis, and Metal3 and Metal4 channels between them join the blocks and carry the supplies and bias lines to the edges. Each block is a Magic Tcl script in `layout/` that places the kit's device generators and draws its wiring, and `make layout` builds them into `build/layout/`. The input pair is a common centroid of four 60 um units a side (P N N P over N P P N) with dummies at the row ends, and the fold sinks, the first-stage loads, the injector pair and the two Coc capacitors are interdigitated or common-centroid. The picture is drawn by `scripts/layout_png.py` from the built GDS.
 
 `signoff/eggdoc_core.toml` signs off the core alone: the kit's KLayout DRC, LVS by Magic and netgen, the capacitance extraction that every row of the stage simulates, and one row on the core with ideal bias currents and feedback resistors (core_cutoff).
 
@@ -59,7 +59,7 @@ eggdoc_core is 167.4 um by 293.9 um (49 207 um² in the sign-off figure eggdoc_c
 
 <!-- results table: written by scripts/results_table.py, do not edit -->
 
-Worst value at each corner, from make results-schematic (2026-12-24), the sign-off run of CI on a clean clone of e5d6bf0 (2026-12-24), and for offset_sigma a rerun of its 50 samples after the fix of c1139db (signoff sim signoff/eggdoc.toml offset --corner tt --samples 50, 2026-12-24). A dash means the row gave no figure there, or is not judged there.
+Worst value at each corner, from make results-schematic (2026-12-24, on bb72a5b) and the sign-off run of CI on a clean clone of 7c6bd51 (2026-12-24). A dash means the row gave no figure there, or is not judged there.
 
 | Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Worst value at each corner, from make results-schematic (2026-12-24), the sign-o
 | cm_stability | >= 45 deg | 87.4 | 88.54 | 86.4 | 87.4 | 88.54 | 86.4 |
 | canceller_stability | >= 45 deg | 75.11 | 76.99 | 73.28 | 75.11 | 76.99 | 73.28 |
 | startup | <= 2 us | 0.1981 | 0.3381 | 0.1782 | 0.2128 | 0.4081 | 0.1888 |
-| model_agreement | <= 15 % | 6.734 | 7.035 | 7.578 | 6.757 | 0.9969 | 7.657 |
+| model_agreement | <= 15 % | 2.941 | 4.699 | 1.919 | 3.139 | 1.422 | 2.645 |
 | sequencer_failures | <= 0 | - | - | - | 0 | - | - |
 | sequencer_reset | <= 0 | - | - | - | 0 | - | - |
 | sequencer_setup_slack | >= 0 ns | - | - | - | 4.05 | - | - |
@@ -107,9 +107,9 @@ Rows not in the table, and what was not run:
 - The sequencer's and the flow's rows do not depend on the analog netlists, so they appear in the extracted column alone, from the sign-off run.
 - The core alone (`signoff/eggdoc_core.toml`, row core_cutoff, at least 12 MHz) reaches 35.1, 35.9 and 32.6 MHz at tt, ss_cold and ff_hot on its extraction, from the same CI run.
 - `make crossings` and `make stops` were not rerun after the model, the new rows and the split of the offset bench. Their documents give the runs of 2026-12-23.
-- The datasheet (`doc/datasheet.rst`) holds the same table, reduced to the worst corner, next to the model's own figures.
+- The datasheet (`doc/datasheet.rst`) holds the same table, reduced to the worst corner, next to the model's own figures. Its curves come from the same sign-off run.
 
-CI (`.ci/run` with an empty HOME on a clean clone of e5d6bf0, 2026-12-24) took 26 min 22 s on 8 cores. It built the layout and ran both configurations. The stage ended SIGNOFF OPEN with 32 of 33 spec items met, the open one being the wakeup row above, which is on the pending list, and all four planted faults were caught. The core ended SIGNOFF PASS. The longest single simulation was the sequencer-included wake-up at tt on the extracted core, 23 min on one thread, and the next was the tone at tt, 15 min. That run's offset_sigma read 3.13 mV, because the offset bench had lost an ngspice option (see the failure notes); the table gives the rerun after the fix.
+CI (`.ci/run` with an empty HOME on a clean clone of 7c6bd51, 2026-12-24) took 32 min 37 s on 8 cores, over the 30-minute aim. It built the layout and ran both configurations. The stage ended SIGNOFF OPEN with 32 of 33 spec items met, the open one being the wakeup row above, which is on the pending list, and all four planted faults were caught. The core ended SIGNOFF PASS. The longest single simulation was the sequencer-included wake-up at tt on the extracted core, 28 min on one thread, and the next was the tone at tt, 18.5 min. The same wake-up took 23 and 25 min in the two CI runs before it (clean clones of e5d6bf0 and 8549e2f, 26 min 22 s and 29 min 15 s in all), with the same deck, so the wall time follows that one run and varies by about 6 minutes from run to run on this machine.
 
 ## Sign-off
 
