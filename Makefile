@@ -8,12 +8,14 @@ VENV := $(BUILD)/venv
 KPYTHON := $(or $(PYTHON_EXE),python3)
 
 SEQ := $(BUILD)/seq/eggdoc_sequencer.spice
+# logic view of the same gates, for the stage's long transients
+SEQ_LOGIC := $(BUILD)/seq/eggdoc_sequencer_logic.spice $(BUILD)/seq/eggdoc_sequencer.vvp
 
 .PHONY: all sequencer layout wakeup test unit signoff crossings results-schematic results clean
 
 all: sequencer
 
-sequencer: $(SEQ)
+sequencer: $(SEQ) $(SEQ_LOGIC)
 
 $(BUILD)/seq/eggdoc_sequencer.json: rtl/eggdoc_sequencer.sv synth/eggdoc_sequencer.tcl
 	mkdir -p $(BUILD)/seq
@@ -21,6 +23,17 @@ $(BUILD)/seq/eggdoc_sequencer.json: rtl/eggdoc_sequencer.sv synth/eggdoc_sequenc
 
 $(SEQ): $(BUILD)/seq/eggdoc_sequencer.json scripts/gate_spice.py
 	$(PYTHON) scripts/gate_spice.py $< eggdoc_sequencer --kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice > $@.tmp
+	mv $@.tmp $@
+
+# icarus needs -gspecify for the kit's specify blocks, and warns that it leaves their timing checks out
+$(BUILD)/seq/eggdoc_sequencer.vvp: $(BUILD)/seq/eggdoc_sequencer.json
+	iverilog -g2012 -gspecify -s eggdoc_sequencer -o $@ $(BUILD)/seq/eggdoc_sequencer.v \
+	    $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v > $(BUILD)/seq/iverilog.log 2>&1 \
+	    || { cat $(BUILD)/seq/iverilog.log; exit 1; }
+
+$(BUILD)/seq/eggdoc_sequencer_logic.spice: $(BUILD)/seq/eggdoc_sequencer.json scripts/gate_spice.py
+	$(PYTHON) scripts/gate_spice.py $< eggdoc_sequencer --kit-spice $(STDCELL)/spice/sg13g2_stdcell.spice \
+	    --liberty $(LIBERTY) --logic '$$ROOT/$(BUILD)/seq/eggdoc_sequencer.vvp' > $@.tmp
 	mv $@.tmp $@
 
 # drawn analog blocks: layout/CELL.tcl draws CELL in Magic, in build/layout
@@ -43,7 +56,7 @@ $(VENV)/ok: requirements.txt
 	touch $@
 
 # wake-up of the whole stage at tt, sequencer at transistor level
-wakeup: $(SEQ) $(VENV)/ok
+wakeup: $(SEQ) $(SEQ_LOGIC) $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml wakeup --corner tt
 
 # ngspice's stops in the sequencer-included wake-up, counted over clock phases for each corner and
@@ -73,13 +86,13 @@ model-records: layout
 flow:
 	bash flow/run.sh
 
-unit: $(SEQ) $(VENV)/ok
+unit: $(SEQ) $(SEQ_LOGIC) $(VENV)/ok
 	$(VENV)/bin/python -m pytest -q tests
 
 # every configuration in signoff/ (the locked limits file is included, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: $(SEQ) $(VENV)/ok layout
+signoff: $(SEQ) $(SEQ_LOGIC) $(VENV)/ok layout
 	status=0; for config in $(CONFIGS); do \
 	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
 	done; exit $$status
@@ -115,7 +128,7 @@ RESULTS_RUN ?= signoff sim of every bench with --schematic (make results-schemat
 RESULTS_JOBS ?= 2
 PLOT_VENV := $(BUILD)/venv-plots
 
-results-schematic: $(SEQ) $(VENV)/ok
+results-schematic: $(SEQ) $(SEQ_LOGIC) $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml $(BENCHES) -j $(RESULTS_JOBS) --schematic --out $(BUILD)/results/schematic
 
 results:

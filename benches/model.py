@@ -10,6 +10,8 @@ import sys
 from pathlib import Path
 
 import sequencer
+import wakeup_error
+from decks import BenchError, compose, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
@@ -18,10 +20,6 @@ INPUT_OFFSET_V = 0.020
 SATURATION_OFFSET_V = 0.100
 BAND_V = 0.010
 CODES = 4
-
-
-class BenchError(Exception):
-    pass
 
 
 # readers
@@ -249,34 +247,6 @@ def error_percent(model, reference):
 
 # simulations
 
-def compose(deck, out, params=None):
-    """The deck with the run's header and netlist, and eggdoc_analog from the project."""
-    lines = Path(deck).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".include ../blocks/"):
-            line = f".include {ROOT / 'blocks' / line.split('/')[-1]}"
-        if params and line.startswith(".param ") and line.split()[1].split("=")[0] in params:
-            line = ".param " + " ".join(f"{name}={value}" for name, value in params.items())
-        body.append(line)
-    if params and not any(line.startswith(".param " + next(iter(params))) for line in body):
-        raise BenchError(f"{Path(deck).name} has no .param line for {', '.join(params)}")
-    header = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    Path(out).write_text("\n".join(header + body) + "\n")
-
-
-def ngspice(deck, workdir):
-    log = Path(workdir) / (Path(deck).stem + ".log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    for sign in ("timestep too small", "simulation(s) aborted", "Error:", "error:"):
-        if sign in text:
-            raise BenchError(f"{log.name}: ngspice reports '{sign}'")
-    if result.returncode != 0:
-        raise BenchError(f"{log.name}: ngspice exit {result.returncode}")
-
-
 def kit_verilog():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_VERILOG
 
@@ -394,11 +364,16 @@ def transistor_wakeup(workdir, en_rise, fast_fall):
     compose(ROOT / "benches/wakeup_analog.sp", Path(workdir, "wakeup_analog.sp"),
             params={"t_en": f"{en_rise:.4g}", "t_fast": f"{fast_fall:.4g}"})
     ngspice(Path(workdir, "wakeup_analog.sp"), workdir)
-    columns = read_columns(Path(workdir, "wakeup_analog.txt"), 10)
-    times, vod, reference, pd = columns[0], columns[1], columns[3], columns[5]
+    try:
+        sweep = wakeup_error.read(Path(workdir, "wakeup_analog_reference.txt"), ["offset", "output"])
+        reference = wakeup_error.settled(sweep["offset"], sweep["output"])[0]
+        run = wakeup_error.read(Path(workdir, "wakeup_analog.txt"), ["time", "output", "pd", "cancel_en", "cancel_fast"])
+    except wakeup_error.WakeupError as error:
+        raise BenchError(str(error)) from None
+    times, vod, pd = run["time"], run["output"], run["pd"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     pd_fall = falling_time(times, pd, vdd / 2, after=0.9e-6)
-    errors = [v - r for v, r in zip(vod, reference)]
+    errors = [v - reference for v in vod]
     return wakeup_time(times, errors, pd_fall, BAND_V)
 
 

@@ -7,7 +7,7 @@ xinvp pdb pd avdd avdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.
 * beta multiplier core
 xcore1 vn vn foot vss sg13_lv_nmos w=1u l=2u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; diode, 5 units near 1 ua each
 xcore2 vp vn vs vss sg13_lv_nmos w=1u l=2u m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; k=4 against the diode
-xrs vs vss foot rppd w=1u l=62u  ; 16 kohm, 4.6 ua core at tt
+xrs vs foot vss rppd w=1u l=62u  ; 16 kohm, 4.6 ua core at tt
 xcore3 vn vp avdd avdd sg13_lv_pmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror, long l for vds match
 xcore4 vp vp avdd avdd sg13_lv_pmos w=2u l=2u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; diode, same size as the mirror
 

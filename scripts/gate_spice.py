@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Write a Yosys JSON gate netlist as a SPICE subcircuit of kit cells, in the kit's port order."""
+"""Write a Yosys JSON gate netlist as a SPICE subcircuit of kit cells, in the kit's port order, or as
+its logic view: the gates in Icarus through XSPICE d_cosim, with the kit cells' pin loads and output
+stages at the ports."""
 
 import argparse
 import json
@@ -7,14 +9,25 @@ import re
 import sys
 
 
-def kit_ports(spice_path):
-    ports = {}
+def kit_cells(spice_path):
+    """Ports and device lines of every subcircuit in the kit's SPICE file."""
+    cells = {}
+    name = None
     lines = open(spice_path).read().replace("\n+", " ").splitlines()
     for line in lines:
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
-            ports[words[1]] = [word for word in words[2:] if "=" not in word]
-    return ports
+            name = words[1]
+            cells[name] = {"ports": [word for word in words[2:] if "=" not in word], "devices": []}
+        elif words and words[0].lower() == ".ends":
+            name = None
+        elif name and words and not words[0].startswith("*"):
+            cells[name]["devices"].append(words)
+    return cells
+
+
+def kit_ports(spice_path):
+    return {name: cell["ports"] for name, cell in kit_cells(spice_path).items()}
 
 
 def net_names(module):
@@ -77,6 +90,125 @@ def write(netlist, top, spice_path, supply, ground, out):
     out.write(f".ends {top}\n")
 
 
+def group_body(text, start):
+    """Text between the brace that opens at or after start and the brace that closes it."""
+    opening = text.index("{", start)
+    depth = 0
+    for index in range(opening, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[opening + 1:index]
+    raise SystemExit("gate_spice: a Liberty group is not closed")
+
+
+def top_level(body):
+    """A group's body with its nested groups left out."""
+    kept, depth = [], 0
+    for character in body:
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+        elif depth == 0:
+            kept.append(character)
+    return "".join(kept)
+
+
+def pin_capacitance(liberty, cell, pin):
+    """Input capacitance of a cell's pin in the Liberty file, in pF."""
+    found = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", liberty)
+    if not found:
+        raise SystemExit(f"gate_spice: {cell} is not in the Liberty file")
+    body = group_body(liberty, found.end())
+    found = re.search(rf"\bpin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)", body)
+    if not found:
+        raise SystemExit(f"gate_spice: {cell} has no pin {pin} in the Liberty file")
+    values = re.findall(r"(?:^|[;\s])capacitance\s*:\s*([-+0-9.eE]+)", top_level(group_body(body, found.end())))
+    if len(values) != 1:
+        raise SystemExit(f"gate_spice: {cell} pin {pin} has {len(values)} capacitance values in the Liberty file")
+    return float(values[0])
+
+
+def output_stage(cell, kit, pin):
+    """The two devices of an inverting output stage that drive a cell's pin, as word lists with the
+    drain, gate, source and bulk in the subcircuit's port names."""
+    ports = kit[cell]["ports"]
+    devices = [words for words in kit[cell]["devices"] if len(words) > 5 and pin in (words[1], words[3])]
+    pulls = {}
+    for words in devices:
+        model = words[5]
+        other = words[3] if words[1] == pin else words[1]
+        rail = "VSS" if "nmos" in model else "VDD" if "pmos" in model else None
+        if rail is None or other != rail or rail not in ports:
+            raise SystemExit(f"gate_spice: {cell} pin {pin} is not driven by an inverter, which the logic view needs")
+        pulls[rail] = words
+    if set(pulls) != {"VDD", "VSS"} or len(devices) != 2 or pulls["VDD"][2] != pulls["VSS"][2]:
+        raise SystemExit(f"gate_spice: {cell} pin {pin} is not driven by an inverter, which the logic view needs")
+    return pulls["VSS"], pulls["VDD"]
+
+
+def write_logic(netlist, top, spice_path, liberty_path, vvp, supply, ground, out):
+    module = netlist["modules"][top]
+    kit = kit_cells(spice_path)
+    liberty = open(liberty_path).read()
+    inputs = [name for name, port in module["ports"].items() if port["direction"] == "input"]
+    outputs = [name for name, port in module["ports"].items() if port["direction"] == "output"]
+    for name, port in module["ports"].items():
+        if len(port["bits"]) != 1 or port["direction"] not in ("input", "output"):
+            raise SystemExit(f"gate_spice: port {name} is not a one-bit input or output")
+
+    # pins on each input, and the cell and pin that drive each output
+    loads = {name: 0.0 for name in inputs}
+    drivers = {}
+    bits = {module["ports"][name]["bits"][0]: name for name in inputs + outputs}
+    for cell in module["cells"].values():
+        if cell["type"] not in kit:
+            raise SystemExit(f"gate_spice: {cell['type']} is not a kit cell")
+        for pin, connected in cell["connections"].items():
+            port = bits.get(connected[0])
+            if port is None:
+                continue
+            direction = cell.get("port_directions", {}).get(pin)
+            if direction not in ("input", "output"):
+                raise SystemExit(f"gate_spice: {cell['type']} pin {pin} has no direction in the netlist")
+            if direction == "output" and port in outputs:
+                drivers[port] = (cell["type"], pin)
+            elif direction == "input" and port in inputs:
+                loads[port] += pin_capacitance(liberty, cell["type"], pin)
+    for name in outputs:
+        if name not in drivers:
+            raise SystemExit(f"gate_spice: output {name} is not driven by a kit cell")
+
+    lines = [f"* generated by scripts/gate_spice.py from the Yosys netlist of {top}; do not edit",
+             f".subckt {top}_logic {' '.join(inputs + outputs)} {supply} {ground}",
+             "",
+             "* pin loads of the kit cells on each input"]
+    for name in inputs:
+        lines.append(f"xload_{name} {name} {ground} cparasitic c={loads[name] * 1e3:.4g}f")
+
+    lines += ["",
+              "* gates in icarus, thresholds at half of the corner's supply",
+              f"ainputs [{' '.join(inputs)}] [{' '.join(name + '_logic' for name in inputs)}] threshold",
+              f".model threshold adc_bridge(in_low={{{supply}/2}} in_high={{{supply}/2}} rise_delay=1p fall_delay=1p)",
+              f"agates [{' '.join(name + '_logic' for name in inputs)}] [{' '.join(name + '_logic' for name in outputs)}] gates",
+              f".model gates d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
+              f"aoutputs [{' '.join(name + '_logic' for name in outputs)}] [{' '.join(name + '_level' for name in outputs)}] level",
+              ".model level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)",
+              "",
+              "* each output through the output stage of the kit cell that drives it"]
+    for name in outputs:
+        cell, pin = drivers[name]
+        lines.append(f"bgate_{name} {name}_gate {ground} v=v({supply},{ground})*(1-v({name}_level))")
+        pulldown, pullup = output_stage(cell, kit, pin)
+        lines.append(f"xn_{name} {name} {name}_gate {ground} {ground} {' '.join(pulldown[5:])}")
+        lines.append(f"xp_{name} {name} {name}_gate {supply} {supply} {' '.join(pullup[5:])}")
+    lines.append(f".ends {top}_logic")
+    out.write("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
@@ -84,8 +216,16 @@ def main():
     parser.add_argument("--kit-spice", required=True)
     parser.add_argument("--supply", default="dvdd")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--logic", metavar="VVP", help="write the logic view, which runs this compiled Icarus file")
+    parser.add_argument("--liberty", help="the kit's Liberty, for the logic view's pin loads")
     args = parser.parse_args()
-    write(json.load(open(args.netlist)), args.top, args.kit_spice, args.supply, args.ground, sys.stdout)
+    netlist = json.load(open(args.netlist))
+    if args.logic:
+        if not args.liberty:
+            parser.error("--logic needs --liberty")
+        write_logic(netlist, args.top, args.kit_spice, args.liberty, args.logic, args.supply, args.ground, sys.stdout)
+    else:
+        write(netlist, args.top, args.kit_spice, args.supply, args.ground, sys.stdout)
 
 
 if __name__ == "__main__":

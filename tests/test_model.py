@@ -184,19 +184,3 @@ def test_read_printed():
         model.read_printed(text, "cancel_fast_fall_ns")
     with pytest.raises(BenchError):
         model.read_printed(text + text, "pd_fall_ns")
-
-
-def test_compose_sets_the_times_and_includes(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.include ../blocks/eggdoc_analog.spice\n.param t_en=2.1u t_fast=5.6u\n.end\n")
-    model.compose(deck, tmp_path / "out.sp", params={"t_en": "2.075e-06", "t_fast": "5.575e-06"})
-    lines = (tmp_path / "out.sp").read_text().splitlines()
-    assert lines[:3] == ["title", ".include /run/header.spice", ".include /run/cells.spice"]
-    assert ".param t_en=2.075e-06 t_fast=5.575e-06" in lines
-    assert lines[3].endswith("/blocks/eggdoc_analog.spice") and not lines[3].startswith(".include ..")
-
-    deck.write_text("title\n.param other=1\n.end\n")
-    with pytest.raises(BenchError):
-        model.compose(deck, tmp_path / "out.sp", params={"t_en": "1e-6"})
