@@ -60,17 +60,18 @@ wakeup: $(SEQ) $(SEQ_LOGIC) $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml wakeup --corner tt
 
 # ngspice's stops in the sequencer-included wake-up, counted over clock phases for each corner and
-# remedy; hours of simulation, so not part of make test. The runs end at STOP_UNTIL us, and
-# STOP_UNTIL=7 runs the whole bench.
-STOP_REMEDIES ?= none edges alone combined
+# remedy; hours of simulation, so not part of make test. The remedy logic is the wakeup bench with the
+# sequencer's logic view, and the others change the bench with the kit's cells. The runs end at
+# STOP_UNTIL us, and 7.02 runs the whole bench, which gives the logic view's wake-up error at each phase.
+STOP_REMEDIES ?= logic
 STOP_CORNERS ?= tt ss_cold ff_hot
 STOP_PHASES ?= 10
-STOP_UNTIL ?= 1.4
+STOP_UNTIL ?= 7.02
 STOP_FIRST ?= 0
 STOP_JOBS ?= 3
 
 .PHONY: stops
-stops: $(SEQ) layout
+stops: $(SEQ) $(SEQ_LOGIC) layout
 	signoff extract signoff/eggdoc.toml eggdoc_core --out $(BUILD)/stops.extract
 	$(PYTHON) scripts/stops.py --remedies "$(STOP_REMEDIES)" --corners "$(STOP_CORNERS)" \
 	    --phases $(STOP_PHASES) --first $(STOP_FIRST) --until $(STOP_UNTIL) --jobs $(STOP_JOBS)

@@ -1,10 +1,7 @@
-eggdoc 2 MHz tone after wake-up at 18 dB
-.include ../blocks/eggdoc.spice
+eggdoc 2 MHz tone after wake-up at 18 dB, sequencer as logic
+.include eggdoc_mixed.spice
+.include ../build/seq/eggdoc_sequencer_logic.spice
 .include ../blocks/eggdoc_analog.spice
-
-* the kit's cells can stall gear with "timestep too small" at a clock edge, which 1 ff on every
-* node and a gmin of 1e-11 make rarer
-.option gmin=1e-11 cshunt=1e-15
 
 * 75 mvpp differential for 0.6 vpp out at 18 dB
 .param amplitude=18.8m
@@ -15,9 +12,10 @@ vdvdd dvdd 0 pwl(0 0 0.3u {dvdd})
 vvss vss 0 0
 vpd pdsrc 0 pwl(0 0 0.3u {dvdd} 0.5u {dvdd} 0.501u 0)
 xrpd pdsrc pd vss rsil w=2u l=13u
-* 100 ff of pin and wiring on pd and clk, which also keeps gear from stalling on their fast edges
 xcwpd pd vss cparasitic c=100f
-vclk clksrc 0 pulse(0 {dvdd} 0.4u 1n 1n 24n 50n)
+
+* the clock rises 5 ns before pd falls, as in the wakeup bench
+vclk clksrc 0 pulse(0 {dvdd} 0.395u 1n 1n 24n 50n)
 xrclk clksrc clk vss rsil w=2u l=13u
 xcwclk clk vss cparasitic c=100f
 vvcm vcm 0 0.35
@@ -29,7 +27,7 @@ vsn sn 0 dc 0.35 sin(0.35 {-amplitude} 2meg 0.5u)
 xrsp sp inp vss rsil w=2u l=13u
 xrsn sn inn vss rsil w=2u l=13u
 
-xdut avdd dvdd vss pd clk inp inn outp outn vcm g0 g1 eggdoc
+xdut avdd dvdd vss pd clk inp inn outp outn vcm g0 g1 eggdoc_mixed
 xrload outp outn vss rppd w=2u l=30.6u
 xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u

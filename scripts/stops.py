@@ -12,7 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "eggdoc.toml"
-BENCH = ROOT / "benches" / "wakeup.sp"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import wakeup_error  # noqa: E402
+
+# the sequencer as the kit's transistor cells, and as its logic view in icarus
+BENCHES = {"cells": ROOT / "benches" / "wakeup_cells.sp", "logic": ROOT / "benches" / "wakeup.sp"}
+REFERENCE_DECK = ROOT / "benches" / "wakeup_reference.sp"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 MOST_JOBS = 3
 PERIOD_NS = 50.0
@@ -44,6 +50,8 @@ REMEDIES = {
         "replace": {**REFERENCE, **SUPPLY_RAMPS},
         "edges": True,
     },
+    "trtol": {"about": "trtol=1, as ngspice sets it for a deck with xspice devices", "options": "trtol=1"},
+    "logic": {"about": "the sequencer's logic view in icarus through d_cosim, the wakeup bench", "bench": "logic"},
 }
 
 OUTCOMES = ("pass", "stop", "fail")
@@ -104,12 +112,16 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+def logic(remedy):
+    return REMEDIES[remedy].get("bench") == "logic"
+
+
 def inline(body, folder):
     def text(match):
         path = (folder / match.group(1)).resolve()
-        return path.read_text().rstrip() + "\n"
+        return inline(path.read_text().rstrip() + "\n", path.parent)
 
-    return re.sub(r"(?m)^\.include\s+(\S+)\s*$", text, body)
+    return re.sub(r"(?m)^\.include\s+(\S+)\s*$", text, body).replace("$ROOT", str(ROOT))
 
 
 def substitute(body, pattern, replacement, remedy):
@@ -138,15 +150,17 @@ def deck(bench_text, bench_folder, head, cells, remedy, delay_ns, until_us):
             sources.append(f"rbreak{index} break{index} 0 1k")
         body = re.sub(r"(?m)^\.end\s*\Z", "\n".join(sources) + "\n.end\n", body.rstrip() + "\n")
 
+    if REMEDIES[remedy].get("options"):
+        body = re.sub(r"(?m)^\.end\s*\Z", f".option {REMEDIES[remedy]['options']}\n.end\n", body.rstrip() + "\n")
+
     step, _, start, largest = tran.groups()
-    commands = [
-        ".control",
-        "save pd",
-        f"tran {step} {until_us}u {start} {largest}",
-        "let end_us = 1e6*time[length(time)-1]",
-        "print end_us",
-        ".endc",
-    ]
+    commands = [".control", "save pd"]
+    if logic(remedy):
+        commands += ["save outp outn xdut.cancel_en xdut.cancel_fast", "set wr_singlescale", "set wr_vecnames"]
+    commands += [f"tran {step} {until_us}u {start} {largest}", "let end_us = 1e6*time[length(time)-1]", "print end_us"]
+    if logic(remedy):
+        commands.append("wrdata wakeup.txt v(outp)-v(outn) v(pd) v(xdut.cancel_en) v(xdut.cancel_fast)")
+    commands.append(".endc")
     body = re.sub(r"(?m)^\.end\s*\Z", "\n".join(commands) + "\n.end\n", body.rstrip() + "\n")
     body = inline(body, bench_folder)
     includes = [f".include {path}" for path in cells]
@@ -162,7 +176,7 @@ def judge(log, returncode, until_us):
         return "fail", "time-out"
     if returncode != 0:
         return "fail", f"ngspice exit {returncode}"
-    errors = re.findall(r"(?im)^.*\berror\b.*$", log)
+    errors = re.findall(r"(?im)^.*(?:\berror\b|mismatched xspice).*$", log)
     if errors:
         return "fail", errors[0].strip()[:120]
     end = re.search(r"(?m)^end_us\s*=\s*(\S+)\s*$", log)
@@ -194,6 +208,13 @@ def run(folder, text, record):
             process.wait()
             returncode = None
     outcome, detail = judge((folder / "run.log").read_text(errors="replace"), returncode, record["until_us"])
+    if outcome == "pass" and "settled_mv" in record:
+        try:
+            wave = wakeup_error.read(folder / "wakeup.txt", ["time", "output", "pd", "cancel_en", "cancel_fast"])
+            _, error, settle = wakeup_error.wakeup(wave["time"], wave["output"], wave["pd"], record["settled_mv"] * 1e-3)
+            record.update(error_mv=abs(error) * 1e3, wakeup_us=None if settle is None else settle * 1e6)
+        except wakeup_error.WakeupError as error:
+            outcome, detail = "fail", str(error)
     record.update(outcome=outcome, detail=detail, seconds=round(time.monotonic() - start))
     (folder / "outcome.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
@@ -242,9 +263,43 @@ def table(records, remedies, corner_names):
     return "\n".join(lines) + "\n"
 
 
+def settled(folder, head, cells):
+    """Settled output of the wakeup bench's reference sweep at one corner, in mV."""
+    title, body = REFERENCE_DECK.read_text().split("\n", 1)
+    includes = [f".include {path}" for path in cells]
+    text = f"* {title.strip()}\n" + "\n".join(head + includes) + "\n" + inline(body, REFERENCE_DECK.parent)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=TIMEOUT_S)
+    if result.returncode != 0:
+        raise SystemExit(f"stops: the reference sweep in {folder} ended with exit {result.returncode}")
+    sweep = wakeup_error.read(folder / "wakeup_reference.txt", ["offset", "output"])
+    try:
+        return 1e3 * wakeup_error.settled(sweep["offset"], sweep["output"])[0]
+    except wakeup_error.WakeupError as error:
+        raise SystemExit(f"stops: {error}")
+
+
+def errors(records, corner_names):
+    """Spread over the phases of the wake-up error and time of the runs that give them."""
+    lines = ["| corner | runs | error, mV | wake-up, us |", "|---|---|---|---|"]
+    for corner in corner_names:
+        mine = [record for record in records if record["corner"] == corner and "error_mv" in record]
+        if not mine:
+            continue
+        spread = [record["error_mv"] for record in mine]
+        times = [record["wakeup_us"] for record in mine if record.get("wakeup_us") is not None]
+        settle = f"{min(times):.3f} to {max(times):.3f}" if len(times) == len(mine) else "not all settled"
+        lines.append(f"| {corner} | {len(mine)} | {min(spread):.3f} to {max(spread):.3f} | {settle} |")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description="count ngspice's stops in the sequencer-included wake-up")
-    parser.add_argument("--remedies", default="none edges alone combined", help="any of: " + " ".join(REMEDIES))
+    parser.add_argument("--remedies", default="logic", help="any of: " + " ".join(REMEDIES))
     parser.add_argument("--corners", default="tt ss_cold ff_hot")
     parser.add_argument("--phases", type=int, default=10, help="clock phases spread evenly over one period")
     parser.add_argument("--first", type=int, default=0,
@@ -275,7 +330,11 @@ def main():
             copy = snapshot / path.name
             copy.write_text(path.read_text())
             cells.append(copy)
-        bench_text = BENCH.read_text()
+        references = {}
+        if any(logic(remedy) for remedy in remedies):
+            for corner in corner_names:
+                references[corner] = settled(out / "reference" / corner, header(config, known[corner]), cells)
+                print(f"reference  {corner:<8} settled {references[corner]:.4f} mV", flush=True)
         jobs = []
         try:
             delays = phase_delays(args.phases, args.first)
@@ -287,7 +346,10 @@ def main():
                 for remedy in remedies:
                     record = {"remedy": remedy, "corner": corner, "phase": phase, "delay_ns": delay_ns,
                               "until_us": args.until}
-                    text = deck(bench_text, BENCH.parent, head, cells, remedy, delay_ns, args.until)
+                    bench = BENCHES[REMEDIES[remedy].get("bench", "cells")]
+                    text = deck(bench.read_text(), bench.parent, head, cells, remedy, delay_ns, args.until)
+                    if logic(remedy) and args.until >= 7.01:
+                        record["settled_mv"] = references[corner]
                     jobs.append((out / remedy / corner / f"phase{phase:02d}", text, record))
 
         workers = max(1, min(args.jobs, os.cpu_count() or 1))
@@ -301,6 +363,8 @@ def main():
     if not records:
         raise SystemExit(f"stops: no runs in {out}")
     text = table(records, remedies, corner_names)
+    if any("error_mv" in record for record in records):
+        text += "\n" + errors(records, corner_names)
     (out / "table.md").write_text(text)
     print(text, end="")
     if any(record["outcome"] == "fail" for record in records):

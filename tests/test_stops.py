@@ -138,3 +138,35 @@ def test_phases_spread_over_one_period_from_the_first():
 def test_empty_phase_range_is_refused(phases, first):
     with pytest.raises(ValueError):
         stops.phase_delays(phases, first)
+
+
+def test_trtol_and_logic_decks(tmp_path):
+    text = stops.deck(BENCH, tmp_path, [], [], "trtol", 500.0, 1.4)
+    assert ".option trtol=1\n.control" in text
+    text = stops.deck(BENCH, tmp_path, [], [], "logic", 505.0, 7.02)
+    assert "tran 1n 7.02u 0 10n" in text
+    assert "wrdata wakeup.txt v(outp)-v(outn) v(pd) v(xdut.cancel_en) v(xdut.cancel_fast)" in text
+    assert ".option trtol" not in text
+
+
+def test_include_is_inlined_with_the_project_root(tmp_path):
+    (tmp_path / "view.spice").write_text('.model gates d_cosim sim_args=["$ROOT/build/seq/x.vvp"]\n')
+    text = stops.deck(BENCH.replace("title line\n", "title line\n.include view.spice\n"), tmp_path, [], [],
+                      "logic", 500.0, 7.02)
+    assert f'sim_args=["{stops.ROOT}/build/seq/x.vvp"]' in text
+
+
+def test_xspice_port_mismatch_fails():
+    log = FINISHED.replace("end_us", "Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\nend_us")
+    assert stops.judge(log, 0, 1.4)[0] == "fail"
+
+
+def test_error_spread_over_phases_in_either_order():
+    records = [{"corner": "tt", "error_mv": 0.6, "wakeup_us": 1.8}, {"corner": "tt", "error_mv": 0.5, "wakeup_us": 1.9},
+               {"corner": "ff_hot", "error_mv": 0.4, "wakeup_us": 1.6}, {"corner": "ff_hot", "error_mv": 0.45,
+                                                                        "wakeup_us": 1.5},
+               {"corner": "ss_cold", "outcome": "stop"}]
+    lines = stops.errors(records, ["tt", "ss_cold", "ff_hot"]).splitlines()
+    assert lines[2:] == ["| tt | 2 | 0.500 to 0.600 | 1.800 to 1.900 |", "| ff_hot | 2 | 0.400 to 0.450 | 1.500 to 1.600 |"]
+    records[0]["wakeup_us"] = None
+    assert "not all settled" in stops.errors(records, ["tt"])
