@@ -44,8 +44,16 @@ pd must be held high while avdd and dvdd ramp, and may fall only once both are i
 | eggdoc_canceller | `blocks/eggdoc_canceller.spice` | Gm-C integrator on a differential MOS Coc, hold, injector pair |
 | eggdoc_gain_bank | `blocks/eggdoc_gain_bank.spice` | rppd input, feedback and shunt arms, decoder |
 | eggdoc_sequencer | `rtl/eggdoc_sequencer.sv` | synchroniser, saturating counter, two clock gates |
+| eggdoc_mixed | `benches/eggdoc_mixed.spice` | eggdoc_analog and the sequencer's logic view, for the stage's long transients |
 
-The sequencer is synthesised by Yosys onto sg13g2_stdcell, and `scripts/gate_spice.py` writes the gate netlist as a SPICE subcircuit of kit cells in the kit's own port order. The netlist is built, not committed. cancel_en rises 20 cycles and cancel_fast falls 90 cycles after the synchroniser releases the counter (parameters T_EN and T_SLOW).
+The sequencer is synthesised by Yosys onto sg13g2_stdcell. cancel_en rises 20 cycles and cancel_fast falls 90 cycles after the synchroniser releases the counter (parameters T_EN and T_SLOW). `scripts/gate_spice.py` writes the gate netlist in two views, both built and not committed:
+
+| View | Cell | Contents | Benches |
+|---|---|---|---|
+| transistor | eggdoc_sequencer | the kit cells' transistor netlists, in the kit's port order | powerdown, the crossings' sequence bench, `make stops` |
+| logic | eggdoc_sequencer_logic | the gate netlist compiled by Icarus with the kit's Verilog cell models and run through XSPICE d_cosim, inputs through adc_bridge at half of dvdd, each output through the two transistors of the kit cell's output stage at dvdd, each input loaded by the Liberty pin capacitance of the cells on it | wakeup, tone, the crossings' 0 dB tone |
+
+The logic view leaves out the cells' own delays, about 0.1 ns against the 50 ns clock, and their leakage, so the power-down current and the crossings' check of the cells' timing and levels at the corners keep the transistor view. The transistor view stops ngspice with a NaN from the kit's gate-current model in most long transients, as "Transient stops of the sequencer-included wake-up" counts, and the logic view has run through every transient tried.
 
 ## Layout
 
