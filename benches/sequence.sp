@@ -3,6 +3,9 @@ eggdoc sequencer alone from power-down with a 20 MHz clock
 * the kit's cells can stall gear with "timestep too small" at a clock edge, which 1 ff on every
 * node and a gmin of 1e-11 make rarer
 .option gmin=1e-11 cshunt=1e-15
+* trtol=1, the value ngspice sets by itself in a deck with xspice devices, let this bench run
+* through at ff_cold, where it stopped at 1.78 us
+.option trtol=1
 
 * threshold of the measures
 vhalf half 0 {dvdd/2}

@@ -162,7 +162,7 @@ The table holds every result of the run of ``make crossings`` from 23:56 on 2026
 
 Every row that gave a figure is met at every crossed corner, as in the first run of ``make crossings`` on 2026-12-23, whose script judged the rows itself. Of the 58 results with a figure, 57 agree with that run's within 0.6%. The offset residual at -20 mV at ss_cold_bcs read -1.01 mV then and -1.02 mV now; the offset bench has changed between the runs, its ±100 mV sweeps moved to the range bench and its figures became the mean of the middle three of five points. The lowest margins are the canceller range at ss_cold_bcs (44.0 mV against 30 mV, against 40.8 mV at ss_cold in the README, section Results) and the upper cutoff at ss_hot (20.7 MHz against 12 MHz). The mode step is largest at ff_hot_wcs (1.20 mV), a little above the 1.05 mV at ff_hot in the same section. At 0 dB and 0.6 Vpp out (0.598 Vpp measured), the whole stage from power-down has -77.0 dBc of HD3 and -0.45 dB of gain.
 
-The sequencer stops in ngspice at ff_cold. The run ends with "timestep too small" at 1.78 us, at a falling clock edge, with ngspice naming node pd, so that corner has no figure and ``make crossings`` fails, in both runs. It is the same kind of stop as the sequencer-included wake-up runs that ``signoff/pending`` lists under eggdoc:spec:wakeup. At the other four corners cancel_en rises 22.0 periods after pd falls and cancel_fast falls 70.0 periods later, as at tt (22.01 and 70.00 periods in a ``signoff sim`` run of the same bench on the same day).
+The sequencer stops in ngspice at ff_cold. The run ends with "timestep too small" at 1.78 us, at a falling clock edge, with ngspice naming node pd, so that corner has no figure and ``make crossings`` fails, in both runs. It is the same kind of stop as the sequencer-included wake-up runs that ``signoff/pending`` lists under eggdoc:spec:wakeup. At the other four corners cancel_en rises 22.0 periods after pd falls and cancel_fast falls 70.0 periods later, as at tt (22.01 and 70.00 periods in a ``signoff sim`` run of the same bench on the same day). With ``.option trtol=1``, which ``benches/sequence.sp`` now carries, the bench ran through at all five crossed corners, with 22.01 to 22.02 periods to cancel_en and 70.00 to cancel_fast (``signoff sim crossings/eggdoc_crossings.toml sequence --corner C``, 2026-12-24), and at ff_cold at ten clock phases ("Transient stops of the sequencer-included wake-up", section Counts). ``make crossings`` as a whole was not rerun with it, so the table above keeps the stop.
 
 Not run
 -------
