@@ -31,18 +31,27 @@ def inlined(path, seen=()):
 
 def compose(deck, out, params=None):
     """The deck with the run's header and netlist, its project includes inlined, and the values of
-    params on the .param line that names them."""
+    params on the .param lines that name them."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set: run the bench through signoff")
     lines = inlined(deck)
+    params = params or {}
     body = []
+    found = set()
     for line in lines[1:]:
-        if params and line.startswith(".param ") and line.split()[1].split("=")[0] in params:
-            line = ".param " + " ".join(f"{name}={value}" for name, value in params.items())
+        if line.startswith(".param "):
+            words = line.split()
+            for index, word in enumerate(words[1:], 1):
+                name = word.split("=")[0]
+                if name in params:
+                    words[index] = f"{name}={params[name]}"
+                    found.add(name)
+            line = " ".join(words)
         body.append(line)
-    if params and not any(line.startswith(".param " + next(iter(params))) for line in body):
-        raise BenchError(f"{Path(deck).name} has no .param line for {', '.join(params)}")
+    missing = [name for name in params if name not in found]
+    if missing:
+        raise BenchError(f"{Path(deck).name} has no .param line for {', '.join(missing)}")
     header = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     Path(out).write_text("\n".join(header + body) + "\n")
 

@@ -1,8 +1,8 @@
 * settled reference for the wakeup benches: eggdoc_analog on its own supply, canceller on in slow mode,
 * its input offset swept in from zero by the deck. an operating point with the 20 mv already applied
 * can land on an uncancelled solution of the integrator (132 mv at ss_cold on the extracted core), so
-* each swept point starts from the last, and wakeup_error.py takes the middle three of the points from
-* 18 to 22 mv. the including deck supplies vss, vcm, g0 and g1
+* each swept point starts from the last, and wakeup_error.py takes the middle three of the five points
+* from 2 mv below to 2 mv beyond the offset. the including deck supplies vss, vcm, g0 and g1
 vavdd2 avdd2 0 {vdd}
 vpd2 pd2 0 0
 ven2 en2 0 {vdd}

@@ -110,13 +110,13 @@ def wakeup(times, output, pd, reference, band=BAND_MV * 1e-3):
     return released, error, last - released
 
 
-def reference(path):
-    """Settled output from the reference's sweep file, printed with its five points."""
+def reference(path, offset_mv=OFFSET_MV, name="settled_mv"):
+    """Settled output at offset_mv from the reference's sweep file, printed with its five points."""
     sweep = read(path, ["offset", "output"])
-    value, points = settled(sweep["offset"], sweep["output"])
-    print(f"settled points from {OFFSET_MV + NEIGHBOURS_MV[0]:g} to {OFFSET_MV + NEIGHBOURS_MV[-1]:g} mV: "
+    value, points = settled(sweep["offset"], sweep["output"], offset_mv)
+    print(f"settled points from {offset_mv + NEIGHBOURS_MV[0]:g} to {offset_mv + NEIGHBOURS_MV[-1]:g} mV: "
           + " ".join(f"{point * 1e3:.5g}" for point in points) + " mV")
-    print(f"settled_mv = {value * 1e3:.6g}", flush=True)
+    print(f"{name} = {value * 1e3:.6g}", flush=True)
     return value
 
 
@@ -141,9 +141,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("name", help="the deck's files are NAME.txt and NAME_reference.txt")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--offset-mv", type=float, default=OFFSET_MV, help="input offset of the run")
     args = parser.parse_args()
     folder = Path(args.dir)
-    report(folder / f"{args.name}.txt", reference(folder / f"{args.name}_reference.txt"))
+    report(folder / f"{args.name}.txt", reference(folder / f"{args.name}_reference.txt", args.offset_mv))
 
 
 if __name__ == "__main__":

@@ -48,3 +48,14 @@ def test_compose_needs_a_signoff_run(tmp_path, monkeypatch):
 def test_printed_figures():
     text = "power_mw = 2.2996120000e+00\nnoise here\nreference_fraction = 9.9e-01 \nx = nan\n"
     assert decks.printed(text) == {"power_mw": 2.299612, "reference_fraction": 0.99}
+
+
+def test_compose_sets_values_on_several_param_lines(tmp_path, signoff_run):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param t_en=2.1u t_fast=5.6u\n.param offset=20m code=3 opposite=0\n.end\n")
+    decks.compose(deck, tmp_path / "out.sp", params={"t_fast": "5.575e-06", "offset": "-0.02", "code": "2"})
+    lines = (tmp_path / "out.sp").read_text().splitlines()
+    assert ".param t_en=2.1u t_fast=5.575e-06" in lines
+    assert ".param offset=-0.02 code=2 opposite=0" in lines
+    with pytest.raises(BenchError):
+        decks.compose(deck, tmp_path / "out.sp", params={"offset": "-0.02", "gain": "2"})

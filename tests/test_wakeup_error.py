@@ -140,3 +140,33 @@ def test_missing_and_garbled_files_fail(tmp_path):
     lines[100] = " ".join(lines[100].split()[:4])
     path.write_text("\n".join(lines) + "\n")
     assert run(tmp_path)[0] != 0
+
+
+def negative_sweep(path, per_mv=0.0293):
+    lines = [" v-sweep v(outp2)-v(outn2)"]
+    for step in range(23):
+        lines.append(f" {-step * 1e-3:.10e} {-per_mv * step * 1e-3:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_settled_at_a_negative_offset(tmp_path):
+    path = tmp_path / "wakeup_reference.txt"
+    negative_sweep(path)
+    assert wakeup_error.reference(path, -20.0) == pytest.approx(-0.586e-3, rel=1e-3)
+    with pytest.raises(wakeup_error.WakeupError):
+        wakeup_error.reference(path, 20.0)
+    sweep(path)
+    with pytest.raises(wakeup_error.WakeupError):
+        wakeup_error.reference(path, -20.0)
+
+
+def test_offset_option_of_the_script(tmp_path):
+    negative_sweep(tmp_path / "wakeup_reference.txt")
+    waveform(tmp_path / "wakeup.txt", settled_mv=-0.586 - 2.0, start_mv=-77.0, tau=0.3e-6)
+    code, figures = run(tmp_path)
+    assert code != 0
+    result = subprocess.run([sys.executable, str(SCRIPT), "wakeup", "--dir", str(tmp_path), "--offset-mv", "-20"],
+                            capture_output=True, text=True, cwd=PROJECT)
+    assert result.returncode == 0
+    assert "settled_mv = -0.586" in result.stdout
+    assert "wakeup_error_mv = 2" in result.stdout
