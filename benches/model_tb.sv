@@ -1,13 +1,17 @@
 `timescale 1ns / 1ps
 
 // wake-up of the model with the sequencer's RTL, as in the transistor wake-up: supplies ramp in
-// 0.4 us with pd high, pd falls at 1 us, 20 mV of input offset at 18 dB
+// 0.4 us with pd high and pd falls at 1 us
 module model_tb;
 
     parameter real VDD = 1.2;
     parameter real CLOCK_PHASE_NS = 0.0;
     parameter real STOP_NS = 7000.0;
     parameter real SAMPLE_NS = 5.0;
+    parameter int CODE = 3;
+    parameter real OFFSET_V = 0.020;
+
+    localparam logic [1:0] GAIN_CODE = CODE;
 
     logic clk;
     logic pd;
@@ -31,13 +35,13 @@ module model_tb;
         .pd(pd),
         .cancel_en(cancel_en),
         .cancel_fast(cancel_fast),
-        .inp(0.36),
-        .inn(0.34),
+        .inp(0.35 + OFFSET_V / 2.0),
+        .inn(0.35 - OFFSET_V / 2.0),
         .outp(outp),
         .outn(outn),
         .vcm(0.35),
-        .g0(1'b1),
-        .g1(1'b1)
+        .g0(GAIN_CODE[0]),
+        .g1(GAIN_CODE[1])
     );
 
     // 20 MHz clock

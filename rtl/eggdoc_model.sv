@@ -1,44 +1,52 @@
 `timescale 1ns / 1ps
 
 // real-number model of eggdoc_analog; the defaults are those that the model bench extracted at tt on
-// 2026-12-24, and the bench sets its own at each corner
+// the extracted core on 2026-12-24, and the bench sets its own at each corner
 module eggdoc_model #(
     // closed-loop gain of codes 0 to 3
-    parameter real GAIN_0 = 0.953,
+    parameter real GAIN_0 = 0.9526,
     parameter real GAIN_1 = 1.916,
-    parameter real GAIN_2 = 3.842,
-    parameter real GAIN_3 = 7.691,
+    parameter real GAIN_2 = 3.841,
+    parameter real GAIN_3 = 7.689,
 
     // upper poles of codes 0 to 3: a pair with natural frequency POLE and quality factor Q, or
     // one real pole at POLE where Q is 0
-    parameter real POLE_0_HZ = 90.8e6,
-    parameter real POLE_1_HZ = 66.9e6,
-    parameter real POLE_2_HZ = 51.4e6,
-    parameter real POLE_3_HZ = 38.3e6,
-    parameter real Q_0 = 0.272,
-    parameter real Q_1 = 0.390,
-    parameter real Q_2 = 0.530,
-    parameter real Q_3 = 0.732,
+    parameter real POLE_0_HZ = 88.43e6,
+    parameter real POLE_1_HZ = 65.8e6,
+    parameter real POLE_2_HZ = 50.68e6,
+    parameter real POLE_3_HZ = 37.81e6,
+    parameter real Q_0 = 0.2724,
+    parameter real Q_1 = 0.3877,
+    parameter real Q_2 = 0.526,
+    parameter real Q_3 = 0.7239,
 
     // canceller loop in each mode: unity-gain frequency of the integrator, and the pole of the
     // integrator's diode node inside the loop (0 for none)
-    parameter real LOOP_FAST_HZ = 702e3,
-    parameter real LOOP_SLOW_HZ = 10.87e3,
-    parameter real INNER_FAST_HZ = 1.91e6,
-    parameter real INNER_SLOW_HZ = 207e3,
+    parameter real LOOP_FAST_HZ = 686e3,
+    parameter real LOOP_SLOW_HZ = 10.6e3,
+    parameter real INNER_FAST_HZ = 1.879e6,
+    parameter real INNER_SLOW_HZ = 202.4e3,
 
     // integrator input range, output-referred: beyond it the pair's tail current limits Coc's slew
-    parameter real LINEAR_RANGE_V = 0.0644,
+    parameter real LINEAR_RANGE_V = 64.79e-3,
 
     // injector current limit, as output-referred correction
-    parameter real CORRECTION_MAX_V = 0.407,
+    parameter real CORRECTION_MAX_V = 0.4032,
 
-    // settled output at 18 dB with 20 mV of input offset
-    parameter real RESIDUAL_FAST_V = 0.51e-3,
-    parameter real RESIDUAL_SLOW_V = 1.41e-3,
+    // settled output in each mode as a fraction of the output that the canceller removes; the
+    // leak of Coc leaves the correction short of the offset by this fraction
+    parameter real RESIDUAL_FAST = 3.354e-3,
+    parameter real RESIDUAL_SLOW = 7.63e-3,
+
+    // output step that the fall of cancel_fast leaves on Coc, for the slow loop to remove
+    parameter real KICK_V = 1.089e-3,
+
+    // output step when the hold of Coc is released: a common step and a fraction of the held output
+    parameter real RELEASE_V = 10.32e-3,
+    parameter real RELEASE_FRACTION = -0.04135,
 
     // bias start-up, from pd falling to the stage's output at half its final value
-    parameter real BIAS_DELAY_NS = 106.0,
+    parameter real BIAS_DELAY_NS = 106.8,
 
     parameter real AVDD_MIN_V = 1.0,
     parameter real STEP_NS = 0.1
@@ -66,7 +74,11 @@ module eggdoc_model #(
     localparam real RATE_FAST = 2.0 * PI * LOOP_FAST_HZ / NOISE_GAIN;
     localparam real RATE_SLOW = 2.0 * PI * LOOP_SLOW_HZ / NOISE_GAIN;
     localparam real INJECTOR_MAX = CORRECTION_MAX_V / NOISE_GAIN;
-    localparam real MODE_STEP_V = RESIDUAL_SLOW_V - RESIDUAL_FAST_V;
+
+    // leak of Coc that settles the loop at its residual: rate * sensed = leak * correction with
+    // sensed = RESIDUAL * gain * input and NOISE_GAIN * correction = (1 - RESIDUAL) * gain * input
+    localparam real LEAK_FAST = RATE_FAST * NOISE_GAIN * RESIDUAL_FAST / (1.0 - RESIDUAL_FAST);
+    localparam real LEAK_SLOW = RATE_SLOW * NOISE_GAIN * RESIDUAL_SLOW / (1.0 - RESIDUAL_SLOW);
 
     real gain;
     real pole_hz;
@@ -79,11 +91,12 @@ module eggdoc_model #(
     real inner_hz;
     real target;
     real rate;
-    real residual;
+    real leak;
     real pair;
     real pd_fall_ns;
     logic awake;
     logic was_fast;
+    logic was_enabled;
 
     always @* begin
         case ({g1, g0})
@@ -108,6 +121,7 @@ module eggdoc_model #(
         pd_fall_ns = 0.0;
         awake = 1'b0;
         was_fast = 1'b1;
+        was_enabled = 1'b0;
     end
 
     // bias
@@ -116,25 +130,35 @@ module eggdoc_model #(
     always #(STEP_NS) begin
         awake = (pd === 1'b0) && (avdd - vss >= AVDD_MIN_V) && ($realtime - pd_fall_ns >= BIAS_DELAY_NS);
 
-        // canceller: Coc held at neutral until cancel_en, then a Gm-C integrator on the output
-        if (!awake || cancel_en !== 1'b1) begin
+        // canceller: the integrator senses the output once the bias is up, and Coc is held at
+        // neutral until cancel_en
+        if (!awake) begin
             correction = 0.0;
             sensed = 0.0;
         end else begin
             rate = (cancel_fast === 1'b1) ? RATE_FAST : RATE_SLOW;
+            leak = (cancel_fast === 1'b1) ? LEAK_FAST : LEAK_SLOW;
             inner_hz = (cancel_fast === 1'b1) ? INNER_FAST_HZ : INNER_SLOW_HZ;
-            residual = (cancel_fast === 1'b1) ? RESIDUAL_FAST_V : RESIDUAL_SLOW_V;
-            pair = LINEAR_RANGE_V * tanh((vod - residual) / LINEAR_RANGE_V);
+            pair = LINEAR_RANGE_V * tanh(vod / LINEAR_RANGE_V);
             sensed = (inner_hz > 0.0) ? sensed + (pair - sensed) * (1.0 - $exp(-2.0 * PI * inner_hz * STEP_S)) : pair;
-            correction = correction + rate * sensed * STEP_S;
 
-            // charge that the mode switch leaves on Coc
-            if (was_fast && cancel_fast !== 1'b1) correction = correction - MODE_STEP_V / NOISE_GAIN;
+            if (cancel_en !== 1'b1) begin
+                correction = 0.0;
+            end else begin
+                // charge that the release of the hold leaves on Coc
+                if (!was_enabled) correction = -(RELEASE_V + RELEASE_FRACTION * vod) / NOISE_GAIN;
 
-            if (correction > INJECTOR_MAX) correction = INJECTOR_MAX;
-            if (correction < -INJECTOR_MAX) correction = -INJECTOR_MAX;
+                correction = correction + (rate * sensed - leak * correction) * STEP_S;
+
+                // charge that the mode switch leaves on Coc
+                if (was_fast && cancel_fast !== 1'b1) correction = correction - KICK_V / NOISE_GAIN;
+
+                if (correction > INJECTOR_MAX) correction = INJECTOR_MAX;
+                if (correction < -INJECTOR_MAX) correction = -INJECTOR_MAX;
+            end
         end
         was_fast = (cancel_fast === 1'b1);
+        was_enabled = awake && (cancel_en === 1'b1);
 
         // amplifier
         target = awake ? gain * (inp - inn) - NOISE_GAIN * correction : 0.0;

@@ -184,3 +184,125 @@ def test_read_printed():
         model.read_printed(text, "cancel_fast_fall_ns")
     with pytest.raises(BenchError):
         model.read_printed(text + text, "pd_fall_ns")
+
+
+# the model's own responses
+
+def first_order(tau, height=1.0, stop=None, step=None, high_pass=False):
+    stop = stop or 30 * tau
+    step = step or tau / 50
+    times = [index * step for index in range(int(stop / step) + 1)]
+    if high_pass:
+        return times, [height * math.exp(-t / tau) for t in times]
+    return times, [height * (1 - math.exp(-t / tau)) for t in times]
+
+
+def test_step_response_of_a_low_pass():
+    tau = 1e-8
+    cutoff = 1 / (2 * math.pi * tau)
+    times, values = first_order(tau, height=3.0)
+    levels = model.step_response_db(times, values, 1.5, [cutoff / 100, cutoff, 10 * cutoff])
+    assert levels[0] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+    assert levels[1] == pytest.approx(20 * math.log10(2.0) - 3.0103, abs=0.02)
+    assert levels[2] == pytest.approx(20 * math.log10(2.0 / math.sqrt(101)), abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_response_of_a_high_pass(sign):
+    tau = 15e-6
+    cutoff = 1 / (2 * math.pi * tau)
+    times, values = first_order(tau, height=sign * 7.7e-3, high_pass=True)
+    levels = model.step_response_db(times, values, 1e-3, [cutoff / 10, cutoff, 100 * cutoff])
+    assert levels[0] == pytest.approx(20 * math.log10(7.7 / math.sqrt(101)), abs=0.05)
+    assert levels[1] == pytest.approx(20 * math.log10(7.7) - 3.0103, abs=0.02)
+    assert levels[2] == pytest.approx(20 * math.log10(7.7), abs=0.01)
+
+
+def test_step_response_with_uneven_samples():
+    tau = 1e-6
+    times, values = first_order(tau, high_pass=True)
+    kept = [(t, v) for index, (t, v) in enumerate(zip(times, values)) if t < 2 * tau or index % 7 == 0]
+    level = model.step_response_db([t for t, _ in kept], [v for _, v in kept], 1.0, [1 / (2 * math.pi * tau)])[0]
+    assert level == pytest.approx(-3.0103, abs=0.02)
+
+
+@pytest.mark.parametrize("times, values, step", [
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 1.0], 1.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 1.0),
+    ([0.0], [0.0], 1.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], 0.0),
+])
+def test_step_response_garbled_fails(times, values, step):
+    with pytest.raises(BenchError):
+        model.step_response_db(times, values, step, [1.0])
+
+
+def test_frequencies():
+    freqs = model.frequencies(100.0, 1e7)
+    assert len(freqs) == 101
+    assert freqs[0] == pytest.approx(100.0) and freqs[20] == pytest.approx(1e3) and freqs[-1] == pytest.approx(1e7)
+
+
+def test_after_a_step():
+    times, values = model.after([0.0, 1.0, 2.0, 3.0], [0.5, 0.5, 2.5, 1.5], 1.5)
+    assert times == [pytest.approx(0.5), pytest.approx(1.5)]
+    assert values == [pytest.approx(2.0), pytest.approx(1.0)]
+    with pytest.raises(BenchError):
+        model.after([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 0.0)
+    with pytest.raises(BenchError):
+        model.after([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.5)
+
+
+def test_range_offset_of_a_clamped_ramp():
+    gain, limit = 7.7, 0.41
+    times = [index * 1e-8 for index in range(15000)]
+    offsets = [1e3 * t for t in times]
+    outputs = [max(0.001 * offset / 0.02, gain * offset - limit) for offset in offsets]
+    assert model.range_offset(times, outputs, offsets, 0.010) == pytest.approx((limit + 0.010) / gain, rel=1e-4)
+    with pytest.raises(BenchError):
+        model.range_offset(times, [0.001] * len(times), offsets, 0.010)
+
+
+def switched(kick, fast=0.5e-3, slow=1.2e-3, loop_hz=10.6e3, switch=5e-6):
+    tau = 1 / (2 * math.pi * loop_hz)
+    times = [index * 1e-8 for index in range(1500)]
+    values = [fast if t < switch else slow + (fast + kick - slow) * math.exp(-(t - switch) / tau) for t in times]
+    return times, values
+
+
+@pytest.mark.parametrize("kick", [1.0e-3, -2.0e-3])
+def test_kick_of_a_switch_that_the_slow_loop_removes(kick):
+    times, values = switched(kick)
+    assert model.kick(times, values, 5e-6, 6e-6, 0.5e-3, 1.2e-3, 10.6e3) == pytest.approx(kick, rel=0.01)
+
+
+def test_kick_without_a_step_is_none_and_bad_windows_fail():
+    times, values = switched(0.0)
+    assert model.kick(times, values, 5e-6, 6e-6, 0.5e-3, 1.2e-3, 10.6e3) == pytest.approx(0.0, abs=1e-5)
+    with pytest.raises(BenchError):
+        model.kick(times, values, 5e-6, 0.0, 0.5e-3, 1.2e-3, 10.6e3)
+    with pytest.raises(BenchError):
+        model.kick(times, values, 50e-6, 6e-6, 0.5e-3, 1.2e-3, 10.6e3)
+
+
+def test_parameter_module():
+    text = model.parameter_module({"GAIN_3": 7.69}, "model_tb", {"CODE": 2, "OFFSET_V": -0.02})
+    assert "defparam model_tb.stage.GAIN_3 = 7.69;" in text
+    assert "defparam model_tb.CODE = 2;" in text and "defparam model_tb.OFFSET_V = -0.02;" in text
+
+
+@pytest.mark.parametrize("held, step, slope", [(0.153, 0.006, -0.26e6), (-0.153, 0.018, 0.26e6)])
+def test_release_step_through_the_slew(held, step, slope):
+    release = 2.5e-6
+    times = [index * 1e-9 for index in range(3500)]
+    values = [held if t < release else held + step + slope * (t - release) for t in times]
+    assert model.release_step(times, values, release) == (pytest.approx(held), pytest.approx(step, abs=1e-5))
+    with pytest.raises(BenchError):
+        model.release_step(times, values, 3.4e-6)
+
+
+def test_release_step_of_a_slew_that_starts_late():
+    release, delay, slope = 2.5e-6, 60e-9, -0.17e6
+    times = [index * 1e-9 for index in range(4000)]
+    values = [0.153 if t < release else 0.163 + slope * max(0.0, t - release - delay) for t in times]
+    assert model.release_step(times, values, release)[1] == pytest.approx(0.010 - slope * delay, abs=1e-5)
