@@ -136,7 +136,8 @@ results:
 	    --run "$(RESULTS_RUN)" --readme README.md \
 	    --model tt=$(SIGNED_SPEC)/model/tt/command.log ss_cold=$(SIGNED_SPEC)/model/ss_cold/command.log \
 	        ff_hot=$(SIGNED_SPEC)/model/ff_hot/command.log \
-	    --model-run "the model bench in the same sign-off run" --datasheet doc/datasheet.rst
+	    --model-run "the model bench in the same sign-off run" --flow $(SIGNED_SPEC)/flow/tt/command.log \
+	    --datasheet doc/datasheet.rst
 
 $(PLOT_VENV)/ok: requirements-plots.txt
 	$(PYTHON) -m venv $(PLOT_VENV)

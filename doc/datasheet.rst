@@ -301,11 +301,36 @@ Real-number model
 ``rtl/eggdoc_model.sv`` models eggdoc_analog with the same ports, its analog pins real-valued. Its equations are:
 
 - The stage's output is the gain of the code times the input, less the correction times the noise gain of 9, through a pole pair of the code (natural frequency and quality factor, or one real pole where one fits).
-- The canceller's state is the opamp-input-referred correction. It is held at zero until cancel_en rises and while the bias starts. It then integrates the output's distance from its settled value through a tanh, so that beyond the integrator's input range the rate is limited as the pair's tail current limits Coc's slew, and through the pole of the integrator's diode node. The integrator's unity-gain frequency and that pole are set in each mode, and the correction stops at the injector's current limit.
-- The fall of cancel_fast leaves a charge on Coc that steps the output from the fast-mode to the slow-mode residual.
+- The canceller's integrator senses the output through a tanh, so that beyond its input range the rate is limited as the pair's tail current limits Coc's slew, and through the pole of its diode node. It senses the output as soon as the bias is up, while Coc, whose state is the opamp-input-referred correction, is held at zero until cancel_en rises. The integrator's unity-gain frequency and that pole are set in each mode, and the correction stops at the injector's current limit.
+- Coc leaks, so the settled output in each mode is a fixed fraction of the output that the canceller removes, with the sign of the input offset.
+- The release of the hold steps the output by a common step and a fraction of the held output. The fall of cancel_fast steps it by a kick, which the slow loop then removes.
 - The bias is ready a fixed delay after pd falls.
 
-The model bench (``benches/model.py``, a command bench of ``signoff/eggdoc.toml``) extracts these parameters from the transistors at the corner of its run: the gain and upper response of each code and the lower cutoff in each mode from one ac run of eggdoc_analog, and the bias delay, the cancelling slew, the residuals and the current limit from one 8 us transient. It then runs the model with the sequencer's RTL in Icarus, simulates the transistors' wake-up with the control pins at the RTL's times, and compares the two wake-up times to 10 mV. The pole inside the loop makes the response peak, by about 1.7 dB near 2 MHz in fast mode and 0.3 dB in slow mode, so the bench fits each mode's loop to its -3 dB point against the passband and to its peaking. The wake-up times of the model and the transistors are compared by row model_agreement in the table of results, whose limit is 15 %.
+The model bench (``benches/model.py``, a command bench of ``signoff/eggdoc.toml``) extracts these parameters from the transistors at the corner of its run. One ac run of eggdoc_analog gives the gain and upper response of each code and the lower cutoff in each mode. One 14.8 us transient gives the bias delay, the slew, the settled output in fast mode, the current limit, the step at two releases of the hold (with the output held at +20 mV and at -20 mV of input offset) and the kick of cancel_fast. The kick is the step that, removed by the slow loop, gives the transistors' mean output over the 6 us after the switch. The settled output in slow mode comes from the DC sweep of the settled reference at 18 dB and +20 mV, swept in from zero input offset. The pole inside the loop makes the response peak, by about 1.7 dB near 2 MHz in fast mode and 0.3 dB in slow mode, so the bench fits each mode's loop to its -3 dB point against the passband and to its peaking.
+
+The bench then runs the model in Icarus. Steps of 1 mV at each code with the canceller held, and at 18 dB in each mode, give the model's own gain and cutoffs through the Fourier transform of the step response, and a ramp of the input offset gives its cancel range. Its wake-up with the sequencer's RTL runs at 18 dB with +20 mV and -20 mV and at 12 dB with -20 mV, for 150 us each, so that its own settled output can be read at the end. The transistors' wake-ups run with the control pins at the RTL's times, at 18 dB with +20 mV and at 12 dB with -20 mV, each against its own settled value from a DC sweep of the settled reference. Every wake-up time is taken to 10 mV of the settled value of the same side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Wake-up
+     - Timed from
+     - Row
+   * - wakeup_error_pct
+     - 18 dB, +20 mV
+     - pd falling
+     - model_agreement, at most 15 %
+   * - wakeup_en_error_pct
+     - 18 dB, +20 mV
+     - cancel_en rising
+     - none, printed
+   * - unfitted_error_pct
+     - 12 dB, -20 mV
+     - cancel_en rising
+     - model_agreement_unfitted, at most 15 %
+
+Timed from pd, both sides share the RTL's 1.075 us to cancel_en, which dilutes the error of the analog part, so the analog part is also timed from cancel_en. The slow residual, the steps at the release and the kick are fitted at 18 dB, so the wake-up at 12 dB and -20 mV and the settled outputs at -20 mV are predictions of the model. The model column of the table of results gives the model's own outputs from these runs. Its cancel_positive figure is the point that the slow residual is fitted on, so it repeats the transistors' value.
 
 .. model table: written by scripts/results_table.py, do not edit
 
@@ -457,7 +482,7 @@ From the model bench in the same sign-off run.
 
 .. end of model table
 
-Longer records run on the model alone (``make model-records``), and ``doc/model_records.rst`` holds their results.
+Longer records run on the model alone (``make model-records``), and the document Model records holds their results.
 
 Sequencer
 ---------
@@ -470,17 +495,28 @@ The sequencer is synthesised by Yosys onto sg13g2_stdcell for the transistor ben
    * - Figure
      - Value
    * - Worst setup slack, slow corner, 50 ns clock
-     - 4.05 ns
+     - |sequencer_setup_slack|
    * - Worst hold slack, fast corner
-     - 0.160 ns
+     - |sequencer_hold_slack|
    * - Violations after detailed routing
-     - 0
+     - |sequencer_route_violations|
    * - Standard-cell area
-     - 1 129 um²
-   * - Core area of the routed block
-     - 2 547 um²
+     - |sequencer_cell_area|
+   * - Die of the routed block
+     - |sequencer_die_area|
 
-From ``flow/run.sh`` (three runs of 2026-12-24 gave the same figures). The setup slack is set by the 5 ns bound on pd's asynchronous paths into the flip-flops; paths between flip-flops have about 48 ns.
+The figures are those that the flow prints, from |sequencer_flow_run|. The setup slack is set by the 5 ns bound on pd's asynchronous paths into the flip-flops; paths between flip-flops have about 48 ns. The die is the footprint that the block takes as a macro.
+
+.. flow figures: written by scripts/results_table.py, do not edit
+
+.. |sequencer_flow_run| replace:: bash flow/run.sh on 1ecaf9b (2026-12-24)
+.. |sequencer_setup_slack| replace:: 4.05 ns
+.. |sequencer_hold_slack| replace:: 0.160 ns
+.. |sequencer_route_violations| replace:: 0
+.. |sequencer_cell_area| replace:: 1 129 um²
+.. |sequencer_die_area| replace:: 3 205 um²
+
+.. end of flow figures
 
 Layout and area
 ---------------
@@ -505,10 +541,10 @@ The drawn core holds the opamp, the CMFB and the canceller, with the common-cent
      - about 5 800 um²
      - Estimate: 1 922 um² of rppd and switch area, times 3 for heads, dummies and wiring
    * - eggdoc_sequencer
-     - 2 547 um²
-     - Core area of the block routed by the stock flow, 1 129 um² of cells
+     - |sequencer_die_area|
+     - Die of the block routed by the stock flow, |sequencer_cell_area| of cells
    * - Whole stage
-     - about 58 700 um² (0.059 mm²)
+     - about 56 100 um² and the sequencer's die
      - Sum, before the top-level assembly and its supply rings
 
 Limitations

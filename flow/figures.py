@@ -65,11 +65,15 @@ def figures(run):
         raise FigureError(f"route violations is not a count: {violations}")
     result["route_violations"] = int(violations)
 
-    # placed standard cells without fill
-    area = metric(run / METRICS / "6_report.json", "finish__design__instance__area__stdcell")
-    if area <= 0:
-        raise FigureError(f"cell area is not positive: {area}")
-    result["sequencer_area_um2"] = area
+    # placed standard cells without fill, and the die that the macro occupies
+    for name, key in (("sequencer_area_um2", "finish__design__instance__area__stdcell"),
+                      ("sequencer_die_area_um2", "finish__design__die__area")):
+        area = metric(run / METRICS / "6_report.json", key)
+        if area <= 0:
+            raise FigureError(f"{name} is not positive: {area}")
+        result[name] = area
+    if result["sequencer_die_area_um2"] < result["sequencer_area_um2"]:
+        raise FigureError("the die is smaller than its cells")
     return result
 
 
@@ -86,6 +90,7 @@ def main(argv):
     print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
     print(f"route_violations = {result['route_violations']}")
     print(f"sequencer_area_um2 = {result['sequencer_area_um2']:.2f}")
+    print(f"sequencer_die_area_um2 = {result['sequencer_die_area_um2']:.2f}")
     return 0
 
 

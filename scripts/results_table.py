@@ -2,12 +2,12 @@
 from the model, the schematic and the extracted core.
 
     python3 scripts/results_table.py SCHEMATIC.csv EXTRACTED.csv --run "..." --readme README.md \
-        --model tt=LOG ss_cold=LOG ff_hot=LOG --datasheet doc/datasheet.rst
+        --model tt=LOG ss_cold=LOG ff_hot=LOG --flow LOG --datasheet doc/datasheet.rst
 
 The two files are the values.csv that `signoff sim` and `signoff run` leave, the first from a run with
---schematic. The model's figures are read from the
-model bench's command.log at each corner. The rows, their limits and order come from
-signoff/eggdoc.toml and the files it includes.
+--schematic. The model's figures are read from the model bench's command.log at each corner, and the
+sequencer's from the flow bench's. The rows, their limits and order come from signoff/eggdoc.toml and
+the files it includes.
 """
 
 import argparse
@@ -27,38 +27,71 @@ MODEL_BEGIN = ".. model table: written by scripts/results_table.py, do not edit"
 MODEL_END = ".. end of model table"
 NOMINAL_DB = (0.0, 6.0, 12.0, 18.0)
 
-# the model's figure for each row, from the figures that the model bench prints at one corner
+# the model's own figure for each row, from what the model bench printed at one corner: its gain and
+# cutoffs from step responses of the model in Icarus, its settled outputs and range from its own runs
 MODEL_ROWS = {
     "gain": lambda f: [f[f"model_gain_db_{code}"] - nominal for code, nominal in enumerate(NOMINAL_DB)],
     "upper_cutoff": lambda f: [1e6 * f[f"model_upper_cutoff_mhz_{code}"] for code in range(len(NOMINAL_DB))],
     "lower_cutoff": lambda f: [1e3 * f["model_lower_cutoff_slow_khz"]],
     "lower_cutoff_fast": lambda f: [1e3 * f["model_lower_cutoff_fast_khz"]],
     "mode_step": lambda f: [f["model_mode_step_mv"]],
-    "cancel_positive": lambda f: [f["model_residual_slow_mv"]],
-    "cancel_range": lambda f: [f["model_correction_max_mv"] + 10.0 / f["model_dc_gain"]],
+    "cancel_positive": lambda f: [f["model_settled_mv"]],
+    "cancel_negative": lambda f: [f["model_settled_opposite_mv"]],
+    "cancel_range": lambda f: [f["model_cancel_range_mv"]],
     "wakeup_analog": lambda f: [f["model_wakeup_error_mv"]],
 }
 
-# the model bench's figures shown in the datasheet, with their units
+# the model's parameters, as the model bench extracted them from the transistors
+MODEL_PARAMETERS = [
+    ("extracted_gain_db_0", "Gain, code 0", "dB"), ("extracted_gain_db_3", "Gain, code 3", "dB"),
+    ("param_pole_mhz_0", "Upper pole pair, code 0", "MHz"), ("param_q_0", "Quality factor, code 0", ""),
+    ("param_pole_mhz_3", "Upper pole pair, code 3", "MHz"), ("param_q_3", "Quality factor, code 3", ""),
+    ("param_loop_slow_khz", "Canceller loop, slow", "kHz"), ("param_inner_slow_khz", "Pole inside the loop, slow", "kHz"),
+    ("param_loop_fast_khz", "Canceller loop, fast", "kHz"), ("param_inner_fast_khz", "Pole inside the loop, fast", "kHz"),
+    ("param_linear_range_mv", "Integrator input range", "mV"),
+    ("extracted_correction_max_mv", "Injector limit, input-referred", "mV"),
+    ("param_residual_fast_pct", "Settled output, fast, of the output removed", "%"),
+    ("param_residual_slow_pct", "Settled output, slow, of the output removed", "%"),
+    ("param_release_mv", "Step at the release of Coc, common", "mV"),
+    ("param_release_fraction_pct", "Step at the release of Coc, of the held output", "%"),
+    ("param_kick_mv", "Step at the fall of cancel_fast", "mV"),
+    ("param_bias_delay_ns", "Bias start-up delay", "ns"),
+]
+
+# the model's own outputs against the transistors'
 MODEL_FIGURES = [
-    ("model_gain_db_0", "Gain, code 0", "dB"), ("model_gain_db_1", "Gain, code 1", "dB"),
-    ("model_gain_db_2", "Gain, code 2", "dB"), ("model_gain_db_3", "Gain, code 3", "dB"),
-    ("model_pole_mhz_0", "Upper pole pair, code 0", "MHz"), ("model_q_0", "Quality factor, code 0", ""),
-    ("model_pole_mhz_3", "Upper pole pair, code 3", "MHz"), ("model_q_3", "Quality factor, code 3", ""),
-    ("model_lower_cutoff_slow_khz", "Lower cutoff, slow", "kHz"),
-    ("model_lower_cutoff_fast_khz", "Lower cutoff, fast", "kHz"),
-    ("model_slow_peaking_db", "Peaking of the slow response", "dB"),
-    ("model_fast_peaking_db", "Peaking of the fast response", "dB"),
-    ("model_loop_slow_khz", "Canceller loop, slow", "kHz"), ("model_inner_slow_khz", "Pole inside the loop, slow", "kHz"),
-    ("model_loop_fast_khz", "Canceller loop, fast", "kHz"), ("model_inner_fast_khz", "Pole inside the loop, fast", "kHz"),
-    ("model_cancel_slew_v_per_us", "Output slew while cancelling", "V/us"),
-    ("model_linear_range_mv", "Integrator input range", "mV"),
-    ("model_correction_max_mv", "Injector limit, input-referred", "mV"),
-    ("model_residual_fast_mv", "Settled output, fast", "mV"), ("model_residual_slow_mv", "Settled output, slow", "mV"),
-    ("model_bias_delay_ns", "Bias start-up delay", "ns"),
+    ("model_gain_db_3", "Gain, code 3, model", "dB"), ("extracted_gain_db_3", "Gain, code 3, transistors", "dB"),
+    ("model_upper_cutoff_mhz_3", "Upper cutoff, code 3, model", "MHz"),
+    ("extracted_upper_cutoff_mhz_3", "Upper cutoff, code 3, transistors", "MHz"),
+    ("model_lower_cutoff_slow_khz", "Lower cutoff, slow, model", "kHz"),
+    ("extracted_lower_cutoff_slow_khz", "Lower cutoff, slow, transistors", "kHz"),
+    ("model_lower_cutoff_fast_khz", "Lower cutoff, fast, model", "kHz"),
+    ("extracted_lower_cutoff_fast_khz", "Lower cutoff, fast, transistors", "kHz"),
+    ("model_settled_mv", "Settled output, 18 dB, +20 mV, model", "mV"),
+    ("transistor_settled_mv", "Settled output, 18 dB, +20 mV, transistors", "mV"),
+    ("model_settled_opposite_mv", "Settled output, 18 dB, -20 mV, model", "mV"),
+    ("transistor_settled_opposite_mv", "Settled output, 18 dB, -20 mV, transistors", "mV"),
+    ("model_unfitted_settled_mv", "Settled output, 12 dB, -20 mV, model", "mV"),
+    ("transistor_unfitted_settled_mv", "Settled output, 12 dB, -20 mV, transistors", "mV"),
     ("cancel_en_us", "cancel_en after pd falls (RTL)", "us"), ("cancel_fast_us", "cancel_fast falls after pd (RTL)", "us"),
-    ("model_wakeup_us", "Wake-up to 10 mV, model", "us"), ("transistor_wakeup_us", "Wake-up to 10 mV, transistors", "us"),
-    ("wakeup_error_pct", "Model against transistors", "%"),
+    ("model_wakeup_us", "Wake-up from pd, 18 dB, +20 mV, model", "us"),
+    ("transistor_wakeup_us", "Wake-up from pd, 18 dB, +20 mV, transistors", "us"),
+    ("wakeup_error_pct", "Model against transistors, from pd", "%"),
+    ("model_wakeup_en_us", "Wake-up from cancel_en, 18 dB, +20 mV, model", "us"),
+    ("transistor_wakeup_en_us", "Wake-up from cancel_en, 18 dB, +20 mV, transistors", "us"),
+    ("wakeup_en_error_pct", "Model against transistors, from cancel_en", "%"),
+    ("model_unfitted_wakeup_en_us", "Wake-up from cancel_en, 12 dB, -20 mV, model", "us"),
+    ("transistor_unfitted_wakeup_en_us", "Wake-up from cancel_en, 12 dB, -20 mV, transistors", "us"),
+    ("unfitted_error_pct", "Model against transistors, 12 dB, -20 mV", "%"),
+]
+
+# the sequencer's figures that the flow bench prints, as substitutions of the datasheet
+FLOW_BEGIN = ".. flow figures: written by scripts/results_table.py, do not edit"
+FLOW_END = ".. end of flow figures"
+FLOW_FIGURES = [
+    ("setup_slack_ns", "sequencer_setup_slack", "{:.2f} ns"), ("hold_slack_ns", "sequencer_hold_slack", "{:.3f} ns"),
+    ("route_violations", "sequencer_route_violations", "{:.0f}"), ("sequencer_area_um2", "sequencer_cell_area", "{} um²"),
+    ("sequencer_die_area_um2", "sequencer_die_area", "{} um²"),
 ]
 
 
@@ -121,8 +154,9 @@ def limit_text(row):
     return (f">= {low:g} {unit}" if low is not None else f"<= {high:g} {unit}").strip()
 
 
-def read_model_log(path):
-    """Figures that the model bench printed, as name = number lines."""
+def read_log(path, last):
+    """Figures that a command bench printed, as name = number lines; last is the figure that it
+    prints when it finishes."""
     path = Path(path)
     if not path.exists():
         raise TableError(f"{path} is missing")
@@ -138,9 +172,17 @@ def read_model_log(path):
         if not math.isfinite(value):
             raise TableError(f"{path}:{number}: not finite")
         figures[name.strip()] = value
-    if "wakeup_error_pct" not in figures:
-        raise TableError(f"{path} has no wakeup_error_pct, so the bench did not finish")
+    if last not in figures:
+        raise TableError(f"{path} has no {last}, so the bench did not finish")
     return figures
+
+
+def read_model_log(path):
+    return read_log(path, "wakeup_error_pct")
+
+
+def read_flow_log(path):
+    return read_log(path, "sequencer_die_area_um2")
 
 
 def model_values(logs):
@@ -204,17 +246,38 @@ def sheet_table(config, model, schematic, extracted, run):
     return "\n".join(lines + ["", SHEET_END])
 
 
-def model_table(logs, run):
-    lines = [MODEL_BEGIN, "", f"From {run}.", "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Figure", "     - Unit"] + [f"     - {corner}" for corner in logs]
-    for name, label, unit in MODEL_FIGURES:
+def figure_table(logs, entries, heading):
+    lines = [".. list-table::", "   :header-rows: 1", "", f"   * - {heading}", "     - Unit"]
+    lines += [f"     - {corner}" for corner in logs]
+    for name, label, unit in entries:
         cells = []
         for corner, figures in logs.items():
             if name not in figures:
                 raise TableError(f"the model's figures at {corner} have no {name}")
             cells.append(f"{figures[name]:.4g}")
         lines += [f"   * - {label}", f"     - {unit}"] + [f"     - {cell}" for cell in cells]
+    return lines
+
+
+def model_table(logs, run):
+    lines = [MODEL_BEGIN, "", f"From {run}.", ""]
+    lines += figure_table(logs, MODEL_PARAMETERS, "Parameter") + [""]
+    lines += figure_table(logs, MODEL_FIGURES, "Figure")
     return "\n".join(lines + ["", MODEL_END])
+
+
+def grouped(value):
+    return f"{value:,.0f}".replace(",", " ")
+
+
+def flow_substitutions(figures, run):
+    lines = [FLOW_BEGIN, "", f".. |sequencer_flow_run| replace:: {run}"]
+    for name, substitution, form in FLOW_FIGURES:
+        if name not in figures:
+            raise TableError(f"the flow's figures have no {name}")
+        text = form.format(grouped(figures[name])) if "{}" in form else form.format(figures[name])
+        lines.append(f".. |{substitution}| replace:: {text}")
+    return "\n".join(lines + ["", FLOW_END])
 
 
 def replace_between(path, begin, end, text):
@@ -239,6 +302,7 @@ def main():
     parser.add_argument("--readme", help="replace the table between the markers in this file")
     parser.add_argument("--model", nargs=3, metavar="CORNER=LOG", help="the model bench's command.log at each corner")
     parser.add_argument("--model-run", help="the runs of the model bench, named in the model table")
+    parser.add_argument("--flow", metavar="LOG", help="the flow bench's command.log")
     parser.add_argument("--datasheet", help="replace the datasheet's tables between their markers in this file")
     args = parser.parse_args()
     try:
@@ -246,8 +310,8 @@ def main():
         extracted = read_values(args.extracted)
         text = table(args.config, schematic, extracted, args.run)
         if args.datasheet:
-            if not args.model or not args.model_run:
-                raise TableError("the datasheet needs --model and --model-run")
+            if not args.model or not args.model_run or not args.flow:
+                raise TableError("the datasheet needs --model, --model-run and --flow")
             logs = {}
             for item in args.model:
                 corner, _, path = item.partition("=")
@@ -258,6 +322,7 @@ def main():
             replace_between(args.datasheet, SHEET_BEGIN, SHEET_END,
                             sheet_table(args.config, model_values(logs), schematic, extracted, run))
             replace_between(args.datasheet, MODEL_BEGIN, MODEL_END, model_table(logs, args.model_run))
+            replace_between(args.datasheet, FLOW_BEGIN, FLOW_END, flow_substitutions(read_flow_log(args.flow), args.run))
         if args.readme:
             write_readme(args.readme, text)
         elif not args.datasheet:

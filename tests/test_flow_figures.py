@@ -20,7 +20,7 @@ def timing_log(corner, setup, hold):
     )
 
 
-def make_run(path, slow=(4.0504, 0.4542), fast=(4.6019, 0.1597), violations=0, area=1128.56):
+def make_run(path, slow=(4.0504, 0.4542), fast=(4.6019, 0.1597), violations=0, area=1128.56, die=3205.1):
     (path / "timing_slow.log").write_text(timing_log("slow", *slow))
     (path / "timing_fast.log").write_text(timing_log("fast", *fast))
     metrics = path / METRICS
@@ -33,6 +33,7 @@ def make_run(path, slow=(4.0504, 0.4542), fast=(4.6019, 0.1597), violations=0, a
         "finish__design__instance__area__class:fill_cell": 1418.86,
         "finish__design__instance__area__stdcell": area,
         "finish__design__core__area": 2547.42,
+        "finish__design__die__area": die,
     }))
     return path
 
@@ -45,6 +46,7 @@ def test_known_answer(tmp_path):
         "hold_slack_ns": pytest.approx(0.1597, abs=1e-4),
         "route_violations": 0,
         "sequencer_area_um2": pytest.approx(1128.56, abs=0.01),
+        "sequencer_die_area_um2": pytest.approx(3205.1, abs=0.01),
     }
 
 
@@ -95,6 +97,9 @@ def test_garbled_timing_fails(tmp_path, text):
     ("5_2_route.json", '{"detailedroute__route__drc_errors": "0"}'),
     ("6_report.json", '{"finish__design__core__area": 2547.42}'),
     ("6_report.json", '{"finish__design__instance__area__stdcell": 0}'),
+    ("6_report.json", '{"finish__design__instance__area__stdcell": 1128.56, "finish__design__core__area": 2547.42}'),
+    ("6_report.json", '{"finish__design__instance__area__stdcell": 1128.56, "finish__design__die__area": -1}'),
+    ("6_report.json", '{"finish__design__instance__area__stdcell": 1128.56, "finish__design__die__area": 900.0}'),
 ])
 def test_garbled_metrics_fail(tmp_path, name, text):
     run = make_run(tmp_path)

@@ -80,7 +80,8 @@ def test_no_header_fails(tmp_path):
     assert code != 0 and out == ""
 
 
-MODEL_LOG = """model_gain_db_0 = -0.4
+MODEL_LOG = """extracted_gain_db_3 = 17.72
+model_gain_db_0 = -0.4
 model_gain_db_1 = 5.5
 model_gain_db_2 = 11.7
 model_gain_db_3 = 17.7
@@ -91,9 +92,9 @@ model_upper_cutoff_mhz_3 = 39.6
 model_lower_cutoff_slow_khz = 10.3
 model_lower_cutoff_fast_khz = 520.0
 model_mode_step_mv = 0.9
-model_residual_slow_mv = 1.2
-model_correction_max_mv = 53.0
-model_dc_gain = 8.0
+model_settled_mv = 1.2
+model_settled_opposite_mv = -1.1
+model_cancel_range_mv = 53.7
 model_wakeup_error_mv = 0.05
 wakeup_error_pct = 6.0
 """
@@ -109,7 +110,9 @@ def test_model_log_and_its_rows(tmp_path):
     assert values["upper_cutoff"]["tt"][0] == pytest.approx(26.6e6)
     assert values["lower_cutoff"]["tt"] == [pytest.approx(10.3e3)]
     assert values["lower_cutoff_fast"]["tt"] == [pytest.approx(520e3)]
-    assert values["cancel_range"]["tt"] == [pytest.approx(54.25)]
+    assert values["cancel_positive"]["tt"] == [pytest.approx(1.2)]
+    assert values["cancel_negative"]["tt"] == [pytest.approx(-1.1)]
+    assert values["cancel_range"]["tt"] == [pytest.approx(53.7)]
 
 
 @pytest.mark.parametrize("text", [MODEL_LOG.replace("wakeup_error_pct = 6.0\n", ""),
@@ -138,24 +141,58 @@ def test_worst_corner_in_either_order(order):
     assert results_table.worst_corner(source, {"name": "gain", "min": -1.0}) == "-"
 
 
+FLOW_LOG = """setup_slack_ns = 4.0504
+hold_slack_ns = 0.1597
+route_violations = 0
+sequencer_area_um2 = 1128.56
+sequencer_die_area_um2 = 3205.10
+"""
+
+
+def test_flow_substitutions(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("flow: wall time 80 s\n" + FLOW_LOG)
+    text = results_table.flow_substitutions(results_table.read_flow_log(log), "run r")
+    assert ".. |sequencer_die_area| replace:: 3 205 um²" in text
+    assert ".. |sequencer_flow_run| replace:: run r" in text
+    assert ".. |sequencer_cell_area| replace:: 1 129 um²" in text
+    assert ".. |sequencer_setup_slack| replace:: 4.05 ns" in text
+    assert ".. |sequencer_hold_slack| replace:: 0.160 ns" in text
+    log.write_text(FLOW_LOG.replace("sequencer_die_area_um2 = 3205.10\n", ""))
+    with pytest.raises(results_table.TableError):
+        results_table.read_flow_log(log)
+    log.write_text(FLOW_LOG.replace("= 0\n", "= O\n"))
+    with pytest.raises(results_table.TableError):
+        results_table.read_flow_log(log)
+    with pytest.raises(results_table.TableError):
+        results_table.flow_substitutions({"sequencer_die_area_um2": 3205.1}, "run r")
+
+
 def test_datasheet_tables_are_replaced(tmp_path):
     values = write(tmp_path / "v.csv", ["gain,tt gain_db=0,-0.45,dB,schematic"])
     logs = []
+    entries = results_table.MODEL_FIGURES + results_table.MODEL_PARAMETERS
     for corner in ("tt", "ss_cold", "ff_hot"):
         log = tmp_path / f"{corner}.log"
-        log.write_text(MODEL_LOG + "".join(f"{name} = 1.0\n" for name, _, _ in results_table.MODEL_FIGURES
-                                           if name not in MODEL_LOG))
+        log.write_text(MODEL_LOG + "".join(f"{name} = 1.0\n" for name, _, _ in entries if name not in MODEL_LOG))
         logs.append(f"{corner}={log}")
+    flow = tmp_path / "flow.log"
+    flow.write_text(FLOW_LOG)
     sheet = tmp_path / "datasheet.rst"
     sheet.write_text("Head\n\n" + "\n".join([results_table.SHEET_BEGIN, "STALE", results_table.SHEET_END, "",
-                                             results_table.MODEL_BEGIN, "STALE", results_table.MODEL_END]) + "\nTail\n")
-    code, _ = run(values, values, "--run", "r", "--model", *logs, "--model-run", "m", "--datasheet", sheet)
+                                             results_table.MODEL_BEGIN, "STALE", results_table.MODEL_END, "",
+                                             results_table.FLOW_BEGIN, "STALE", results_table.FLOW_END]) + "\nTail\n")
+    code, _ = run(values, values, "--run", "r", "--model", *logs, "--model-run", "m", "--flow", flow, "--datasheet", sheet)
     assert code == 0
     text = sheet.read_text()
     assert "STALE" not in text and text.startswith("Head") and text.endswith("Tail\n")
     assert "   * - gain\n     - -1 to 1 dB\n     - -0.5 (tt)\n     - -0.45 (tt)\n     - -0.45 (tt)" in text
-    assert "   * - Wake-up to 10 mV, model\n     - us\n     - 1\n" in text
+    assert "   * - Wake-up from pd, 18 dB, +20 mV, model\n     - us\n     - 1\n" in text
+    assert "   * - Step at the fall of cancel_fast\n     - mV\n     - 1\n" in text
+    assert ".. |sequencer_die_area| replace:: 3 205 um²" in text
     code, _ = run(values, values, "--run", "r", "--model", "tt=" + logs[0].split("=")[1], "nokit=x", "ff_hot=y",
-                  "--model-run", "m", "--datasheet", sheet)
+                  "--model-run", "m", "--flow", flow, "--datasheet", sheet)
+    assert code != 0
+    code, _ = run(values, values, "--run", "r", "--model", *logs, "--model-run", "m", "--datasheet", sheet)
     assert code != 0
 
