@@ -76,10 +76,12 @@ stops: $(SEQ) layout
 	    --phases $(STOP_PHASES) --first $(STOP_FIRST) --until $(STOP_UNTIL) --jobs $(STOP_JOBS)
 
 # records too long for the transistors, on the model with the parameters that its bench extracts at
-# each corner; writes doc/model_records.rst
+# each corner, MODEL_RECORD_JOBS corners at a time; writes doc/model_records.rst
+MODEL_RECORD_JOBS ?= 2
+
 .PHONY: model-records
 model-records: layout
-	$(PYTHON) scripts/model_records.py --fresh
+	$(PYTHON) scripts/model_records.py --fresh --jobs $(MODEL_RECORD_JOBS)
 
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow

@@ -1,17 +1,22 @@
 `timescale 1ns / 1ps
 
-// long records of the model with the sequencer's RTL, 20 mV of input offset at 18 dB: RECORD 0 holds
-// the stage awake in slow mode after one wake-up, RECORD 1 releases pd again and again, and RECORD 2
-// steps the input offset to 30 mV once the stage has settled in slow mode
+// long records of the model with the sequencer's RTL: RECORD 0 holds the stage awake in slow mode
+// after one wake-up, RECORD 1 releases pd again and again, and RECORD 2 steps the input offset by
+// STEP_V once the stage has settled in slow mode
 module model_records_tb;
 
     parameter int RECORD = 0;
+    parameter int CODE = 3;
+    parameter real OFFSET_V = 0.020;
+    parameter real STEP_V = 0.010;
     parameter real VDD = 1.2;
     parameter real STOP_NS = 2e6;
     parameter real SAMPLE_NS = 50.0;
     parameter real AWAKE_NS = 12000.0;
     parameter real ASLEEP_NS = 2000.0;
     parameter real STEP_AT_NS = 100000.0;
+
+    localparam logic [1:0] GAIN_CODE = CODE;
 
     logic clk;
     logic pd;
@@ -36,12 +41,12 @@ module model_records_tb;
         .cancel_en(cancel_en),
         .cancel_fast(cancel_fast),
         .inp(inp),
-        .inn(0.34),
+        .inn(0.35 - OFFSET_V / 2.0),
         .outp(outp),
         .outn(outn),
         .vcm(0.35),
-        .g0(1'b1),
-        .g1(1'b1)
+        .g0(GAIN_CODE[0]),
+        .g1(GAIN_CODE[1])
     );
 
     initial begin
@@ -51,8 +56,8 @@ module model_records_tb;
 
     // input offset
     initial begin
-        inp = 0.36;
-        if (RECORD == 2) #(STEP_AT_NS) inp = 0.37;
+        inp = 0.35 + OFFSET_V / 2.0;
+        if (RECORD == 2) #(STEP_AT_NS) inp = inp + STEP_V;
     end
 
     // pd

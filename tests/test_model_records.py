@@ -67,11 +67,57 @@ def test_hold_figures():
         records.hold_figures(times, errors, 30e-6, times[-1])
 
 
-def test_residual_slow_is_read_from_the_parameters():
-    text = "module model_parameters;\n    defparam model_tb.stage.RESIDUAL_SLOW_V = -0.00123;\nendmodule\n"
-    assert records.residual_slow(text) == pytest.approx(-0.00123)
+PARAMETERS = """module model_parameters;
+    defparam model_tb.stage.GAIN_3 = 7.683;
+    defparam model_tb.stage.RESIDUAL_SLOW = 0.00763;
+    defparam model_tb.VDD = 1.08;
+    defparam model_tb.CODE = 2;
+endmodule
+"""
+
+
+def test_stage_parameters_leave_out_the_testbench_settings():
+    stage, supply = records.stage_parameters(PARAMETERS)
+    assert stage == {"GAIN_3": pytest.approx(7.683), "RESIDUAL_SLOW": pytest.approx(0.00763)}
+    assert supply == pytest.approx(1.08)
     with pytest.raises(BenchError):
-        records.residual_slow("module model_parameters;\nendmodule\n")
+        records.stage_parameters("module model_parameters;\nendmodule\n")
+    with pytest.raises(BenchError):
+        records.stage_parameters(PARAMETERS.replace("model_tb.VDD", "model_tb.VSS"))
+
+
+def test_bench_figure():
+    text = "transistor_settled_mv = 1.17327\ntransistor_settled_opposite_mv = -1.16753\n"
+    assert records.bench_figure(text, "transistor_settled_mv") == pytest.approx(1.17327)
+    assert records.bench_figure(text, "transistor_settled_opposite_mv") == pytest.approx(-1.16753)
+    with pytest.raises(BenchError):
+        records.bench_figure(text, "transistor_unfitted_settled_mv")
+    with pytest.raises(BenchError):
+        records.bench_figure(text + text, "transistor_settled_mv")
+
+
+def hold(end_mv, peak_mv=3.0):
+    times = [index * 1e-6 for index in range(40)]
+    pd = [1.0] + [0.0] * 39
+    vod = [0.1] * 7 + [peak_mv * 1e-3] + [end_mv * 1e-3] * 32
+    return times, vod, pd
+
+
+@pytest.mark.parametrize("model_mv, reference_mv, verdict", [
+    (-1.17, -1.165, "met"), (1.41, -1.165, "missed"), (-1.165, 1.17, "missed"), (-0.586, -1.165, "missed"),
+    (-1.165, -0.586, "missed")])
+def test_hold_is_held_to_the_transistors(model_mv, reference_mv, verdict):
+    times, vod, pd = hold(model_mv)
+    row = records.hold_row("tt", "slow_hold_opposite", times, vod, pd, reference_mv * 1e-3, "18 dB, -20 mV")
+    assert row[3] == verdict
+    assert f"settles at {model_mv:.3f} mV against {reference_mv:.3f} mV" in row[2]
+
+
+def test_hold_that_leaves_the_band_misses():
+    times, vod, pd = hold(1.17, peak_mv=12.0)
+    assert records.hold_row("tt", "slow_hold", times, vod, pd, 1.17e-3, "18 dB, +20 mV")[3] == "missed"
+    times, vod, pd = hold(1.17, peak_mv=9.0)
+    assert records.hold_row("tt", "slow_hold", times, vod, pd, 1.17e-3, "18 dB, +20 mV")[3] == "met"
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
