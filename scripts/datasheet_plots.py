@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model  # noqa: E402
+import wakeup_error  # noqa: E402
 from model import BenchError  # noqa: E402
 
 CODES = ("0 dB", "6 dB", "12 dB", "18 dB")
@@ -59,25 +60,26 @@ def gain_plot(folder, out):
 def wakeup_plot(folders, out):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 1]},
                                          figsize=(6.4, 4.4))
+    names = ["time", "output", "pd", "cancel_en", "cancel_fast"]
     for corner, folder in folders.items():
-        columns = model.read_columns(Path(folder, "wakeup_analog.txt"), 10)
-        times = [t * 1e6 for t in columns[0]]
-        errors = [1e3 * (v - r) for v, r in zip(columns[1], columns[3])]
-        line, = top.plot(times, errors, label=f"{corner}, extracted")
-        settled = parameters(folder)["RESIDUAL_SLOW_V"]
-        model_times, vod = model.read_columns(Path(folder, "model_wakeup.txt"), 2)
-        top.plot([t * 1e-3 for t in model_times], [1e3 * (v - settled) for v in vod], "--",
+        run = wakeup_error.read(Path(folder, "wakeup_analog.txt"), names)
+        sweep = wakeup_error.read(Path(folder, "wakeup_analog_reference.txt"), ["offset", "output"])
+        settled = wakeup_error.settled(sweep["offset"], sweep["output"])[0]
+        line, = top.plot([t * 1e6 for t in run["time"]], [1e3 * (v - settled) for v in run["output"]],
+                         label=f"{corner}, extracted")
+        model_times, vod = model.read_columns(Path(folder, "model_wakeup_fitted.txt"), 2)
+        own = model.mean_between(model_times, vod, model_times[-1] - 5e3, model_times[-1])
+        top.plot([t * 1e-3 for t in model_times], [1e3 * (v - own) for v in vod], "--",
                  color=line.get_color(), linewidth=0.8)
     top.axhspan(-10, 10, color="0.85", zorder=0)
     top.set_ylim(-40, 180)
     top.set_ylabel("Output offset error (mV)")
     top.set_title("Wake-up, 20 mV input offset, 18 dB (dashed: model with the sequencer's RTL)")
     top.legend(loc="upper right")
-    columns = model.read_columns(Path(next(iter(folders.values())), "wakeup_analog.txt"), 10)
-    times = [t * 1e6 for t in columns[0]]
-    bottom.plot(times, columns[5], label="pd")
-    bottom.plot(times, columns[7], label="cancel_en")
-    bottom.plot(times, columns[9], label="cancel_fast")
+    run = wakeup_error.read(Path(next(iter(folders.values())), "wakeup_analog.txt"), names)
+    times = [t * 1e6 for t in run["time"]]
+    for name in ("pd", "cancel_en", "cancel_fast"):
+        bottom.plot(times, run[name], label=name)
     bottom.set_ylabel("V")
     bottom.set_xlabel("Time (us)")
     bottom.set_xlim(0, 7)
@@ -120,7 +122,7 @@ def main():
         gain_plot(folders["tt"], out / "gain_vs_frequency.png")
         wakeup_plot(folders, out / "wakeup.png")
         offset_plot(arguments.offset, out / "offset_histogram.png")
-    except (BenchError, OSError) as error:
+    except (BenchError, wakeup_error.WakeupError, OSError) as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1
     return 0
