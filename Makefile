@@ -77,10 +77,12 @@ stops: $(SEQ) $(SEQ_LOGIC) layout
 	    --phases $(STOP_PHASES) --first $(STOP_FIRST) --until $(STOP_UNTIL) --jobs $(STOP_JOBS)
 
 # records too long for the transistors, on the model with the parameters that its bench extracts at
-# each corner; writes doc/model_records.rst
+# each corner, MODEL_RECORD_JOBS corners at a time; writes doc/model_records.rst
+MODEL_RECORD_JOBS ?= 2
+
 .PHONY: model-records
 model-records: layout
-	$(PYTHON) scripts/model_records.py --fresh
+	$(PYTHON) scripts/model_records.py --fresh --jobs $(MODEL_RECORD_JOBS)
 
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow
@@ -137,7 +139,8 @@ results:
 	    --run "$(RESULTS_RUN)" --readme README.md \
 	    --model tt=$(SIGNED_SPEC)/model/tt/command.log ss_cold=$(SIGNED_SPEC)/model/ss_cold/command.log \
 	        ff_hot=$(SIGNED_SPEC)/model/ff_hot/command.log \
-	    --model-run "the model bench in the same sign-off run" --datasheet doc/datasheet.rst
+	    --model-run "the model bench in the same sign-off run" --flow $(SIGNED_SPEC)/flow/tt/command.log \
+	    --datasheet doc/datasheet.rst
 
 $(PLOT_VENV)/ok: requirements-plots.txt
 	$(PYTHON) -m venv $(PLOT_VENV)
