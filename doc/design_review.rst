@@ -173,3 +173,111 @@ Findings of the review of the drawn-core plan
      - Major
      - Row wakeup at ff_hot stays pending with no figure, and wakeup_analog judges the canceller at every corner.
      - Rows wakeup_analog and wakeup.
+
+Findings of the review of the extracted stage
+---------------------------------------------
+
+The stage with its core drawn and extracted was read and simulated at every corner. The figures in the last column are from ``signoff sim signoff/eggdoc.toml BENCH --corner CORNER`` runs of 2026-12-24 on the extracted core, unless another run is named, and from the sign-off run given in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The wakeup bench with the sequencer's kit cells stopped in ngspice at ss_cold (0.1985 us, in the supply ramp) and ff_hot (about 3.45 us, at a clock edge), and took 28 minutes at tt. A clean-clone CI with three other runs on the machine timed out the tone and wakeup at tt and ended SIGNOFF FAIL.
+     - Blocker
+     - The wakeup and tone benches run the sequencer's logic view: the same Yosys gate netlist, compiled by Icarus with the kit's Verilog cell models and run through XSPICE d_cosim, with the kit cells' pin loads on its inputs and the kit's output-stage transistors on its outputs. The reference's DC sweep runs in a process of its own, because Icarus starts once in a process (failure note "A second analysis with the sequencer's logic view finds no ports"). The kit cells stay in the powerdown bench and the crossings' sequence bench, whose stop at ff_cold trtol=1 removed.
+     - Row wakeup at every corner: 0.515, 0.588 and 0.378 mV at tt, ss_cold and ff_hot, in 2 min 21 s to 2 min 58 s a run. ``make stops``: no stop in ten clock phases at each corner, and the error over the phases ("Transient stops of the sequencer-included wake-up", section The logic view). trtol=1 counted as a fourth remedy on the kit-cell bench (same document, section Counts).
+   * - B1
+     - wakeup_analog's reference instance had 1 us of fast mode and then slow mode, and at ss_cold it read 2.963 mV at 7 us, still falling, against a settled 1.032 mV, so the row read 1.416 mV for a true error of about 0.5 mV. The wakeup bench's reference was an operating point that could land on an uncancelled solution, with no check.
+     - Major
+     - Both benches take the settled output from a DC sweep of the reference stage in slow mode, the offset swept in from zero in 1 mV steps, as the mean of the middle three of the five points from 18 to 22 mV (``benches/wakeup_error.py``). The five points are printed, and a spread over 2 mV, which a spurious point gives, fails the run.
+     - Rows wakeup and wakeup_analog at every corner. wakeup_analog reads 0.512, 0.575 and 0.378 mV at tt, ss_cold and ff_hot. Known-answer and spurious-point tests of ``benches/wakeup_error.py``.
+   * - B2
+     - The mode step was the difference of two operating points, 0.509 mV at ss_cold, while the output at the switch from fast to slow mode still moved 1.4 us later.
+     - Major
+     - offset_sweep runs a transient in the same run: fast mode settles at +20 mV, cancel_fast falls through its rsil source, and the output 1.4 us later is read against the settled slow value of the same run's sweep. Both signs now share one slow operating point, and the transient's settled fast value gives the mode step, so a run takes about 19 % less CPU than before.
+     - Rows mode_kick (0.575, 0.650 and 0.459 mV at tt, ss_cold and ff_hot) and mode_kick_samples (-0.907 to 1.837 mV over 50 samples at tt), within ±3 mV.
+   * - B3
+     - The output common mode stands about 20 mV off vcm at ss_cold and ff_hot at 0 dB (zero_db_recovery 20.15 and -20.45 mV against ±25 mV), a static error of the CMFB.
+     - Major
+     - Not fixed yet. Listed in ``signoff/pending`` as output_common_mode.
+     - Row zero_db_recovery.
+   * - B4
+     - The integrator diodes leave weak-inversion saturation in slow mode at ff_hot.
+     - Major
+     - Not fixed yet, and pending after three recorded sizes (integrator_diode_region). A low-voltage cascode is the next attempt.
+     - Rows mode_step, mode_kick and their samples rows.
+   * - B5
+     - The bias resistor was drawn as ``xrs vs vss foot rppd``, with the kit's rppd pins (1, 2, body), so it returned to vss past the power-down footer.
+     - Minor
+     - ``xrs vs foot vss rppd``.
+     - Every row, since the bias feeds the whole stage. Stretch row pd_current at ff_hot.
+   * - M1
+     - The datasheet's model column held the parameters measured on the transistors, equal to the extracted column by construction.
+     - Major
+     - The model bench runs the model's own gain and cutoff sweep and its settled outputs in Icarus (``benches/model_response_tb.sv``) and prints them apart from the parameters, and the datasheet's model column comes from those outputs.
+     - The model bench at every corner, and the datasheet's tables from the sign-off run.
+   * - M2
+     - The model's slow residual was a constant of fixed sign, read before the slow loop had settled, so with -20 mV it settled at +1.41 mV against -1.165 mV and the model records could not fail.
+     - Major
+     - A leak of Coc fitted to the transistors' settled DC sweep makes the residual signed and proportional to the output the canceller removes. The release of the hold and the fall of cancel_fast step the output by amounts measured on the transistors, which the loop then removes (failure note "Model woke too slowly at 12 dB after the release of the hold").
+     - ``make model-records``: each record is held to the transistors' settled output at its own offset and gain, and records at -20 mV and at 12 dB hold the model to values nothing was fitted on ("Model records").
+   * - M3
+     - The integrator's range was fitted on the same wake-up that the agreement compared, and the clock count common to both diluted the agreement.
+     - Minor
+     - The model bench prints the agreement from pd and from cancel_en's rise, and compares a second wake-up at 12 dB with -20 mV, timed from cancel_en, on which nothing was fitted.
+     - Rows model_agreement (1.43, 1.64 and 2.44 %) and model_agreement_unfitted (2.16, 1.77 and 2.96 %) at tt, ss_cold and ff_hot. From cancel_en at 18 dB the agreement is 3.63, 3.12 and 7.66 %.
+   * - M4
+     - The datasheet's sequencer area was typed by hand and was not the die of the flow.
+     - Minor
+     - The flow bench prints the die's area, and the datasheet takes it from the sign-off run.
+     - The flow bench, and its figure tests.
+   * - L1 to L4
+     - The core's layout couples unevenly: Coc's two sides see the control lines, the output spines and the wells differently, and the canceller's mirrors are not common-centroid. Extracted psrr_offset is 64.2 dB against 84.9 dB on the schematic at tt.
+     - Major (L1), minor (L2 to L4)
+     - Not fixed yet. Listed in ``signoff/pending`` as core_layout_coupling.
+     - Rows psrr and psrr_offset on the extracted core.
+
+Findings of the review of the plan for the logic view and the drawn macro
+-------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Drawing eggdoc_analog as the leaf breaks the benches that reach inside it.
+     - Blocker
+     - Not started, since eggdoc_analog is not drawn yet.
+     - None yet.
+   * - P2
+     - The crossings' sequence bench on the logic view could not fail, because Icarus fixes the clock counts and the levels by construction.
+     - Major
+     - The crossings' sequence bench keeps the kit cells, with trtol=1.
+     - ``make crossings``, and the sequence bench at the five crossed corners ("Crossed corners").
+   * - P3
+     - Failing the wakeup row on every transient fallback of the reference sweep would fail it at random.
+     - Major
+     - The settled value is the mean of the middle three of five points, and only a spread that a spurious point gives fails the run.
+     - Rows wakeup and wakeup_analog, and the tests of ``benches/wakeup_error.py``.
+   * - P4
+     - A new sample run for the kick would overflow the CI budget.
+     - Major
+     - The kick runs inside offset_sweep's existing sample runs, which now take less time than before.
+     - Row mode_kick_samples, and the CI time in the README.
+   * - P5
+     - An unfitted agreement timed from pd at 12 dB would be diluted further by the common clock count.
+     - Major
+     - The unfitted agreement is timed from cancel_en's rise on both sides.
+     - Row model_agreement_unfitted.

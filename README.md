@@ -130,7 +130,7 @@ make wakeup    # builds the sequencer netlist and runs the wake-up of the whole 
 make test      # unit tests, make layout, signoff run on every configuration in signoff/, then prints signoff/pending
 ```
 
-`make test` is the test command that CI (`.ci/run`) calls. Its time is given under Results. The wake-up and tone benches are the longest, because the sequencer is simulated with the kit's transistor netlists. `make results-schematic` reruns every bench on the schematic, `make results` then writes the tables of this README and of the datasheet from that run and a sign-off run, and `make plots` draws the datasheet's curves from the same sign-off run (in a separate virtual environment with matplotlib). `make model-records` runs the model's long records, and `make flow` the sequencer through the stock OpenROAD flow.
+`make test` is the test command that CI (`.ci/run`) calls. Its time is given under Results. `make results-schematic` reruns every bench on the schematic, `make results` then writes the tables of this README and of the datasheet from that run and a sign-off run, and `make plots` draws the datasheet's curves from the same sign-off run (in a separate virtual environment with matplotlib). `make model-records` runs the model's long records, and `make flow` the sequencer through the stock OpenROAD flow.
 
 ## Benches
 
@@ -146,22 +146,22 @@ make test      # unit tests, make layout, signoff run on every configuration in 
 | core_ac | eggdoc_core alone at 18 dB, ideal feedback resistors and bias currents | core_cutoff_hz |
 | startup | eggdoc_analog | startup_us |
 | offset | eggdoc_analog at 18 dB, operating point with the canceller slow | vos_mv |
-| offset_sweep | eggdoc_analog at 18 dB, input offset swept from 0 to ±22 mV in slow and fast mode | mode_step_mv, residual_pos_mv, residual_neg_mv |
+| offset_sweep | eggdoc_analog at 18 dB, slow canceller, input offset swept from 0 to ±22 mV along one path; then a transient that settles fast mode at +20 mV and drops cancel_fast through rsil | residual_pos_mv, residual_neg_mv, mode_step_mv (slow settled against the transient's fast value), mode_kick_mv (1.4 us after the switch, against the slow settled value) |
 | range | eggdoc_analog at 18 dB, input offset swept from 0 to ±100 mV | cancel_range_mv |
 | psrr | eggdoc_analog at 18 dB | psrr_db |
-| wakeup | eggdoc and a settled eggdoc_analog on its own supplies | wakeup_error_mv, wakeup_us, power_mw, canceller bias fractions |
-| wakeup_analog | eggdoc_analog with cancel_en and cancel_fast through rsil at 1.10 and 4.60 us after pd, and a twin cancelling from the start | wakeup_error_mv, wakeup_us |
-| tone | eggdoc at 18 dB | gain_db, hd3_dbc |
+| wakeup | command (`benches/wakeup.py`): the settled output from a DC sweep of eggdoc_analog with the offset swept in from zero, then eggdoc_mixed (sequencer as logic) from a supply ramp, in a second ngspice process | settled_mv, wakeup_error_mv, wakeup_us, cancel_en_us, cancel_fast_us, power_mw, canceller bias fractions |
+| wakeup_analog | eggdoc_analog with cancel_en and cancel_fast through rsil at 1.10 and 4.60 us after pd, against a twin's settled output from a DC sweep ahead of the transient | settled_mv, wakeup_error_mv, wakeup_us |
+| tone | eggdoc_mixed (sequencer as logic) at 18 dB | gain_db, hd3_dbc |
 | noise | eggdoc_analog at 18 dB | input_noise_nv |
 | powerdown | eggdoc, pd high, clock running | pd_current_ua, pd_avdd_ua, pd_dvdd_ua, pd_input_ua |
 | recovery | eggdoc_analog at 0 dB, outputs starting at avdd | output_cm_mv |
-| model | command: the model's parameters from one ac run and one transient of eggdoc_analog, the model with the sequencer's RTL in Icarus, and the transistors' wake-up at the RTL's times (`benches/model.py`) | wakeup_error_pct, the model's parameters and wake-up |
+| model | command (`benches/model.py`): the model's parameters from an ac run, a transient and DC sweeps of eggdoc_analog, the model's own response and its wake-up with the sequencer's RTL in Icarus, and the transistors' wake-ups at the RTL's times, at 18 dB with +20 mV and at 12 dB with -20 mV | wakeup_error_pct (from pd), wakeup_en_error_pct (from cancel_en), unfitted_error_pct (12 dB, from cancel_en), the model's parameters and outputs |
 | sequencer | command, no corners: self-checking testbench around the sequencer's RTL and the model, and a reset test, in Icarus (`benches/sequencer.py`) | failures, unknown_outputs |
 | flow | command, no corners: the sequencer through the stock OpenROAD flow, timed at the slow and fast corners with a 5% derate (`flow/run.sh`) | setup_slack_ns, hold_slack_ns, route_violations, sequencer_area_um2 |
 
 Every deck reads `{vdd}`, drives its inputs through 50 Ω rsil and loads the outputs with 4 kΩ rppd between them and 0.5 pF cap_cmim on each. pd and clk of the whole stage are driven through 50 Ω rsil with 1 ns edges and 100 fF of pin and wiring capacitance.
 
-The project adds its own rows to the specification's: lower_cutoff_fast (ac_fast.lower_cutoff_fast_hz from 300 kHz to 1 MHz, the fast-mode band that the wake-up needs, every corner), mode_step (offset_sweep.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner) wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner), and four rows on the extracted core at every corner: vg_stability (at least 55 degrees at 0 and 18 dB, the locked margin of the differential loop), cm_step_overshoot and cancel_step_overshoot (at most 23.3%, the overshoot of a two-pole loop with the locked 45 degrees of margin) and psrr_offset (at least 40 dB, the locked supply rejection). The loop bench opens loops inside the core, which an extracted netlist cannot, so it stays on the schematic core.
+The project adds its own rows to the specification's: lower_cutoff_fast (ac_fast.lower_cutoff_fast_hz from 300 kHz to 1 MHz, the fast-mode band that the wake-up needs, every corner), mode_step (offset_sweep.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), mode_kick (offset_sweep.mode_kick_mv, the output 1.4 us after the switch to slow mode against the settled slow value, within the same ±3 mV at every corner and in the same 50 samples), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner), wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner), and four rows on the extracted core at every corner: vg_stability (at least 55 degrees at 0 and 18 dB, the locked margin of the differential loop), cm_step_overshoot and cancel_step_overshoot (at most 23.3%, the overshoot of a two-pole loop with the locked 45 degrees of margin) and psrr_offset (at least 40 dB, the locked supply rejection), and model_agreement_unfitted (model.unfitted_error_pct, the model's wake-up at 12 dB with -20 mV of input offset against the transistors', timed from cancel_en's rise, within the locked 15 %, every corner). The loop bench opens loops inside the core, which an extracted netlist cannot, so it stays on the schematic core.
 
 ## Documents
 
