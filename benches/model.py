@@ -488,15 +488,18 @@ def transistor_wakeup(folder, code, offset, en_rise, fast_fall, label, opposite=
     from cancel_en to the last moment the error is 10 mV or more, and if asked the settled value at
     the opposite offset."""
     folder.mkdir(parents=True, exist_ok=True)
+    compose(ROOT / "benches/wakeup_reference.sp", folder / "wakeup_reference.sp",
+            params={"offset": f"{offset:.6g}", "code": str(code), "opposite": str(int(opposite)),
+                    "iterations": str(TRANSISTOR_ITERATIONS)})
+    ngspice(folder / "wakeup_reference.sp", folder)
     compose(ROOT / "benches/wakeup_analog.sp", folder / "wakeup_analog.sp",
-            params={"t_en": f"{en_rise:.4g}", "t_fast": f"{fast_fall:.4g}", "offset": f"{offset:.6g}", "code": str(code),
-                    "opposite": str(int(opposite)), "iterations": str(TRANSISTOR_ITERATIONS), "twin": "0"})
+            params={"t_en": f"{en_rise:.4g}", "t_fast": f"{fast_fall:.4g}", "offset": f"{offset:.6g}", "code": str(code)})
     ngspice(folder / "wakeup_analog.sp", folder)
     result = {}
     try:
-        result["settled"] = wakeup_error.reference(folder / "wakeup_analog_reference.txt", offset * 1e3, f"{label}_settled_mv")
+        result["settled"] = wakeup_error.reference(folder / "wakeup_reference.txt", offset * 1e3, f"{label}_settled_mv")
         if opposite:
-            result["opposite"] = wakeup_error.reference(folder / "wakeup_analog_opposite.txt", -offset * 1e3,
+            result["opposite"] = wakeup_error.reference(folder / "wakeup_reference_opposite.txt", -offset * 1e3,
                                                         f"{label}_settled_opposite_mv")
         run = wakeup_error.read(folder / "wakeup_analog.txt", ["time", "output", "pd", "cancel_en", "cancel_fast"])
     except wakeup_error.WakeupError as error:

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Wakeup bench: the settled output from a DC sweep of eggdoc_analog, then the whole stage's wake-up
-with the sequencer's logic view. They run as two ngspice processes, because Icarus starts once in a
-process, and a second analysis in a deck with the logic view finds no ports."""
+"""Wake-up benches: the settled output from a DC sweep of eggdoc_analog, then the stage's wake-up in a
+second ngspice process. Icarus starts once in a process, so a deck with the sequencer's logic view
+runs one analysis, and a reference swept in the same circuit as the stage under test takes minutes
+more while that stage sits unpowered."""
 
 import os
 import sys
@@ -12,21 +13,19 @@ from decks import ROOT, BenchError, compose, ngspice, printed
 
 
 def main():
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/wakeup")
+    name = sys.argv[1] if len(sys.argv) > 1 else "wakeup"
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name)
     workdir.mkdir(parents=True, exist_ok=True)
 
     compose(ROOT / "benches/wakeup_reference.sp", workdir / "wakeup_reference.sp")
     ngspice(workdir / "wakeup_reference.sp", workdir)
     settled = wakeup_error.reference(workdir / "wakeup_reference.txt")
 
-    compose(ROOT / "benches/wakeup.sp", workdir / "wakeup.sp")
-    figures = printed(ngspice(workdir / "wakeup.sp", workdir))
-    for name in ("reference_fraction", "injector_fraction", "power_mw"):
-        if name not in figures:
-            raise BenchError(f"the wake-up run printed no {name}")
-        print(f"{name} = {figures[name]:.6g}")
+    compose(ROOT / f"benches/{name}.sp", workdir / f"{name}.sp")
+    for figure, value in printed(ngspice(workdir / f"{name}.sp", workdir)).items():
+        print(f"{figure} = {value:.6g}")
 
-    wakeup_error.report(workdir / "wakeup.txt", settled)
+    wakeup_error.report(workdir / f"{name}.txt", settled)
 
 
 if __name__ == "__main__":

@@ -4,15 +4,8 @@ eggdoc wake-up of the analog stage with its control pins at the sequencer's time
 * pd falls at 1 us, cancel_en rises 1.10 us and cancel_fast falls 4.60 us after it
 .param t_en=2.1u t_fast=5.6u
 
-* input offset and gain code; the reference is swept from zero to 1.1 times the offset, and with
-* opposite=1 then from zero to the opposite sign. iterations is ngspice's limit for the sweep's first
-* point, and twin=0 switches the reference off for the transient
-.param offset=20m code=3 opposite=0 iterations=100 twin=1
-.csparam sweep_stop={1.1*offset}
-.csparam sweep_step={offset/20}
-.csparam opposite={opposite}
-.csparam iterations={iterations}
-.csparam twin={twin}
+* input offset and gain code
+.param offset=20m code=3
 vavdd avdd 0 pwl(0 0 0.4u {vdd})
 vvss vss 0 0
 vpd pdsrc 0 pwl(0 0 0.4u {vdd} 1u {vdd} 1.001u 0)
@@ -38,29 +31,9 @@ xrload outp outn vss rppd w=2u l=30.6u
 xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u
 
-* settled reference
-.include settled_reference.spice
-
 .control
 set wr_singlescale
 set wr_vecnames
-option itl2=500
-option itl1=$&iterations
-
-* reference first, while the stage under test sits unpowered at its sources' first values
-save outp2 outn2
-dc vdiff2 0 $&sweep_stop $&sweep_step
-wrdata wakeup_analog_reference.txt v(outp2)-v(outn2)
-if opposite > 0
-  let opposite_stop = -sweep_stop
-  let opposite_step = -sweep_step
-  dc vdiff2 0 $&opposite_stop $&opposite_step
-  wrdata wakeup_analog_opposite.txt v(outp2)-v(outn2)
-end
-
-if twin < 1
-  alter vavdd2 dc=0
-end
 save outp outn pd cancel_en cancel_fast
 tran 1n 7.02u 0 10n
 wrdata wakeup_analog.txt v(outp)-v(outn) v(pd) v(cancel_en) v(cancel_fast)

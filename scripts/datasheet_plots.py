@@ -63,7 +63,7 @@ def wakeup_plot(folders, out):
     names = ["time", "output", "pd", "cancel_en", "cancel_fast"]
     for corner, folder in folders.items():
         run = wakeup_error.read(Path(folder, "wakeup_analog.txt"), names)
-        sweep = wakeup_error.read(Path(folder, "wakeup_analog_reference.txt"), ["offset", "output"])
+        sweep = wakeup_error.read(Path(folder, "wakeup_reference.txt"), ["offset", "output"])
         settled = wakeup_error.settled(sweep["offset"], sweep["output"])[0]
         line, = top.plot([t * 1e6 for t in run["time"]], [1e3 * (v - settled) for v in run["output"]],
                          label=f"{corner}, extracted")

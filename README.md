@@ -150,7 +150,7 @@ make test      # unit tests, make layout, signoff run on every configuration in 
 | range | eggdoc_analog at 18 dB, input offset swept from 0 to ±100 mV | cancel_range_mv |
 | psrr | eggdoc_analog at 18 dB | psrr_db |
 | wakeup | command (`benches/wakeup.py`): the settled output from a DC sweep of eggdoc_analog with the offset swept in from zero, then eggdoc_mixed (sequencer as logic) from a supply ramp, in a second ngspice process | settled_mv, wakeup_error_mv, wakeup_us, cancel_en_us, cancel_fast_us, power_mw, canceller bias fractions |
-| wakeup_analog | eggdoc_analog with cancel_en and cancel_fast through rsil at 1.10 and 4.60 us after pd, against a twin's settled output from a DC sweep ahead of the transient | settled_mv, wakeup_error_mv, wakeup_us |
+| wakeup_analog | command (`benches/wakeup.py wakeup_analog`): the same settled output, then eggdoc_analog with cancel_en and cancel_fast through rsil at 1.10 and 4.60 us after pd | settled_mv, wakeup_error_mv, wakeup_us |
 | tone | eggdoc_mixed (sequencer as logic) at 18 dB | gain_db, hd3_dbc |
 | noise | eggdoc_analog at 18 dB | input_noise_nv |
 | powerdown | eggdoc, pd high, clock running | pd_current_ua, pd_avdd_ua, pd_dvdd_ua, pd_input_ua |
