@@ -89,9 +89,9 @@ Wake-up
 
 .. image:: wakeup.png
 
-The figure shows the output offset error of the stage on its extracted core at the three corners, with cancel_en and cancel_fast driven at the times that the sequencer's RTL gives, and the real-number model's wake-up with the same RTL dashed. The gray band is the 10 mV of the wake-up row. The error before pd falls is the reference instance's own settling and carries no meaning. The traces come from the model bench in the sign-off run of CI on a clean clone of 7c6bd51 (2026-12-24).
+The figure shows the output offset error of the stage on its extracted core at the three corners, with cancel_en and cancel_fast driven at the times that the sequencer's RTL gives, and the real-number model's wake-up with the same RTL dashed. The error is taken against the stage's settled output from a DC sweep of the same corner, and the gray band is the 10 mV of the wake-up row. The traces come from the model bench in the sign-off run of CI on a clean clone of 4f6d729 (2026-12-24).
 
-The wake-up row itself runs the whole stage with the sequencer as kit transistor netlists. It gives a figure only at tt, because ngspice stops with "timestep too small" in that transient at ss_cold and ff_hot (see Limitations). The rows wakeup_analog and model_agreement hold the canceller and the model at every corner.
+The wake-up row itself runs the whole stage with the sequencer's gate netlist in Icarus through XSPICE d_cosim, with the kit's output-stage transistors on cancel_en and cancel_fast and the kit cells' pin loads on pd and clk. The cells' own delays, about 0.1 ns against the 50 ns clock, are not modelled there. The clock rises 5 ns before pd falls, the latest sequence short of a race between the edge and pd. Over ten clock phases the error at 6 us moves by less than 0.03 mV ("Transient stops of the sequencer-included wake-up"). The kit cells' transistor netlists stay in the power-down bench and in the crossings' sequence bench.
 
 Frequency response and offset
 -----------------------------
@@ -111,7 +111,7 @@ Each row of the specification and of the project, with its worst value over the 
 
 .. results table: written by scripts/results_table.py, do not edit
 
-Worst value over the corners tt, ss_cold and ff_hot, from make results-schematic (2026-12-24, on bb72a5b) and the sign-off run of CI on a clean clone of 7c6bd51 (2026-12-24), and for the model the model bench in the same sign-off run. A dash means that the
+Worst value over the corners tt, ss_cold and ff_hot, from make results-schematic on 4f6d729 and the sign-off run of CI on a clean clone of 4f6d729 (2026-12-24), and for the model the model bench in the same sign-off run. A dash means that the
 source gives no figure for the row.
 
 .. list-table::
@@ -125,68 +125,73 @@ source gives no figure for the row.
    * - function_tt
      - 17.5 to 18.5 dB
      - -
-     - 17.67 (tt)
+     - 17.66 (tt)
      - 17.7 (tt)
    * - gain
      - -1 to 1 dB
-     - -0.4807 (ff_hot)
-     - -0.4981 (ff_hot)
-     - -0.4807 (ff_hot)
+     - -0.4912 (ff_hot)
+     - -0.5048 (ff_hot)
+     - -0.4868 (ff_hot)
    * - upper_cutoff
      - >= 1.2e+07 Hz
-     - 2.088e+07 (ss_cold)
-     - 2.074e+07 (ss_cold)
-     - 2.091e+07 (ss_cold)
+     - 2.024e+07 (ss_cold)
+     - 2.026e+07 (ss_cold)
+     - 2.04e+07 (ss_cold)
    * - lower_cutoff
      - <= 30000 Hz
-     - 1.339e+04 (ff_hot)
-     - 1.431e+04 (ff_hot)
-     - 1.338e+04 (ff_hot)
+     - 1.33e+04 (ff_hot)
+     - 1.393e+04 (ff_hot)
+     - 1.303e+04 (ff_hot)
    * - offset_sigma
      - <= 8 mV
      - -
-     - 1.872 (tt)
-     - 1.821 (tt)
+     - 1.874 (tt)
+     - 1.823 (tt)
+   * - wakeup
+     - <= 10 mV
+     - -
+     - 0.9586 (ff_hot)
+     - 0.5882 (ss_cold)
    * - psrr
      - >= 40 dB
      - -
-     - 63.62 (tt)
-     - 59.88 (tt)
+     - 63.66 (tt)
+     - 59.93 (tt)
    * - hd3
      - <= -50 dBc
      - -
-     - -77.46 (tt)
-     - -80.28 (tt)
+     - -77.01 (tt)
+     - -80.3 (tt)
    * - power
      - <= 4.6 mW
      - -
-     - 2.324 (tt)
-     - 2.325 (tt)
+     - 2.242 (tt)
+     - 2.243 (tt)
    * - stability
      - >= 55 deg
      - -
-     - 62.38 (ff_hot)
-     - 62.38 (ff_hot)
+     - 62.8 (ff_hot)
+     - 62.8 (ff_hot)
    * - cm_stability
      - >= 45 deg
      - -
-     - 86.4 (ff_hot)
-     - 86.4 (ff_hot)
+     - 86.26 (ff_hot)
+     - 86.26 (ff_hot)
    * - canceller_stability
      - >= 45 deg
      - -
-     - 73.28 (ff_hot)
-     - 73.28 (ff_hot)
+     - 73.39 (ff_hot)
+     - 73.39 (ff_hot)
    * - startup
      - <= 2 us
      - -
-     - 0.3381 (ss_cold)
-     - 0.4081 (ss_cold)
+     - 0.347 (ss_cold)
+     - 0.4177 (ss_cold)
    * - model_agreement
      - <= 15 %
      - -
-     - 4.699 (ss_cold)
-     - 3.139 (tt)
+     - 4.068 (ff_hot)
+     - 2.445 (ff_hot)
    * - sequencer_failures
      - <= 0
      - -
@@ -215,83 +220,98 @@ source gives no figure for the row.
    * - pd_current
      - <= 2 uA
      - -
-     - 1.717 (ff_hot)
-     - 1.715 (ff_hot)
+     - 1.561 (ff_hot)
+     - 1.559 (ff_hot)
    * - noise
      - <= 15 nV/rtHz
      - -
-     - 13.35 (ff_hot)
-     - 13.34 (ff_hot)
+     - 13.37 (ff_hot)
+     - 13.36 (ff_hot)
+   * - model_agreement_unfitted
+     - <= 15 %
+     - -
+     - 8.269 (ff_hot)
+     - 2.955 (ff_hot)
    * - lower_cutoff_fast
      - 300000 to 1e+06 Hz
-     - 4.18e+05 (ss_cold)
-     - 4.491e+05 (ss_cold)
-     - 4.177e+05 (ss_cold)
+     - 4.039e+05 (ss_cold)
+     - 4.389e+05 (ss_cold)
+     - 4.085e+05 (ss_cold)
    * - mode_step
      - -3 to 3 mV
-     - 1.033 (ff_hot)
-     - 1.029 (ff_hot)
-     - 0.8771 (ff_hot)
+     - 0.9342 (ff_hot)
+     - 1.093 (ff_hot)
+     - 0.9341 (ff_hot)
    * - mode_step_samples
      - -3 to 3 mV
      - -
-     - -1.68 (tt)
-     - 2.326 (tt)
+     - -1.671 (tt)
+     - 2.322 (tt)
+   * - mode_kick
+     - -3 to 3 mV
+     - -
+     - -0.9588 (ff_hot)
+     - 0.5835 (ss_cold)
+   * - mode_kick_samples
+     - -3 to 3 mV
+     - -
+     - 1.294 (tt)
+     - 1.769 (tt)
    * - cancel_positive
      - -10 to 10 mV
-     - 1.909 (ff_hot)
-     - 1.909 (ff_hot)
-     - 1.754 (ff_hot)
+     - 1.766 (ff_hot)
+     - 1.928 (ff_hot)
+     - 1.765 (ff_hot)
    * - cancel_negative
      - -10 to 10 mV
-     - -
-     - -1.908 (ff_hot)
-     - -1.754 (ff_hot)
+     - -1.766 (ff_hot)
+     - -1.927 (ff_hot)
+     - -1.765 (ff_hot)
    * - cancel_positive_samples
      - -25 to 25 mV
      - -
-     - 3.81 (tt)
-     - 4.361 (tt)
+     - 3.815 (tt)
+     - 4.365 (tt)
    * - cancel_negative_samples
      - -25 to 25 mV
      - -
-     - -5.888 (tt)
-     - -6.332 (tt)
+     - -5.895 (tt)
+     - -6.34 (tt)
    * - zero_db_recovery
      - -25 to 25 mV
      - -
-     - 20.15 (ss_cold)
-     - -20.45 (ff_hot)
+     - -21.76 (ff_hot)
+     - -22.45 (ff_hot)
    * - cancel_range
      - >= 30 mV
-     - 41.15 (ss_cold)
-     - 41.1 (ss_cold)
-     - 41.1 (ss_cold)
+     - 40.58 (ss_cold)
+     - 40.75 (ss_cold)
+     - 40.75 (ss_cold)
    * - wakeup_analog
      - <= 10 mV
-     - 0.0003764 (ff_hot)
-     - 1.416 (ss_cold)
-     - 1.856 (ss_cold)
+     - 0.6797 (ss_cold)
+     - 0.9586 (ff_hot)
+     - 0.5837 (ss_cold)
    * - vg_stability
      - >= 55 deg
      - -
-     - 61.28 (ff_hot)
-     - 60.59 (ff_hot)
+     - 61.7 (ff_hot)
+     - 60.99 (ff_hot)
    * - cm_step_overshoot
      - <= 23.3 %
      - -
-     - 9.265 (ff_hot)
-     - 12.8 (ff_hot)
+     - 9.241 (ff_hot)
+     - 12.48 (ff_hot)
    * - cancel_step_overshoot
      - <= 23.3 %
      - -
-     - 0.4983 (ff_hot)
-     - 0.4934 (ff_hot)
+     - 0.4746 (ff_hot)
+     - 0.4699 (ff_hot)
    * - psrr_offset
      - >= 40 dB
      - -
-     - 82.95 (ss_cold)
-     - 63.71 (ss_cold)
+     - 70.17 (ss_cold)
+     - 63.42 (ss_cold)
 
 .. end of results table
 
@@ -339,26 +359,16 @@ From the model bench in the same sign-off run.
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Parameter
      - Unit
      - tt
      - ss_cold
      - ff_hot
    * - Gain, code 0
      - dB
-     - -0.4171
-     - -0.3703
-     - -0.4807
-   * - Gain, code 1
-     - dB
-     - 5.65
-     - 5.691
-     - 5.594
-   * - Gain, code 2
-     - dB
-     - 11.69
-     - 11.73
-     - 11.64
+     - -0.4214
+     - -0.375
+     - -0.4868
    * - Gain, code 3
      - dB
      - 17.72
@@ -366,94 +376,163 @@ From the model bench in the same sign-off run.
      - 17.67
    * - Upper pole pair, code 0
      - MHz
-     - 90.81
-     - 88.76
-     - 101.2
+     - 88.43
+     - 84.42
+     - 97.9
    * - Quality factor, code 0
      - 
-     - 0.2717
-     - 0.2235
-     - 0.2936
+     - 0.2724
+     - 0.2288
+     - 0.2949
    * - Upper pole pair, code 3
      - MHz
-     - 38.26
-     - 33.83
-     - 43.12
+     - 37.81
+     - 33.44
+     - 42.51
    * - Quality factor, code 3
      - 
-     - 0.7323
-     - 0.6435
-     - 0.7876
-   * - Lower cutoff, slow
-     - kHz
-     - 10.33
-     - 7.359
-     - 13.39
-   * - Lower cutoff, fast
-     - kHz
-     - 521.8
-     - 418
-     - 600.8
-   * - Peaking of the slow response
-     - dB
-     - 0.3431
-     - 0.3213
-     - 0.314
-   * - Peaking of the fast response
-     - dB
-     - 1.671
-     - 1.495
-     - 1.854
+     - 0.7239
+     - 0.6371
+     - 0.7793
    * - Canceller loop, slow
      - kHz
-     - 10.87
-     - 7.716
-     - 14.03
+     - 10.6
+     - 7.512
+     - 13.65
    * - Pole inside the loop, slow
      - kHz
-     - 207.4
-     - 158.6
-     - 296
+     - 202.4
+     - 154.2
+     - 289.3
    * - Canceller loop, fast
      - kHz
-     - 701.9
-     - 543.7
-     - 836.6
+     - 686
+     - 530.3
+     - 816.3
    * - Pole inside the loop, fast
      - kHz
-     - 1911
-     - 1719
-     - 1976
-   * - Output slew while cancelling
-     - V/us
-     - 0.2639
-     - 0.1753
-     - 0.3739
+     - 1879
+     - 1694
+     - 1946
    * - Integrator input range
      - mV
-     - 64.4
-     - 53.19
-     - 83.44
+     - 64.79
+     - 52.32
+     - 82.21
    * - Injector limit, input-referred
      - mV
-     - 53.26
-     - 39.84
-     - 66.27
-   * - Settled output, fast
+     - 52.76
+     - 39.49
+     - 65.66
+   * - Settled output, fast, of the output removed
+     - %
+     - 0.3354
+     - 0.3419
+     - 0.5438
+   * - Settled output, slow, of the output removed
+     - %
+     - 0.7628
+     - 0.6639
+     - 1.155
+   * - Step at the release of Coc, common
      - mV
-     - 0.5138
-     - 0.5673
-     - 0.8759
-   * - Settled output, slow
+     - 10.32
+     - 7.509
+     - 10.73
+   * - Step at the release of Coc, of the held output
+     - %
+     - -4.135
+     - 12.01
+     - -5.943
+   * - Step at the fall of cancel_fast
      - mV
-     - 1.408
-     - 1.278
-     - 1.909
+     - 1.089
+     - 1.18
+     - 1.042
    * - Bias start-up delay
      - ns
-     - 106.2
-     - 168.4
-     - 76.13
+     - 106.8
+     - 169.8
+     - 76.24
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain, code 3, model
+     - dB
+     - 17.72
+     - 17.74
+     - 17.67
+   * - Gain, code 3, transistors
+     - dB
+     - 17.72
+     - 17.74
+     - 17.67
+   * - Upper cutoff, code 3, model
+     - MHz
+     - 38.55
+     - 29.63
+     - 46.3
+   * - Upper cutoff, code 3, transistors
+     - MHz
+     - 38.69
+     - 29.81
+     - 46.41
+   * - Lower cutoff, slow, model
+     - kHz
+     - 10.18
+     - 7.211
+     - 13.3
+   * - Lower cutoff, slow, transistors
+     - kHz
+     - 10.07
+     - 7.164
+     - 13.04
+   * - Lower cutoff, fast, model
+     - kHz
+     - 506.6
+     - 403.9
+     - 586.2
+   * - Lower cutoff, fast, transistors
+     - kHz
+     - 510.7
+     - 408.6
+     - 587.6
+   * - Settled output, 18 dB, +20 mV, model
+     - mV
+     - 1.173
+     - 1.025
+     - 1.766
+   * - Settled output, 18 dB, +20 mV, transistors
+     - mV
+     - 1.173
+     - 1.024
+     - 1.765
+   * - Settled output, 18 dB, -20 mV, model
+     - mV
+     - -1.173
+     - -1.023
+     - -1.766
+   * - Settled output, 18 dB, -20 mV, transistors
+     - mV
+     - -1.167
+     - -1.024
+     - -1.765
+   * - Settled output, 12 dB, -20 mV, model
+     - mV
+     - -0.586
+     - -0.5109
+     - -0.8817
+   * - Settled output, 12 dB, -20 mV, transistors
+     - mV
+     - -0.5757
+     - -0.5017
+     - -0.8679
    * - cancel_en after pd falls (RTL)
      - us
      - 1.075
@@ -464,21 +543,51 @@ From the model bench in the same sign-off run.
      - 4.575
      - 4.575
      - 4.575
-   * - Wake-up to 10 mV, model
+   * - Wake-up from pd, 18 dB, +20 mV, model
      - us
-     - 1.803
-     - 2.136
-     - 1.604
-   * - Wake-up to 10 mV, transistors
+     - 1.75
+     - 2.237
+     - 1.54
+   * - Wake-up from pd, 18 dB, +20 mV, transistors
      - us
-     - 1.748
-     - 2.167
-     - 1.562
-   * - Model against transistors
+     - 1.775
+     - 2.275
+     - 1.579
+   * - Model against transistors, from pd
      - %
-     - 3.139
-     - 1.422
-     - 2.645
+     - 1.431
+     - 1.676
+     - 2.445
+   * - Wake-up from cancel_en, 18 dB, +20 mV, model
+     - us
+     - 0.6748
+     - 1.162
+     - 0.4655
+   * - Wake-up from cancel_en, 18 dB, +20 mV, transistors
+     - us
+     - 0.7002
+     - 1.2
+     - 0.5041
+   * - Model against transistors, from cancel_en
+     - %
+     - 3.63
+     - 3.177
+     - 7.66
+   * - Wake-up from cancel_en, 12 dB, -20 mV, model
+     - us
+     - 0.3229
+     - 0.579
+     - 0.2292
+   * - Wake-up from cancel_en, 12 dB, -20 mV, transistors
+     - us
+     - 0.33
+     - 0.5689
+     - 0.2362
+   * - Model against transistors, 12 dB, -20 mV
+     - %
+     - 2.157
+     - 1.788
+     - 2.955
 
 .. end of model table
 
@@ -487,7 +596,7 @@ Longer records run on the model alone (``make model-records``), and the document
 Sequencer
 ---------
 
-The sequencer is synthesised by Yosys onto sg13g2_stdcell for the transistor benches, and taken through the PDK's stock OpenROAD flow by ``flow/run.sh`` for timing and area. The routed block is timed one corner at a time with OpenROAD's own extracted parasitics, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the library with a 5 % derate. The sign-off of the stage does not time the block with the extreme parasitic corners.
+The sequencer is synthesised by Yosys onto sg13g2_stdcell for the benches, and taken through the PDK's stock OpenROAD flow by ``flow/run.sh`` for timing and area. The routed block is timed one corner at a time with OpenROAD's own extracted parasitics, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the library with a 5 % derate. The sign-off of the stage does not time the block with the extreme parasitic corners.
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +618,7 @@ The figures are those that the flow prints, from |sequencer_flow_run|. The setup
 
 .. flow figures: written by scripts/results_table.py, do not edit
 
-.. |sequencer_flow_run| replace:: bash flow/run.sh on 1ecaf9b (2026-12-24)
+.. |sequencer_flow_run| replace:: make results-schematic on 4f6d729 and the sign-off run of CI on a clean clone of 4f6d729 (2026-12-24)
 .. |sequencer_setup_slack| replace:: 4.05 ns
 .. |sequencer_hold_slack| replace:: 0.160 ns
 .. |sequencer_route_violations| replace:: 0
@@ -550,7 +659,7 @@ The drawn core holds the opamp, the CMFB and the canceller, with the common-cent
 Limitations
 -----------
 
-- The wake-up row, with the sequencer as transistors, gives no figure at ss_cold and ff_hot, because ngspice stops with "timestep too small" in those transients. That row stays open in the sign-off.
+- The wake-up and tone rows run the sequencer as logic in Icarus, without the cells' delays. With the kit cells as transistors ngspice stops in most of those transients, from the kit's gate-current model.
 - The loop bench opens loops inside the core, which an extracted netlist cannot, so the rows stability, cm_stability and canceller_stability come from the schematic core in both columns. The extracted core's own margin is row vg_stability.
 - The noise figure is an estimate from .noise, because ngspice's devices are silent in transient.
 - The sequencer's and the flow's rows do not depend on the analog netlists, and are given in the extracted column alone.

@@ -192,19 +192,19 @@ The stage with its core drawn and extracted was read and simulated at every corn
      - The wakeup bench with the sequencer's kit cells stopped in ngspice at ss_cold (0.1985 us, in the supply ramp) and ff_hot (about 3.45 us, at a clock edge), and took 28 minutes at tt. A clean-clone CI with three other runs on the machine timed out the tone and wakeup at tt and ended SIGNOFF FAIL.
      - Blocker
      - The wakeup and tone benches run the sequencer's logic view: the same Yosys gate netlist, compiled by Icarus with the kit's Verilog cell models and run through XSPICE d_cosim, with the kit cells' pin loads on its inputs and the kit's output-stage transistors on its outputs. The reference's DC sweep runs in a process of its own, because Icarus starts once in a process (failure note "A second analysis with the sequencer's logic view finds no ports"). The kit cells stay in the powerdown bench and the crossings' sequence bench, whose stop at ff_cold trtol=1 removed.
-     - Row wakeup at every corner: 0.515, 0.588 and 0.378 mV at tt, ss_cold and ff_hot, in 2 min 21 s to 2 min 58 s a run. ``make stops``: no stop in ten clock phases at each corner, and the error over the phases ("Transient stops of the sequencer-included wake-up", section The logic view). trtol=1 counted as a fourth remedy on the kit-cell bench (same document, section Counts).
+     - Row wakeup at every corner: 0.515, 0.588 and 0.378 mV at tt, ss_cold and ff_hot in the sign-off run of CI on a clean clone of 4f6d729, the longest run 4 min 3 s. ``make stops``: no stop in ten clock phases at each corner, and the error over the phases ("Transient stops of the sequencer-included wake-up", section The logic view). trtol=1 counted as a fourth remedy on the kit-cell bench (same document, section Counts).
    * - B1
      - wakeup_analog's reference instance had 1 us of fast mode and then slow mode, and at ss_cold it read 2.963 mV at 7 us, still falling, against a settled 1.032 mV, so the row read 1.416 mV for a true error of about 0.5 mV. The wakeup bench's reference was an operating point that could land on an uncancelled solution, with no check.
      - Major
      - Both benches take the settled output from a DC sweep of the reference stage in slow mode, the offset swept in from zero in 1 mV steps, as the mean of the middle three of the five points from 18 to 22 mV (``benches/wakeup_error.py``). The five points are printed, and a spread over 2 mV, which a spurious point gives, fails the run.
-     - Rows wakeup and wakeup_analog at every corner. wakeup_analog reads 0.512, 0.575 and 0.378 mV at tt, ss_cold and ff_hot. Known-answer and spurious-point tests of ``benches/wakeup_error.py``.
+     - Rows wakeup and wakeup_analog at every corner. wakeup_analog reads 0.512, 0.584 and 0.378 mV at tt, ss_cold and ff_hot in the same CI run. Known-answer and spurious-point tests of ``benches/wakeup_error.py``.
    * - B2
      - The mode step was the difference of two operating points, 0.509 mV at ss_cold, while the output at the switch from fast to slow mode still moved 1.4 us later.
      - Major
      - offset_sweep runs a transient in the same run: fast mode settles at +20 mV, cancel_fast falls through its rsil source, and the output 1.4 us later is read against the settled slow value of the same run's sweep. Both signs now share one slow operating point, and the transient's settled fast value gives the mode step, so a run takes about 19 % less CPU than before.
-     - Rows mode_kick (0.575, 0.650 and 0.459 mV at tt, ss_cold and ff_hot) and mode_kick_samples (-0.907 to 1.837 mV over 50 samples at tt), within ±3 mV.
+     - Rows mode_kick (0.517, 0.583 and 0.377 mV at tt, ss_cold and ff_hot) and mode_kick_samples (-0.959 to 1.769 mV over 50 samples at tt), within ±3 mV, in the same CI run.
    * - B3
-     - The output common mode stands about 20 mV off vcm at ss_cold and ff_hot at 0 dB (zero_db_recovery 20.15 and -20.45 mV against ±25 mV), a static error of the CMFB.
+     - The output common mode stands about 20 mV off vcm at ss_cold and ff_hot at 0 dB (zero_db_recovery 20.15 and -20.45 mV against ±25 mV before the bias resistor was mended, 17.83 and -22.45 mV after it), a static error of the CMFB.
      - Major
      - Not fixed yet. Listed in ``signoff/pending`` as output_common_mode.
      - Row zero_db_recovery.
@@ -232,14 +232,14 @@ The stage with its core drawn and extracted was read and simulated at every corn
      - The integrator's range was fitted on the same wake-up that the agreement compared, and the clock count common to both diluted the agreement.
      - Minor
      - The model bench prints the agreement from pd and from cancel_en's rise, and compares a second wake-up at 12 dB with -20 mV, timed from cancel_en, on which nothing was fitted.
-     - Rows model_agreement (1.43, 1.64 and 2.44 %) and model_agreement_unfitted (2.16, 1.77 and 2.96 %) at tt, ss_cold and ff_hot. From cancel_en at 18 dB the agreement is 3.63, 3.12 and 7.66 %.
+     - Rows model_agreement (1.43, 1.68 and 2.44 %) and model_agreement_unfitted (2.16, 1.79 and 2.96 %) at tt, ss_cold and ff_hot in the same CI run. From cancel_en at 18 dB the agreement was 3.63, 3.12 and 7.66 % in ``signoff sim`` runs of the model bench (2026-12-24).
    * - M4
      - The datasheet's sequencer area was typed by hand and was not the die of the flow.
      - Minor
      - The flow bench prints the die's area, and the datasheet takes it from the sign-off run.
      - The flow bench, and its figure tests.
    * - L1 to L4
-     - The core's layout couples unevenly: Coc's two sides see the control lines, the output spines and the wells differently, and the canceller's mirrors are not common-centroid. Extracted psrr_offset is 64.2 dB against 84.9 dB on the schematic at tt.
+     - The core's layout couples unevenly: Coc's two sides see the control lines, the output spines and the wells differently, and the canceller's mirrors are not common-centroid. Extracted psrr_offset was 64.2 dB against 84.9 dB on the schematic at tt, and 64.0 dB extracted in the CI run of 4f6d729.
      - Major (L1), minor (L2 to L4)
      - Not fixed yet. Listed in ``signoff/pending`` as core_layout_coupling.
      - Rows psrr and psrr_offset on the extracted core.

@@ -67,57 +67,61 @@ eggdoc_core is 167.4 um by 293.9 um (49 207 um², the sign-off figure eggdoc_cor
 
 <!-- results table: written by scripts/results_table.py, do not edit -->
 
-Worst value at each corner, from make results-schematic (2026-12-24, on bb72a5b) and the sign-off run of CI on a clean clone of 7c6bd51 (2026-12-24). A dash means the row gave no figure there, or is not judged there.
+Worst value at each corner, from make results-schematic on 4f6d729 and the sign-off run of CI on a clean clone of 4f6d729 (2026-12-24). A dash means the row gave no figure there, or is not judged there.
 
 | Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| function_tt | 17.5 to 18.5 dB | 17.67 | - | - | 17.7 | - | - |
-| gain | -1 to 1 dB | -0.442 | -0.4008 | -0.4981 | -0.4171 | -0.3703 | -0.4807 |
-| upper_cutoff | >= 1.2e+07 Hz | 2.635e+07 | 2.074e+07 | 3.209e+07 | 2.668e+07 | 2.091e+07 | 3.253e+07 |
-| lower_cutoff | <= 30000 Hz | 1.107e+04 | 7884 | 1.431e+04 | 1.033e+04 | 7353 | 1.338e+04 |
-| offset_sigma | <= 8 mV | 1.872 | - | - | 1.821 | - | - |
-| psrr | >= 40 dB | 63.62 | - | - | 59.88 | - | - |
-| hd3 | <= -50 dBc | -77.46 | - | - | -80.28 | - | - |
-| power | <= 4.6 mW | 2.324 | - | - | 2.325 | - | - |
-| stability | >= 55 deg | 64.79 | 68.81 | 62.38 | 64.79 | 68.81 | 62.38 |
-| cm_stability | >= 45 deg | 87.4 | 88.54 | 86.4 | 87.4 | 88.54 | 86.4 |
-| canceller_stability | >= 45 deg | 75.11 | 76.99 | 73.28 | 75.11 | 76.99 | 73.28 |
-| startup | <= 2 us | 0.1981 | 0.3381 | 0.1782 | 0.2128 | 0.4081 | 0.1888 |
-| model_agreement | <= 15 % | 2.941 | 4.699 | 1.919 | 3.139 | 1.422 | 2.645 |
+| function_tt | 17.5 to 18.5 dB | 17.66 | - | - | 17.7 | - | - |
+| gain | -1 to 1 dB | -0.4469 | -0.4053 | -0.5048 | -0.4214 | -0.3749 | -0.4868 |
+| upper_cutoff | >= 1.2e+07 Hz | 2.573e+07 | 2.026e+07 | 3.116e+07 | 2.604e+07 | 2.04e+07 | 3.159e+07 |
+| lower_cutoff | <= 30000 Hz | 1.08e+04 | 7681 | 1.393e+04 | 1.007e+04 | 7163 | 1.303e+04 |
+| offset_sigma | <= 8 mV | 1.874 | - | - | 1.823 | - | - |
+| wakeup | <= 10 mV | 0.07287 | 0.4912 | 0.9586 | 0.5148 | 0.5882 | 0.378 |
+| psrr | >= 40 dB | 63.66 | - | - | 59.93 | - | - |
+| hd3 | <= -50 dBc | -77.01 | - | - | -80.3 | - | - |
+| power | <= 4.6 mW | 2.242 | - | - | 2.243 | - | - |
+| stability | >= 55 deg | 65.11 | 69.1 | 62.8 | 65.11 | 69.1 | 62.8 |
+| cm_stability | >= 45 deg | 87.3 | 88.47 | 86.26 | 87.3 | 88.47 | 86.26 |
+| canceller_stability | >= 45 deg | 75.22 | 77.1 | 73.39 | 75.22 | 77.1 | 73.39 |
+| startup | <= 2 us | 0.1982 | 0.347 | 0.1781 | 0.213 | 0.4177 | 0.1888 |
+| model_agreement | <= 15 % | 2.72 | 2.908 | 4.068 | 1.431 | 1.676 | 2.445 |
 | sequencer_failures | <= 0 | - | - | - | 0 | - | - |
 | sequencer_reset | <= 0 | - | - | - | 0 | - | - |
 | sequencer_setup_slack | >= 0 ns | - | - | - | 4.05 | - | - |
 | sequencer_hold_slack | >= 0 ns | - | - | - | 0.1597 | - | - |
 | sequencer_route_violations | <= 0 | - | - | - | 0 | - | - |
-| pd_current | <= 2 uA | - | - | 1.717 | - | - | 1.715 |
-| noise | <= 15 nV/rtHz | 12.73 | 12.45 | 13.35 | 12.72 | 12.44 | 13.34 |
-| lower_cutoff_fast | 300000 to 1e+06 Hz | 5.607e+05 | 4.491e+05 | 6.449e+05 | 5.215e+05 | 4.177e+05 | 6.005e+05 |
-| mode_step | -3 to 3 mV | 0.6886 | 0.5091 | 1.029 | 0.6507 | 0.5 | 0.8771 |
-| mode_step_samples | -3 to 3 mV | -1.68 | - | - | 2.326 | - | - |
-| cancel_positive | -10 to 10 mV | 1.203 | 1.032 | 1.909 | 1.165 | 1.023 | 1.754 |
-| cancel_negative | -10 to 10 mV | -1.201 | -1.031 | -1.908 | -1.165 | -1.023 | -1.754 |
-| cancel_positive_samples | -25 to 25 mV | 3.81 | - | - | 4.361 | - | - |
-| cancel_negative_samples | -25 to 25 mV | -5.888 | - | - | -6.332 | - | - |
-| zero_db_recovery | -25 to 25 mV | -2.769 | 20.15 | -19.75 | -3.514 | 19.08 | -20.45 |
-| cancel_range | >= 30 mV | 54.69 | 41.1 | 65.78 | 54.69 | 41.1 | 66.47 |
-| wakeup_analog | <= 10 mV | 0.04907 | 1.416 | 0.1789 | 0.07549 | 1.856 | 0.2024 |
-| vg_stability | >= 55 deg | 64.67 | 68.91 | 61.28 | 63.93 | 68.21 | 60.59 |
-| cm_step_overshoot | <= 23.3 % | 8.15 | 7.62 | 9.265 | 10.82 | 9.795 | 12.8 |
-| cancel_step_overshoot | <= 23.3 % | 0.3093 | 0.3167 | 0.4983 | 0.3073 | 0.3148 | 0.4934 |
-| psrr_offset | >= 40 dB | 84.87 | 82.95 | 85.64 | 64.17 | 63.71 | 64.87 |
+| pd_current | <= 2 uA | - | - | 1.561 | - | - | 1.559 |
+| noise | <= 15 nV/rtHz | 12.75 | 12.47 | 13.37 | 12.74 | 12.47 | 13.36 |
+| model_agreement_unfitted | <= 15 % | 5.119 | 0.01677 | 8.269 | 2.157 | 1.788 | 2.955 |
+| lower_cutoff_fast | 300000 to 1e+06 Hz | 5.487e+05 | 4.389e+05 | 6.305e+05 | 5.107e+05 | 4.085e+05 | 5.874e+05 |
+| mode_step | -3 to 3 mV | 0.6883 | 0.5059 | 1.093 | 0.6519 | 0.4964 | 0.9341 |
+| mode_step_samples | -3 to 3 mV | -1.671 | - | - | 2.322 | - | - |
+| mode_kick | -3 to 3 mV | -0.07367 | 0.4906 | -0.9588 | 0.5168 | 0.5835 | 0.3773 |
+| mode_kick_samples | -3 to 3 mV | 1.294 | - | - | 1.769 | - | - |
+| cancel_positive | -10 to 10 mV | 1.204 | 1.033 | 1.928 | 1.168 | 1.024 | 1.765 |
+| cancel_negative | -10 to 10 mV | -1.204 | -1.032 | -1.927 | -1.168 | -1.024 | -1.765 |
+| cancel_positive_samples | -25 to 25 mV | 3.815 | - | - | 4.365 | - | - |
+| cancel_negative_samples | -25 to 25 mV | -5.895 | - | - | -6.34 | - | - |
+| zero_db_recovery | -25 to 25 mV | -4.177 | 18.87 | -21.76 | -4.893 | 17.83 | -22.45 |
+| cancel_range | >= 30 mV | 54.21 | 40.75 | 65.18 | 54.21 | 40.75 | 65.85 |
+| wakeup_analog | <= 10 mV | 0.07342 | 0.49 | 0.9586 | 0.5118 | 0.5837 | 0.3776 |
+| vg_stability | >= 55 deg | 64.99 | 69.2 | 61.7 | 64.24 | 68.49 | 60.99 |
+| cm_step_overshoot | <= 23.3 % | 8.121 | 7.562 | 9.241 | 10.77 | 8.02 | 12.48 |
+| cancel_step_overshoot | <= 23.3 % | 0.3113 | 0.3187 | 0.4746 | 0.3087 | 0.3173 | 0.4699 |
+| psrr_offset | >= 40 dB | 84.21 | 70.17 | 84.71 | 64 | 63.42 | 64.72 |
 
 <!-- end of results table -->
 
 Rows not in the table, and what was not run:
 
-- The wakeup row gives a figure only at tt, because the sequencer-included transient stops in ngspice at the other corners (`signoff/pending`, and "Transient stops of the sequencer-included wake-up", which counts the stops of each remedy over ten clock phases a corner). At tt the wake-up error is 0.058 mV on the schematic and 0.57 mV on the extracted core, 1.71 and 1.78 us after pd falls, from the same two runs. Both runs stopped at ff_hot at 3.48 us, and at ss_cold at 2.10 us on the schematic and 0.199 us on the extracted core. So the sign-off of the stage ends OPEN, and no release can be cut while this row has no figure.
+- The wakeup and tone rows run the sequencer's logic view. Their wake-up figures at ten clock phases a corner, and the counts of ngspice's stops with the kit cells as transistors, are in "Transient stops of the sequencer-included wake-up" (`make stops`, 2026-12-24).
 - The rows stability, cm_stability and canceller_stability come from the loop bench, which opens loops inside the core and so simulates the schematic core in both columns. The extracted core's own loop margin is the row vg_stability.
 - The sequencer's and the flow's rows do not depend on the analog netlists, so they appear in the extracted column alone, from the sign-off run.
-- The core alone (`signoff/eggdoc_core.toml`, row core_cutoff, at least 12 MHz) reaches 35.1, 35.9 and 32.6 MHz at tt, ss_cold and ff_hot on its extraction, from the same CI run.
-- `make crossings` and `make stops` were not rerun after the model, the new rows and the split of the offset bench. Their documents give the runs of 2026-12-23.
+- The core alone (`signoff/eggdoc_core.toml`, row core_cutoff, at least 12 MHz) passes on its extraction in the same CI run.
+- `make crossings` was not rerun as a whole after the bias resistor, the logic view and the new rows. Its document gives the runs of 2026-12-23 and 2026-12-24, and the sequence bench with trtol=1 at the five crossed corners (2026-12-24).
 - The datasheet (`doc/datasheet.rst`) holds the same table, reduced to the worst corner, next to the model's own figures. Its curves come from the same sign-off run.
 
-CI (`.ci/run` with an empty HOME on a clean clone of 7c6bd51, 2026-12-24) took 32 min 37 s on 8 cores, over the 30-minute aim. It built the layout and ran both configurations. The stage ended SIGNOFF OPEN with 32 of 33 spec items met, the open one being the wakeup row above, which is on the pending list, and all four planted faults were caught. The core ended SIGNOFF PASS. The longest single simulation was the sequencer-included wake-up at tt on the extracted core, 28 min on one thread, and the next was the tone at tt, 18.5 min. The same wake-up took 23 and 25 min in the two CI runs before it (clean clones of e5d6bf0 and 8549e2f, 26 min 22 s and 29 min 15 s in all), with the same deck, so the wall time follows that one run and varies by about 6 minutes from run to run on this machine.
+CI (`.ci/run` with an empty HOME on a clean clone of 4f6d729, 2026-12-24) took 19 min 37 s on 8 cores. It built the layout and ran both configurations, and both ended SIGNOFF PASS: the stage with 36 of 36 spec items and all four planted faults caught, the core with drc, lvs, pex, its row and its fault. The stage's 203 simulations took 114 core-minutes. The longest single run was the range bench at ss_cold, 5 min 32 s on one thread, then the model bench at tt, 5 min 14 s, one mismatch sample of offset_sweep, 5 min 11 s, and the powerdown bench at ff_hot, 5 min 10 s. The 53 runs of offset_sweep (the three corners and 50 samples at tt, each with its mode-kick transient) took 37.6 core-minutes. The wakeup bench took 4 min 3 s at tt and the tone bench 2 min 48 s. The run before it, on a clean clone of bad0c90 with the wake-up references swept beside the stage under test, took 21 min 55 s, and its longest run was the model bench at ss_cold, 11 min 5 s.
 
 ## Sign-off
 
