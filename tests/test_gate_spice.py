@@ -73,3 +73,82 @@ def test_built_sequencer_uses_kit_cells_whole():
     gates = [line.split() for line in built if line.startswith("xu")]
     assert any(words[-1] == "sg13g2_lgcp_1" for words in gates)
     assert sum(words[-1].startswith("sg13g2_dfrbp") for words in gates) == 11
+
+
+LIBERTY = """library (kit) {
+  cell (sg13g2_nand2_1) {
+    pin (A) { direction : input; capacitance : 0.0025; rise_capacitance : 0.0026; }
+    pin (B) { direction : input; capacitance : 0.0030; }
+    pin (Y) { direction : output; max_capacitance : 0.3; timing () { capacitance : 9; } }
+  }
+  cell (sg13g2_dfrbpq_1) {
+    pin (CLK) { direction : input; capacitance : 0.0040; }
+    pin (D) { direction : input; capacitance : 0.0020; }
+    pin (RESET_B) { direction : input; capacitance : 0.0010; }
+    pin (Q) { direction : output; }
+  }
+}
+"""
+
+KIT = """.subckt sg13g2_nand2_1 Y A B VDD VSS
+XN0 Y A n1 VSS sg13_lv_nmos w=740n l=130n
+XN1 n1 B VSS VSS sg13_lv_nmos w=740n l=130n
+XP0 Y A VDD VDD sg13_lv_pmos w=1u l=130n
+XP1 Y B VDD VDD sg13_lv_pmos w=1u l=130n
+.ends
+.subckt sg13g2_dfrbpq_1 RESET_B D Q CLK VDD VSS
+XN15 Q net1 VSS VSS sg13_lv_nmos w=740n l=130n ad=1p
+XP15 Q net1 VDD VDD sg13_lv_pmos w=1.12u l=130n ad=2p
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends
+"""
+
+
+def logic(tmp_path, netlist=None, kit=KIT):
+    (tmp_path / "kit.spice").write_text(kit)
+    (tmp_path / "kit.lib").write_text(LIBERTY)
+    source = json.loads((netlist or CASES / "gate_netlist.json").read_text())
+    directions = {"sg13g2_nand2_1": {"A": "input", "B": "input", "Y": "output"},
+                  "sg13g2_dfrbpq_1": {"CLK": "input", "D": "input", "Q": "output", "RESET_B": "input"}}
+    for cell in source["modules"]["top"]["cells"].values():
+        cell.setdefault("port_directions", directions[cell["type"]])
+    path = tmp_path / "netlist.json"
+    path.write_text(json.dumps(source))
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), "top", "--kit-spice", str(tmp_path / "kit.spice"),
+                           "--liberty", str(tmp_path / "kit.lib"), "--logic", "$ROOT/build/top.vvp"],
+                          capture_output=True, text=True)
+
+
+def test_logic_view_loads_inputs_and_drives_outputs(tmp_path):
+    body = lines(logic(tmp_path))
+    assert body[0] == ".subckt top_logic a clk q dvdd vss"
+    assert "xload_a a vss cparasitic c=2.5f" in body
+    assert "xload_clk clk vss cparasitic c=4f" in body
+    assert 'sim_args=["$ROOT/build/top.vvp"]' in " ".join(body)
+    assert "agates [a_logic clk_logic] [q_logic] gates" in body
+    assert "bgate_q q_gate vss v=v(dvdd,vss)*(1-v(q_level))" in body
+    assert "xn_q q q_gate vss vss sg13_lv_nmos w=740n l=130n ad=1p" in body
+    assert "xp_q q q_gate dvdd dvdd sg13_lv_pmos w=1.12u l=130n ad=2p" in body
+
+
+def test_logic_view_needs_an_inverter_at_each_output(tmp_path):
+    def swap(top):
+        top["cells"]["$abc$1"]["connections"]["Y"] = [4]
+        top["cells"]["$auto$2"]["connections"]["Q"] = [7]
+    result = logic(tmp_path, edited(tmp_path, swap))
+    assert result.returncode != 0
+    assert "not driven by an inverter" in result.stderr
+
+
+def test_logic_view_fails_without_directions_or_pin_capacitance(tmp_path):
+    path = edited(tmp_path, lambda top: top["cells"]["$abc$1"].update(port_directions={"B": "input", "Y": "output"}))
+    assert logic(tmp_path, path).returncode != 0
+    assert logic(tmp_path).returncode == 0
+    broken = tmp_path / "broken"
+    broken.mkdir()
+    (broken / "kit.lib").write_text(LIBERTY.replace("capacitance : 0.0040;", ""))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "netlist.json"), "top", "--kit-spice",
+                             str(tmp_path / "kit.spice"), "--liberty", str(broken / "kit.lib"), "--logic", "x.vvp"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
