@@ -12,8 +12,26 @@ class BenchError(Exception):
     pass
 
 
-def inlined(path, seen=()):
-    """A project file's lines with its own relative includes inlined and $ROOT set to the project."""
+def subcircuits(path, seen=()):
+    """Names of the subcircuits that a netlist file and the files it includes define."""
+    path = Path(path).resolve()
+    if path in seen:
+        return set()
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    names = set()
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+        elif len(words) == 2 and words[0].lower() == ".include":
+            names |= subcircuits(path.parent / words[1].strip('"'), seen + (path,))
+    return names
+
+
+def inlined(path, seen=(), provided=frozenset()):
+    """A project file's lines with its own relative includes inlined and $ROOT set to the project.
+    An include that defines a subcircuit in provided is left out, since the run's netlist holds it."""
     path = Path(path).resolve()
     if path in seen:
         raise BenchError(f"{path.name} includes itself")
@@ -23,10 +41,19 @@ def inlined(path, seen=()):
     for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
-            lines += inlined(path.parent / words[1].strip('"'), seen + (path,))
+            part = path.parent / words[1].strip('"')
+            if part.is_file() and own_subcircuits(part) & provided:
+                lines.append(f"* {words[1]} is in the run's netlist")
+            else:
+                lines += inlined(part, seen + (path,), provided)
         else:
             lines.append(line)
     return lines
+
+
+def own_subcircuits(path):
+    return {line.split()[1].lower() for line in Path(path).read_text().splitlines()
+            if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"}
 
 
 def compose(deck, out, params=None):
@@ -35,7 +62,7 @@ def compose(deck, out, params=None):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set: run the bench through signoff")
-    lines = inlined(deck)
+    lines = inlined(deck, provided=frozenset(subcircuits(os.environ["SIGNOFF_NETLIST"])))
     params = params or {}
     body = []
     found = set()

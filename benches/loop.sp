@@ -1,6 +1,8 @@
 eggdoc loop gains of the differential, common-mode and canceller loops
 * loops inside the core cannot be opened in its extracted netlist, so this bench stays schematic:
-* its probed copies of the core and the opamp, and the CMFB and canceller read here by name
+* its probed copies of the core and the opamp, and the bias, gain bank, CMFB and canceller read here by name
+.include ../blocks/eggdoc_bias.spice
+.include ../blocks/eggdoc_gain_bank.spice
 .include ../blocks/eggdoc_cmfb.spice
 .include ../blocks/eggdoc_canceller.spice
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bias start-up time of the startup bench, from the currents that the deck wrote with wrdata."""
+"""Bias start-up time of the startup bench, from the currents and gate voltages that the deck wrote with wrdata."""
 
 import argparse
 import os
@@ -70,7 +70,7 @@ def events(columns):
     return ramp_end, pd_rise, pd_fall, times[-1]
 
 
-def settle_time(times, values, start, stop, tolerance, floor):
+def settle_time(times, values, start, stop, tolerance, floor, band=None):
     window = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
     if len(window) < 20:
         raise SettleError(f"too few samples between {start:.4g} s and {stop:.4g} s")
@@ -83,7 +83,8 @@ def settle_time(times, values, start, stop, tolerance, floor):
     if abs(final) < floor:
         raise SettleError(f"final value {final:.4g} is under {floor:.4g}, so the bias never started")
 
-    band = tolerance * abs(final)
+    if band is None:
+        band = tolerance * abs(final)
     tail_values = [v for _, v in tail]
     if max(tail_values) - min(tail_values) > band / 5:
         raise SettleError(f"still moving over the last tenth of the window, up to {stop:.4g} s")
@@ -99,19 +100,26 @@ def settle_time(times, values, start, stop, tolerance, floor):
     return entry - start
 
 
-def startup(columns, tolerance=0.05, floor=1e-7):
+def startup(columns, tolerance=0.05, floor=1e-7, gate_band=1e-3, gate_floor=0.1):
+    """Currents settle to a relative band; gate_ columns are gate-source voltages of mirror lines,
+    which settle to an absolute band."""
     ramp_end, pd_rise, pd_fall, end = events(columns)
-    currents = [name for name in columns if name not in ("time", "v(avdd)", "avdd", "v(pd)", "pd")]
-    if not currents:
-        raise SettleError("the data holds no currents")
+    signals = [name for name in columns if name not in ("time", "v(avdd)", "avdd", "v(pd)", "pd")]
+    if not signals:
+        raise SettleError("the data holds no currents or gate voltages")
     times = columns["time"]
     results = []
     for label, start, stop in (("supply ramp", ramp_end, pd_rise), ("pd release", pd_fall, end)):
-        for name in currents:
+        for name in signals:
+            gate = name.startswith("gate_")
             try:
-                results.append((settle_time(times, columns[name], start, stop, tolerance, floor), label, name))
+                if gate:
+                    time = settle_time(times, columns[name], start, stop, tolerance, gate_floor, gate_band)
+                else:
+                    time = settle_time(times, columns[name], start, stop, tolerance, floor)
             except SettleError as error:
                 raise SettleError(f"{name} after the {label}: {error}")
+            results.append((time, label, name))
     return max(results)
 
 
@@ -120,9 +128,11 @@ def main():
     parser.add_argument("data", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.txt"))
     parser.add_argument("--tolerance", type=float, default=0.05)
     parser.add_argument("--floor", type=float, default=1e-7, help="least final current of a running bias, A")
+    parser.add_argument("--gate-band", type=float, default=1e-3, help="settling band of a gate voltage, V")
+    parser.add_argument("--gate-floor", type=float, default=0.1, help="least final gate voltage of a running mirror, V")
     args = parser.parse_args()
     try:
-        worst, label, name = startup(read(Path(args.data)), args.tolerance, args.floor)
+        worst, label, name = startup(read(Path(args.data)), args.tolerance, args.floor, args.gate_band, args.gate_floor)
     except SettleError as error:
         sys.exit(f"settle: {error}")
     print(f"slowest: {name} after the {label}")

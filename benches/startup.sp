@@ -24,26 +24,22 @@ xclp outp vss cap_cmim w=18.3u l=18.3u
 xcln outn vss cap_cmim w=18.3u l=18.3u
 
 .control
-save v(avdd) v(pd)
-save @n.xdut.xbias.xop.nsg13_lv_nmos[ids] @n.xdut.xbias.xibn.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xcm.nsg13_lv_nmos[ids] @n.xdut.xbias.xinj.nsg13_lv_nmos[ids]
-save @n.xdut.xbias.xcan.nsg13_lv_nmos[ids]
-save v(xdut.xcore.xp) v(xdut.xcore.cmc)
+save v(avdd) v(pd) v(vss)
+save v(xdut.ibp_op) v(xdut.ibn_op) v(xdut.ibp_cm) v(xdut.ibp_inj) v(xdut.ibp_can)
 tran 1n 15u 0 5n
 
-* bias outputs, and two nets of the core's top level, the fold node and the opamp's common-mode control:
-* the core is drawn, and its extraction renumbers devices and renames the nets of its blocks
-let iop = abs(@n.xdut.xbias.xop.nsg13_lv_nmos[ids])
-let ibn = abs(@n.xdut.xbias.xibn.nsg13_lv_pmos[ids])
-let icm = abs(@n.xdut.xbias.xcm.nsg13_lv_nmos[ids])
-let iinj = abs(@n.xdut.xbias.xinj.nsg13_lv_nmos[ids])
-let ican = abs(@n.xdut.xbias.xcan.nsg13_lv_nmos[ids])
-let vxp = v(xdut.xcore.xp)
-let vcmc = v(xdut.xcore.cmc)
+* gate-source voltages of the five bias lines at the core's mirrors. The analog macro is drawn and flat,
+* so its bias currents cannot be probed; a line within 1 mV of its final value holds its mirror's
+* current within 5%, since gm/Id never exceeds q/kT (46/V at -20 C).
+let gate_ibp_op = v(avdd) - v(xdut.ibp_op)
+let gate_ibn_op = v(xdut.ibn_op) - v(vss)
+let gate_ibp_cm = v(avdd) - v(xdut.ibp_cm)
+let gate_ibp_inj = v(avdd) - v(xdut.ibp_inj)
+let gate_ibp_can = v(avdd) - v(xdut.ibp_can)
 
 * settle.py finds the start-up time in this file
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(avdd) v(pd) iop ibn icm iinj ican vxp vcmc
+wrdata startup.txt v(avdd) v(pd) gate_ibp_op gate_ibn_op gate_ibp_cm gate_ibp_inj gate_ibp_can
 .endc
 .end

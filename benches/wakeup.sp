@@ -35,21 +35,21 @@ xcln outn vss cap_cmim w=18.3u l=18.3u
 set wr_singlescale
 set wr_vecnames
 save outp outn pd avdd dvdd xdut.cancel_en xdut.cancel_fast vavdd#branch vdvdd#branch
-save @n.xdut.xanalog.xbias.xcan.nsg13_lv_nmos[ids] @n.xdut.xanalog.xbias.xinj.nsg13_lv_nmos[ids]
+save xdut.xanalog.ibp_can xdut.xanalog.ibp_inj
 tran 1n 7.02u 0 10n
 wrdata wakeup.txt v(outp)-v(outn) v(pd) v(xdut.cancel_en) v(xdut.cancel_fast)
 
-* canceller bias at cancel_en against its settled value; the integrator's own tail is inside the drawn
-* core, whose extraction renumbers devices, and is not measured here
-let reference = @n.xdut.xanalog.xbias.xcan.nsg13_lv_nmos[ids]
-let injector = @n.xdut.xanalog.xbias.xinj.nsg13_lv_nmos[ids]
+* canceller bias lines at cancel_en against their settled values, as gate-source voltages: the analog
+* macro is drawn and flat, so its bias currents cannot be probed
+let reference = v(avdd) - v(xdut.xanalog.ibp_can)
+let injector = v(avdd) - v(xdut.xanalog.ibp_inj)
 meas tran reference_en find reference when v(xdut.cancel_en)=0.6 rise=1
 meas tran injector_en find injector when v(xdut.cancel_en)=0.6 rise=1
 meas tran reference_end find reference at=7u
 meas tran injector_end find injector at=7u
-let reference_fraction = reference_en/reference_end
-let injector_fraction = injector_en/injector_end
-print reference_fraction injector_fraction
+let reference_gate_mv = 1000*(reference_en - reference_end)
+let injector_gate_mv = 1000*(injector_en - injector_end)
+print reference_gate_mv injector_gate_mv
 
 * stage and sequencer
 let power = -v(avdd)*vavdd#branch - v(dvdd)*vdvdd#branch

@@ -140,3 +140,33 @@ def test_missing_and_garbled_input_fail(tmp_path):
     no_current = tmp_path / "no_current.txt"
     no_current.write_text("\n".join(" ".join(line.split()[:3]) for line in text))
     assert run(no_current)[0] != 0
+
+
+# a gate line enters a 1 mV band ln(swing / 1 mV) time constants after the start
+def test_gate_known_answer(tmp_path):
+    gate = first_order(0.1e-6, 0.2e-6, final=0.45)
+    code, figures, text = run(write(tmp_path / "startup.txt", {"gate_ibp_op": gate}))
+    assert code == 0
+    assert abs(figures["startup_us"] - 0.2 * math.log(450)) < 0.004
+    assert "slowest: gate_ibp_op after the pd release" in text
+
+
+def test_gate_and_current_in_both_orders(tmp_path):
+    current = first_order(0.3e-6, 0.3e-6, final=1e-6)
+    gate = first_order(0.1e-6, 0.1e-6, final=0.45)
+    for order in ({"ican": current, "gate_ibp_op": gate}, {"gate_ibp_op": gate, "ican": current}):
+        code, figures, text = run(write(tmp_path / "startup.txt", order))
+        assert code == 0
+        assert abs(figures["startup_us"] - 0.3 * LN20) < 0.005
+        assert "slowest: ican" in text
+    slow_gate = first_order(0.1e-6, 0.3e-6, final=0.45)
+    fast_current = first_order(0.1e-6, 0.1e-6, final=20e-6)
+    for order in ({"iop": fast_current, "gate_ibn_op": slow_gate}, {"gate_ibn_op": slow_gate, "iop": fast_current}):
+        code, figures, text = run(write(tmp_path / "startup.txt", order))
+        assert code == 0
+        assert abs(figures["startup_us"] - 0.3 * math.log(450)) < 0.006
+        assert "slowest: gate_ibn_op" in text
+
+
+def test_gate_that_never_turns_on_fails(tmp_path):
+    assert run(write(tmp_path / "startup.txt", {"gate_ibp_op": lambda t: 0.01}))[0] != 0
