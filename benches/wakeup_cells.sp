@@ -52,8 +52,6 @@ tran 1n 7u 0 10n
 let error = 1000*(v(outp)-v(outn)-v(outp2)+v(outn2))
 let size = abs(error)
 let power = -v(avdd)*vavdd#branch - v(dvdd)*vdvdd#branch
-let reference = @n.xdut.xanalog.xbias.xcan.nsg13_lv_nmos[ids]
-let injector = @n.xdut.xanalog.xbias.xinj.nsg13_lv_nmos[ids]
 
 * timing of the sequence
 meas tran t_pd when v(pd)=0.6 fall=1
