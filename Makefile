@@ -121,21 +121,28 @@ test: unit signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# the tables and curves of the README and the datasheet: every bench on the schematic, and a sign-off run
-# of the stage on the extracted core, by default the last one here (SIGNED_SPEC names another run's spec
-# folder, and RESULTS_RUN names both runs in the tables)
-BENCHES := offset offset_sweep range wakeup wakeup_analog ac ac_fast loop loop_vg cm_step cancel_step psrr psrr_offset startup tone noise powerdown recovery model
-SIGNED_SPEC ?= $(BUILD)/signoff/eggdoc/spec
+# the tables and curves of the README and the datasheet: every bench on the schematic, and the sign-off
+# runs of the stage and of the loops on the extracted layouts, by default the last ones here (SIGNED
+# names another run's build/signoff folder, and RESULTS_RUN names the runs in the tables)
+BENCHES := offset offset_sweep range wakeup wakeup_analog ac ac_fast loop cm_step cancel_step psrr startup tone noise powerdown recovery model
+LOOP_BENCHES := loop_vg psrr_offset core_ac
+SIGNED ?= $(BUILD)/signoff
+SIGNED_SPEC := $(SIGNED)/eggdoc/spec
 RESULTS_DATE := $(shell date +%Y-%m-%d)
-RESULTS_RUN ?= signoff sim of every bench with --schematic (make results-schematic) and signoff run signoff/eggdoc.toml, $(RESULTS_DATE)
+RESULTS_RUN ?= signoff sim of every bench with --schematic (make results-schematic) and signoff run on each configuration, $(RESULTS_DATE)
 RESULTS_JOBS ?= 2
 PLOT_VENV := $(BUILD)/venv-plots
 
 results-schematic: $(SEQ) $(SEQ_LOGIC) $(VENV)/ok
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc.toml $(BENCHES) -j $(RESULTS_JOBS) --schematic --out $(BUILD)/results/schematic
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc_loops.toml $(LOOP_BENCHES) -j $(RESULTS_JOBS) --schematic --out $(BUILD)/results/schematic_loops
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/eggdoc_analog.toml ac -j $(RESULTS_JOBS) --schematic --out $(BUILD)/results/schematic_analog
 
 results:
-	$(PYTHON) scripts/results_table.py $(BUILD)/results/schematic/spec/values.csv $(SIGNED_SPEC)/values.csv \
+	$(PYTHON) scripts/results_table.py \
+	    $(BUILD)/results/schematic/spec/values.csv,$(BUILD)/results/schematic_loops/spec/values.csv,$(BUILD)/results/schematic_analog/spec/values.csv \
+	    $(SIGNED_SPEC)/values.csv,$(SIGNED)/eggdoc_loops/spec/values.csv,$(SIGNED)/eggdoc_analog/spec/values.csv \
+	    --config signoff/eggdoc.toml --config signoff/eggdoc_loops.toml --config signoff/eggdoc_analog.toml \
 	    --run "$(RESULTS_RUN)" --readme README.md \
 	    --model tt=$(SIGNED_SPEC)/model/tt/command.log ss_cold=$(SIGNED_SPEC)/model/ss_cold/command.log \
 	        ff_hot=$(SIGNED_SPEC)/model/ff_hot/command.log \

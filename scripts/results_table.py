@@ -4,8 +4,8 @@ from the model, the schematic and the extracted core.
     python3 scripts/results_table.py SCHEMATIC.csv EXTRACTED.csv --run "..." --readme README.md \
         --model tt=LOG ss_cold=LOG ff_hot=LOG --flow LOG --datasheet doc/datasheet.rst
 
-The two files are the values.csv that `signoff sim` and `signoff run` leave, the first from a run with
---schematic. The model's figures are read from the model bench's command.log at each corner, and the
+The two arguments are the values.csv that `signoff sim` and `signoff run` leave, the first from a run with
+--schematic; each may be several files joined by commas, one for each configuration named by --config. The model's figures are read from the model bench's command.log at each corner, and the
 sequencer's from the flow bench's. The rows, their limits and order come from signoff/eggdoc.toml and
 the files it includes.
 """
@@ -122,7 +122,20 @@ def read_values(path):
     return values
 
 
+def merged_values(paths):
+    values = {}
+    for path in paths.split(","):
+        for row, corners in read_values(path).items():
+            if row in values:
+                raise TableError(f"row {row} is in more than one of {paths}")
+            values[row] = corners
+    return values
+
+
 def rows(config):
+    if isinstance(config, (list, tuple)):
+        return [row for name in config for row in rows(name)]
+
     def load(path):
         data = tomllib.loads(path.read_text())
         found = []
@@ -298,16 +311,17 @@ def main():
     parser.add_argument("schematic")
     parser.add_argument("extracted")
     parser.add_argument("--run", required=True, help="the runs that made the values, named in the table")
-    parser.add_argument("--config", default=str(ROOT / "signoff" / "eggdoc.toml"))
+    parser.add_argument("--config", action="append", help="a configuration whose rows are tabled, in order (default: the stage's)")
     parser.add_argument("--readme", help="replace the table between the markers in this file")
     parser.add_argument("--model", nargs=3, metavar="CORNER=LOG", help="the model bench's command.log at each corner")
     parser.add_argument("--model-run", help="the runs of the model bench, named in the model table")
     parser.add_argument("--flow", metavar="LOG", help="the flow bench's command.log")
     parser.add_argument("--datasheet", help="replace the datasheet's tables between their markers in this file")
     args = parser.parse_args()
+    args.config = args.config or [str(ROOT / "signoff" / "eggdoc.toml")]
     try:
-        schematic = read_values(args.schematic)
-        extracted = read_values(args.extracted)
+        schematic = merged_values(args.schematic)
+        extracted = merged_values(args.extracted)
         text = table(args.config, schematic, extracted, args.run)
         if args.datasheet:
             if not args.model or not args.model_run or not args.flow:

@@ -196,3 +196,21 @@ def test_datasheet_tables_are_replaced(tmp_path):
     code, _ = run(values, values, "--run", "r", "--model", *logs, "--model-run", "m", "--datasheet", sheet)
     assert code != 0
 
+
+
+def test_values_of_two_configurations(tmp_path):
+    stage = write(tmp_path / "stage.csv", ["gain,tt gain_db=0,-0.4,dB,schematic"])
+    loops = write(tmp_path / "loops.csv", ["vg_stability,ff_hot gain_db=18,61.2,deg,extracted",
+                                           "vg_stability,ff_hot gain_db=0,80.5,deg,extracted"])
+    code, out = run(f"{stage},{loops}", f"{loops},{stage}", "--run", "r",
+                    "--config", ROOT / "signoff" / "eggdoc.toml", "--config", ROOT / "signoff" / "eggdoc_loops.toml")
+    assert code == 0
+    assert "| gain | -1 to 1 dB | -0.4 | - | - | -0.4 | - | - |" in out
+    assert "| vg_stability | >= 55 deg | - | - | 61.2 | - | - | 61.2 |" in out
+
+
+def test_a_row_in_two_files_fails(tmp_path):
+    first = write(tmp_path / "a.csv", ["gain,tt gain_db=0,-0.4,dB,schematic"])
+    second = write(tmp_path / "b.csv", ["gain,ss_cold gain_db=0,-0.6,dB,schematic"])
+    code, _ = run(f"{first},{second}", first, "--run", "r")
+    assert code != 0
