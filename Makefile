@@ -95,9 +95,21 @@ unit: $(SEQ) $(SEQ_LOGIC) $(VENV)/ok
 # every configuration in signoff/ (the locked limits file is included, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the stage's configuration takes every core, and the small ones run beside it on two each, to fill the
+# cores that its last long runs leave idle; each log is printed when all have ended
+MAIN_CONFIG := signoff/eggdoc.toml
+
 signoff: $(SEQ) $(SEQ_LOGIC) $(VENV)/ok layout
+	mkdir -p $(BUILD)/signoff-logs
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); rm -f $(BUILD)/signoff-logs/$$name.rc; \
+	    if [ $$config = $(MAIN_CONFIG) ]; then jobs=$$(nproc); else jobs=2; fi; \
+	    ( PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run -j $$jobs $$config > $(BUILD)/signoff-logs/$$name.log 2>&1; \
+	      echo $$? > $(BUILD)/signoff-logs/$$name.rc ) & \
+	done; wait; \
 	status=0; for config in $(CONFIGS); do \
-	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); cat $(BUILD)/signoff-logs/$$name.log; \
+	    [ "$$(cat $(BUILD)/signoff-logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
 	done; exit $$status
 
 # each block's shortest bench at the corners of the range that the lock does not hold, and the 0 dB tone
