@@ -30,11 +30,5 @@ xinj ibp_inj vn foot vss sg13_lv_nmos w=1u l=2u m=10 as=0.34p ad=0.34p ps=2.68u 
 xcan ibp_can vn foot vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 ua sink, one unit
 xibn ibn_op vp avdd avdd sg13_lv_pmos w=2u l=2u m=9 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 ua source, one unit over for sink vds offset
 
-* wire loads
-xcw1 vn vss cparasitic c=10f
-xcw2 vp vss cparasitic c=5f
-xcw3 vs vss cparasitic c=5f
-xcw4 x vss cparasitic c=5f
-xcw5 pdb vss cparasitic c=5f
 
 .ends eggdoc_bias
