@@ -79,11 +79,5 @@ xrsh0p vgp m0p vss rppd w=2u l=15.2u m=4  ; r/2 arm, four units a side
 xrsh0n vgn m0n vss rppd w=2u l=15.2u m=4  ; r/2 arm, four units a side
 xsh0 m0p t1 m0n vss sg13_lv_nmos w=96u l=0.13u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u  ; 28 ohm at ss_cold, 2.8% of r/2
 
-* wire loads
-xcw1 vgp vss cparasitic c=10f
-xcw2 vgn vss cparasitic c=10f
-xcw3 t1 vss cparasitic c=5f
-xcw4 t2 vss cparasitic c=5f
-xcw5 t3 vss cparasitic c=5f
 
 .ends eggdoc_gain_bank
