@@ -39,7 +39,7 @@ $(BUILD)/seq/eggdoc_sequencer_logic.spice: $(BUILD)/seq/eggdoc_sequencer.json sc
 # drawn analog blocks: layout/CELL.tcl draws CELL in Magic, in build/layout
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(BUILD)/layout/eggdoc_analog.lef
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl scripts/gds_extblock.py
 	mkdir -p $(@D)
@@ -47,8 +47,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl scripts/gds_extblock.py
 	cd $(@D) && magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	$(KPYTHON) scripts/gds_extblock.py $@
 
-# the core loads the other blocks as subcells
+# the core loads the other blocks as subcells, and the macro loads the core, the bias and the bank
 $(BUILD)/layout/eggdoc_core.gds: $(BUILD)/layout/eggdoc_cmfb.gds $(BUILD)/layout/eggdoc_opamp.gds $(BUILD)/layout/eggdoc_canceller.gds
+$(BUILD)/layout/eggdoc_analog.gds: $(BUILD)/layout/eggdoc_core.gds $(BUILD)/layout/eggdoc_bias.gds $(BUILD)/layout/eggdoc_gain_bank.gds
+
+# the macro's abstract, written by the same Magic run (lef write -hide)
+$(BUILD)/layout/eggdoc_analog.lef: $(BUILD)/layout/eggdoc_analog.gds
+	test -f $@ && touch $@
 
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
