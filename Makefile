@@ -55,6 +55,11 @@ $(BUILD)/layout/eggdoc_analog.gds: $(BUILD)/layout/eggdoc_core.gds $(BUILD)/layo
 $(BUILD)/layout/eggdoc_analog.lef: $(BUILD)/layout/eggdoc_analog.gds
 	test -f $@ && touch $@
 
+# the macro's outline with its blocks, pins and the sequencer's place, from the built GDS
+.PHONY: outline
+outline: $(BUILD)/layout/eggdoc_analog.gds
+	$(KPYTHON) scripts/outline_png.py $< doc/eggdoc_analog_outline.png
+
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt

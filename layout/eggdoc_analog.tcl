@@ -30,8 +30,8 @@ set ydd_bot [expr {0.5 + $ring + 0.6}]
 set ydd_top [expr {$Hm - 1.1 - $ring}]
 
 # The sequencer (57 um by 57 um) sits outside this boundary, facing the left
-# edge where pd, cancel_en and cancel_fast leave: x -59.5 to -2.5, y 137 to
-# 194 in this cell's coordinates. Nothing is drawn there.
+# edge where pd, cancel_en and cancel_fast leave. Nothing is drawn there.
+# sequencer: x -59.5 to -2.5, y 137 to 194
 
 getcell eggdoc_gain_bank child 0 0 parent [format %.3fum [expr {$xo - 48.2}]] ${yk}um
 getcell eggdoc_bias child 0 0 parent [format %.3fum $xo] ${yb}um
