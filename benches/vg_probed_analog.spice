@@ -1,6 +1,6 @@
-* eggdoc_analog with sources between the gain bank and the core's inputs vgp and vgn, which the
-* extraction keeps; otherwise as blocks/eggdoc_analog.spice, wire loads included. The deck that
-* includes it sets the parameters:
+* eggdoc_analog with sources between the gain bank and the core's inputs vgp and vgn, which the core's
+* own extraction keeps and the macro's flat extraction does not. The bias and the gain bank stay on the
+* schematic here, so their lines carry estimated wire loads. The deck that includes it sets the parameters:
 *   voff   dc voltage in series with vgp, an input offset of the core
 *   ediff  ac series voltage, differential (the e of a middlebrook double injection)
 *   jdiff  ac shunt current, differential (the j of a middlebrook double injection)
