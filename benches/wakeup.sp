@@ -39,12 +39,15 @@ save xdut.xanalog.ibp_can xdut.xanalog.ibp_inj
 tran 1n 7.02u 0 10n
 wrdata wakeup.txt v(outp)-v(outn) v(pd) v(xdut.cancel_en) v(xdut.cancel_fast)
 
-* canceller bias lines at cancel_en against their settled values, as gate-source voltages: the analog
-* macro is drawn and flat, so its bias currents cannot be probed
+* canceller bias lines 20 ns before cancel_en rises against their settled values, as gate-source
+* voltages: the analog macro is drawn and flat, so its bias currents cannot be probed, and the edge
+* itself couples into the lines
 let reference = v(avdd) - v(xdut.xanalog.ibp_can)
 let injector = v(avdd) - v(xdut.xanalog.ibp_inj)
-meas tran reference_en find reference when v(xdut.cancel_en)=0.6 rise=1
-meas tran injector_en find injector when v(xdut.cancel_en)=0.6 rise=1
+meas tran enable_time when v(xdut.cancel_en)=0.6 rise=1
+let before_enable = enable_time - 20e-9
+meas tran reference_en find reference at=$&before_enable
+meas tran injector_en find injector at=$&before_enable
 meas tran reference_end find reference at=7u
 meas tran injector_end find injector at=7u
 let reference_gate_mv = 1000*(reference_en - reference_end)

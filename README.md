@@ -15,7 +15,7 @@ inn --Rin--+--vgn           |      +------+------+
   bias (constant-gm, start-up, pd) --> every block         sequencer (clk, pd) --> cancel_en, cancel_fast
 ```
 
-The opamp, CMFB and canceller are drawn in Magic and joined in one cell, eggdoc_core, and the stage's rows are simulated on its extraction. The bias, the gain bank and the sequencer stay transistor netlists on the schematic, with junction areas and estimated wire loads.
+The analog stage is drawn in Magic as one macro, eggdoc_analog: the bias, the core (opamp, CMFB and canceller) and the gain bank inside one boundary, with its pins at the edge and a LEF abstract. The stage's rows are simulated on the macro's flat extraction. The sequencer is a gate netlist of kit cells, placed and routed by the stock OpenROAD flow in an area reserved beside the macro.
 
 ## Ports
 
@@ -57,11 +57,24 @@ The logic view leaves out the cells' own delays, about 0.1 ns against the 50 ns 
 
 ## Layout
 
-![eggdoc_core layout](doc/eggdoc_core_layout.png)
+![eggdoc_analog outline](doc/eggdoc_analog_outline.png) ![eggdoc_core layout](doc/eggdoc_core_layout.png)
 
-eggdoc_core is 167.4 um by 293.9 um (49 207 um², the sign-off figure eggdoc_core.area_um2 of the CI run named under Results). The CMFB is at the top, the opamp in the middle and the canceller at the bottom, each mirrored about the vertical axis, and Metal3 and Metal4 channels between them join the blocks and carry the supplies and bias lines to the edges. Each block is a Magic Tcl script in `layout/` that places the kit's device generators and draws its wiring, and `make layout` builds them into `build/layout/`. The input pair is a common centroid of four 60 um units a side (P N N P over N P P N) with dummies at the row ends, and the fold sinks, the first-stage loads, the injector pair and the two Coc capacitors are interdigitated or common-centroid. The picture is drawn by `scripts/layout_png.py` from the built GDS.
+eggdoc_analog is 189.2 um by 471.0 um (89 109 um², the sign-off figure eggdoc_analog.area_um2 of the CI run named under Results). The gain bank sits at the bottom, the bias above it and the core on top, all centred on one vertical axis. avdd and vss run in 3 um Metal5 rings inside the edge, three times the 1 um that the kit's 2 mA/um for Metal5 asks for the stage's 2 mA, and feed each block's rails through via stacks on both sides. The bank's lines to the core's side pins (vgp, outp on the left, vgn, outn on the right) run in Metal5 gutters beside the bias. pd, cancel_en and cancel_fast leave on the left edge, which faces the sequencer's place (57 um by 57 um, outside the boundary, for the 3 205 um² die of the flow). The outline above is drawn by `scripts/outline_png.py` from the built GDS (`make outline`).
 
-`signoff/eggdoc_core.toml` signs off the core alone: the kit's KLayout DRC, LVS by Magic and netgen, the capacitance extraction that every row of the stage simulates, and one row on the core with ideal bias currents and feedback resistors (core_cutoff).
+| Pin | Edge | Metal |
+|---|---|---|
+| pd, cancel_en, cancel_fast | left, facing the sequencer | Metal4 |
+| outp | left | Metal4 |
+| outn, vcm | right | Metal4 |
+| inp, inn, avdd | bottom | Metal4 |
+| vss | bottom | Metal5 |
+| g0, g1 | bottom | Metal3 |
+
+eggdoc_core is 167.4 um by 293.9 um. The CMFB is at the top, the opamp in the middle and the canceller at the bottom, each mirrored about the vertical axis, and Metal3 and Metal4 channels between them join the blocks and carry the supplies and bias lines to the edges. The input pair is a common centroid of four 60 um units a side (P N N P over N P P N) with dummies at the row ends, and the fold sinks, the first-stage loads, the injector pair and the two Coc capacitors are interdigitated or common-centroid. The bias (167.4 um by 47.9 um) has its nMOS and pMOS mirror units about their diodes' centroids and its five outputs on its top edge under the core's bias pins. The gain bank (96.4 um by 100.4 um) holds each half's 32 rppd units in one row, each feedback arm split evenly about its input unit, with a dummy at each end, and each feedback switch over its arm's end at the virtual ground.
+
+Each cell is a Magic Tcl script in `layout/` that places the kit's device generators and draws its wiring, and `make layout` builds them into `build/layout/`, the macro from the blocks' GDS, so a change to any block's script reaches the macro's extraction. The core's picture is drawn by `scripts/layout_png.py`.
+
+`signoff/eggdoc_analog.toml` signs off the macro: the kit's KLayout DRC, LVS by Magic and netgen, the capacitance extraction that every row of the stage simulates, its LEF abstract, and one row on the macro alone (analog_cutoff). `signoff/eggdoc_loops.toml` holds the rows that open a loop at the core's inputs vgp and vgn, which the macro's flat extraction does not keep: there the core is drawn and extracted and the bias and gain bank stay on the schematic with estimated wire loads (vg_stability, psrr_offset, and core_cutoff on the core alone).
 
 ## Results
 
@@ -125,7 +138,7 @@ CI (`.ci/run` with an empty HOME on a clean clone of 4f6d729, 2026-12-24) took 1
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine, with ngspice 45 (OSDI), Yosys with read_slang, Magic, Icarus Verilog, OpenROAD-flow-scripts under `/opt/orfs` with OpenROAD and KLayout, a Python with the klayout module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/eggdoc.toml` includes the locked limits of the specification (`signoff/eggdoc.limits.toml`, a copy that is never edited), lists the leaf cells, eggdoc_core with its layout, and names every bench. `signoff/eggdoc_core.toml` signs off the drawn core alone. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every part not built yet.
+The project needs `signoff`, the sign-off command installed on the build machine, with ngspice 45 (OSDI), Yosys with read_slang, Magic, Icarus Verilog, OpenROAD-flow-scripts under `/opt/orfs` with OpenROAD and KLayout, a Python with the klayout module (`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff/eggdoc.toml` includes the locked limits of the specification (`signoff/eggdoc.limits.toml`, a copy that is never edited), lists the leaf cell, eggdoc_analog with its layout, and names every bench. `signoff/eggdoc_analog.toml` signs off the drawn macro and `signoff/eggdoc_loops.toml` the rows that open loops inside it (see Layout). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every part not built yet.
 
 On a fresh machine two commands do all the set-up:
 
@@ -142,18 +155,18 @@ make test      # unit tests, make layout, signoff run on every configuration in 
 |---|---|---|
 | ac | eggdoc_analog, canceller slow | gain_error_db, upper_cutoff_hz, lower_cutoff_hz |
 | ac_fast | eggdoc_analog at 18 dB, canceller fast, cutoff against the slow passband at 1 MHz | passband_db, fast_peaking_db, lower_cutoff_fast_hz |
-| loop | probed copies of the levels, schematic core with its estimated wire loads | phase_margin_deg, cm_phase_margin_deg, canceller_phase_margin_deg |
-| loop_vg | eggdoc_analog opened between the gain bank and the core's inputs (`benches/vg_probed_analog.spice`), canceller held | vg_phase_margin_deg |
+| loop | probed copies of the levels, schematic bias, core and gain bank with estimated wire loads | phase_margin_deg, cm_phase_margin_deg, canceller_phase_margin_deg |
+| loop_vg | `signoff/eggdoc_loops.toml`: the extracted core opened between the schematic gain bank and the core's inputs (`benches/vg_probed_analog.spice`), canceller held | vg_phase_margin_deg |
 | cm_step | eggdoc_analog, vcm steps 10 mV | cm_step_mv, cm_overshoot_pct |
 | cancel_step | eggdoc_analog at 18 dB, canceller fast, input offset steps 5 mV | cancel_jump_mv, cancel_residual_mv, cancel_overshoot_pct |
-| psrr_offset | eggdoc_analog at 18 dB, 7 mV in series with the core's vgp input (the same copy as loop_vg) | offset_out_mv, psrr_offset_db |
-| core_ac | eggdoc_core alone at 18 dB, ideal feedback resistors and bias currents | core_cutoff_hz |
-| startup | eggdoc_analog | startup_us |
+| psrr_offset | `signoff/eggdoc_loops.toml`: the same copy as loop_vg at 18 dB, 7 mV in series with the core's vgp input | offset_out_mv, psrr_offset_db |
+| core_ac | `signoff/eggdoc_loops.toml`: eggdoc_core alone at 18 dB, ideal feedback resistors and bias currents | core_cutoff_hz |
+| startup | eggdoc_analog, supply ramp then a pd pulse; the gate-source voltage of each of the five bias lines, settled within 1 mV, which holds its mirror's current within 5% since gm/Id cannot exceed q/kT | startup_us |
 | offset | eggdoc_analog at 18 dB, operating point with the canceller slow | vos_mv |
 | offset_sweep | eggdoc_analog at 18 dB, slow canceller, input offset swept from 0 to ±22 mV along one path; then a transient that settles fast mode at +20 mV and drops cancel_fast through rsil | residual_pos_mv, residual_neg_mv, mode_step_mv (slow settled against the transient's fast value), mode_kick_mv (1.4 us after the switch, against the slow settled value) |
 | range | eggdoc_analog at 18 dB, input offset swept from 0 to ±100 mV | cancel_range_mv |
 | psrr | eggdoc_analog at 18 dB | psrr_db |
-| wakeup | command (`benches/wakeup.py`): the settled output from a DC sweep of eggdoc_analog with the offset swept in from zero, then eggdoc_mixed (sequencer as logic) from a supply ramp, in a second ngspice process | settled_mv, wakeup_error_mv, wakeup_us, cancel_en_us, cancel_fast_us, power_mw, canceller bias fractions |
+| wakeup | command (`benches/wakeup.py`): the settled output from a DC sweep of eggdoc_analog with the offset swept in from zero, then eggdoc_mixed (sequencer as logic) from a supply ramp, in a second ngspice process | settled_mv, wakeup_error_mv, wakeup_us, cancel_en_us, cancel_fast_us, power_mw, reference_gate_mv and injector_gate_mv (the canceller's bias lines 20 ns before cancel_en rises, against their settled gate-source voltages) |
 | wakeup_analog | command (`benches/wakeup.py wakeup_analog`): the same settled output, then eggdoc_analog with cancel_en and cancel_fast through rsil at 1.10 and 4.60 us after pd | settled_mv, wakeup_error_mv, wakeup_us |
 | tone | eggdoc_mixed (sequencer as logic) at 18 dB | gain_db, hd3_dbc |
 | noise | eggdoc_analog at 18 dB | input_noise_nv |
