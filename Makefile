@@ -124,7 +124,7 @@ test: unit signoff
 # the tables and curves of the README and the datasheet: every bench on the schematic, and a sign-off run
 # of the stage on the extracted core, by default the last one here (SIGNED_SPEC names another run's spec
 # folder, and RESULTS_RUN names both runs in the tables)
-BENCHES := offset offset_sweep range wakeup wakeup_analog ac ac_fast loop loop_vg cm_step cancel_step psrr psrr_offset startup tone noise powerdown recovery model
+BENCHES := offset offset_sweep range wakeup wakeup_analog ac ac_fast loop loop_vg cm_step cancel_step psrr psrr_offset startup tone noise powerdown output_cm model
 SIGNED_SPEC ?= $(BUILD)/signoff/eggdoc/spec
 RESULTS_DATE := $(shell date +%Y-%m-%d)
 RESULTS_RUN ?= signoff sim of every bench with --schematic (make results-schematic) and signoff run signoff/eggdoc.toml, $(RESULTS_DATE)

@@ -94,6 +94,15 @@ XMOUTN outn stagen avdd avdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=2
 XMOSINKP outp cmc outfoot vss sg13_lv_nmos w=180u l=0.5u ng=20 as=37.62p ad=34.2p ps=206.36u pd=187.6u                     ; 20 cmfb diodes of the same 9 um finger, 500 ua
 XMOSINKN outn cmc outfoot vss sg13_lv_nmos w=180u l=0.5u ng=20 as=37.62p ad=34.2p ps=206.36u pd=187.6u                     ; 20 cmfb diodes of the same 9 um finger, 500 ua
 
+* output-branch replica
+* the sinks mirror a finger that carries the output pmos current itself, from the sinks' own footer,
+* so the cmfb trims only the difference
+* its gate sees the load gate through a low-pass, since at the cmfb's crossover the miller capacitors
+* move the load gate with the output common mode and the replica would cancel that feedback
+XMREPLICA cmc replicagate avdd avdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u                     ; one output finger, 1/20 of each output pmos
+XRREPLICA loadgate replicagate vss rppd w=0.5u l=272u                                                                 ; 140 kohm, 10 ns with the replica gate
+XMREPDIODE cmc cmc outfoot vss sg13_lv_nmos w=9u l=0.5u as=1.71p ad=3.06p ps=9.38u pd=18.68u                          ; one sink finger at the end of the lower n row
+
 * miller compensation
 XRZP stagep zerop vss rppd w=2u l=3u                                                                                   ; zero near second pole
 XRZN stagen zeron vss rppd w=2u l=3u                                                                                   ; zero near second pole

@@ -13,9 +13,13 @@ XCDETN outn average cap_cmim w=12u l=12u                                        
 * pair and tail
 XMREF ibp ibp avdd avdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                               ; long for tail accuracy
 XMTAIL tail ibp avdd avdd sg13_lv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u                             ; 5 references, 100 ua
-XMSENSE vss average tail tail sg13_lv_pmos w=66u l=0.5u ng=11 as=13.44p ad=13.44p ps=76.48u pd=76.48u                  ; 11 of 15 units, 3.75x steering range
-XMREFIN cmc vcm tail tail sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u                         ; 4 of 15 units
-XMDIODE cmc cmc vss vss sg13_lv_nmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u                                    ; one finger of the output sinks' 9 um, 1/20 of each
+XMSENSE trim average tail tail sg13_lv_pmos w=36u l=0.5u ng=6 as=12.24p ad=12.24p ps=76.08u pd=76.08u                  ; 6 of 12 units
+XMREFIN cmc vcm tail tail sg13_lv_pmos w=36u l=0.5u ng=6 as=12.24p ad=12.24p ps=76.08u pd=76.08u                         ; 6 of 12 units
+
+* trim mirror
+* the sense half's current is taken back out of cmc, so the pair adds nothing at balance
+XMTRIMD trim trim vss vss sg13_lv_nmos w=18u l=0.5u ng=2 as=3.42p ad=6.12p ps=18.76u pd=37.36u                        ; output sink finger, near the replica's density
+XMTRIM cmc trim vss vss sg13_lv_nmos w=18u l=0.5u ng=2 as=3.42p ad=3.42p ps=18.76u pd=18.76u                          ; same as its diode
 
 * power-down clamps
 XMPDREF ibp pdb avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; switch

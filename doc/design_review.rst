@@ -206,8 +206,8 @@ The stage with its core drawn and extracted was read and simulated at every corn
    * - B3
      - The output common mode stands about 20 mV off vcm at ss_cold and ff_hot at 0 dB (zero_db_recovery 20.15 and -20.45 mV against ±25 mV before the bias resistor was mended, 17.83 and -22.45 mV after it), a static error of the CMFB.
      - Major
-     - Not fixed yet. Listed in ``signoff/pending`` as output_common_mode.
-     - Row zero_db_recovery.
+     - The output sinks mirror a replica of the output branch, one output finger at the load gate, behind a 140 kOhm low-pass, into one sink finger on outfoot. The CMFB pair is split 6:6 with a mirror that takes the sense half's current out of cmc, so it only trims. zero_db_recovery reads the common mode at 3 us against the settled value (failure note "Output common mode held off vcm by the CMFB's own error").
+     - Rows output_common_mode (within ±5 mV at 0 and 18 dB, every corner: -0.75, 2.32 and -3.30 mV at tt, ss_cold and ff_hot, worst gain) and zero_db_recovery (0.12, -0.08 and 0.13 mV), on the extraction. Rows cm_stability and cm_step_overshoot.
    * - B4
      - The integrator diodes leave weak-inversion saturation in slow mode at ff_hot.
      - Major
@@ -241,8 +241,8 @@ The stage with its core drawn and extracted was read and simulated at every corn
    * - L1 to L4
      - The core's layout couples unevenly: Coc's two sides see the control lines, the output spines and the wells differently, and the canceller's mirrors are not common-centroid. Extracted psrr_offset was 64.2 dB against 84.9 dB on the schematic at tt, and 64.0 dB extracted in the CI run of 4f6d729.
      - Major (L1), minor (L2 to L4)
-     - Not fixed yet. Listed in ``signoff/pending`` as core_layout_coupling.
-     - Rows psrr and psrr_offset on the extracted core.
+     - L2: the cmc spine has its twin beside outn, and ibp_op leaves the opamp over the output pMOS in Metal4, with a vss row between it and outn in channel 1. In the extraction cmc couples 20.0 fF to outp and 18.8 fF to outn, against 19.2 and 7.3 fF, and ibp_op 0.9 fF to outn, against 8.2 fF. L1, L3 and L4 are not fixed yet and are listed in ``signoff/pending`` as core_layout_coupling.
+     - Rows psrr and psrr_offset on the extracted core. psrr_offset at tt reads 64.7 dB after L2 (``signoff sim``, 2026-12-24).
 
 Findings of the review of the plan for the logic view and the drawn macro
 -------------------------------------------------------------------------

@@ -25,13 +25,13 @@ set ycap 26.45       ;# capacitor centre
 # contacts 0 and 12 are ibp, the other even ones tail, the odd ones avdd.
 place XMTAIL sg13_lv_pmos 0 0 $yt w 10 l 1 nf 12 topc 1 botc 0 viagate 0 conn_gates 1
 
-# Sense pair: 15 units of 6/0.5 at 1.4 um pitch, XMSENSE (S, gate contact on
-# top) and XMREFIN (R, gate contact below); the left half mirrored.
-set pattern {S S S R S R S S S R S R S S S}
+# Sense pair: 12 units of 6/0.5 at 1.4 um pitch, XMSENSE (S, gate contact on
+# top) and XMREFIN (R, gate contact below), common centroid; the left half mirrored.
+set pattern {S R R S S R R S S R R S}
 set units {}
-for {set i 0} {$i < 15} {incr i} {
-    set x [expr {($i - 7) * 1.4}]
-    set o [expr {$i < 7 ? "h" : "0"}]
+for {set i 0} {$i < 12} {incr i} {
+    set x [expr {($i - 5.5) * 1.4}]
+    set o [expr {$i < 6 ? "h" : "0"}]
     if {[lindex $pattern $i] eq "S"} {
         lappend units XMSENSE_$i
         place XMSENSE_$i sg13_lv_pmos $o $x [expr {$yc + 0.095}] w 6 l 0.5 topc 1 botc 0 viagate 0
@@ -42,9 +42,10 @@ for {set i 0} {$i < 15} {incr i} {
 }
 
 # nmos row; the two small ones have their gate contacts at y 5.0.
-place XMDIODE sg13_lv_nmos 0 0 [expr {$yn + 0.095}] w 9 l 0.5 topc 1 botc 0 viagate 0
-place XMPDCMC sg13_lv_nmos 0 2.2 4.375 w 1 l 0.13 topc 1 botc 0 viagate 0
-place XMPDINVN sg13_lv_nmos 0 3.6 4.625 w 0.5 l 0.13 topc 1 botc 0 viagate 0
+# XMTRIMD (outer drains) and XMTRIM (middle drain) share one diffusion and gate.
+place XMTRIM sg13_lv_nmos 0 -0.44 [expr {$yn + 0.095}] w 9 l 0.5 nf 4 topc 1 botc 0 viagate 0 conn_gates 1
+place XMPDCMC sg13_lv_nmos 0 2.8 4.375 w 1 l 0.13 topc 1 botc 0 viagate 0
+place XMPDINVN sg13_lv_nmos 0 4.2 4.625 w 0.5 l 0.13 topc 1 botc 0 viagate 0
 
 # power-down pmos at the right end of the top row
 place XMPDREF sg13_lv_pmos 0 9.9 [expr {$yt + 3.895}] w 1 l 0.13 topc 1 botc 0 viagate 0
@@ -123,29 +124,42 @@ foreach u $units {
 }
 # average over the sense gates (top), vcm under the reference gates (bottom)
 rect m1 -14.05 [expr {$yc + 3.14}] 14.05 [expr {$yc + 3.4}]
-rect m1 -5.83 [expr {$yc - 3.4}] 5.83 [expr {$yc - 3.14}]
-# vss strap with drops to the rail, cmc strap over the reference drains
-rect m3 -11.85 [expr {$yc + 0.85}] 11.85 [expr {$yc + 1.15}]
-foreach s {-1 1} {
-    via2 [expr {$s * 11.7}] [expr {$yc + 1.0}]
-    rect m2 [expr {$s * 11.7 - 0.1}] 0.6 [expr {$s * 11.7 + 0.1}] [expr {$yc + 1.0}]
-}
-lassign [at XMREFIN_3 D] xa -
-rect m3 [expr {$xa - 0.15}] [expr {$yc - 1.15}] [expr {-$xa + 0.15}] [expr {$yc - 0.85}]
+rect m1 -6.53 [expr {$yc - 3.4}] 6.53 [expr {$yc - 3.14}]
+# trim strap over the sense drains, out to the left; cmc strap over the reference drains
+set xtrim -8.0
+lassign [at XMSENSE_11 D] xs -
+rect m3 [expr {$xtrim - 0.15}] [expr {$yc + 0.85}] [expr {$xs + 0.15}] [expr {$yc + 1.15}]
+lassign [at XMREFIN_1 D] xa -
+lassign [at XMREFIN_10 D] xb -
+rect m3 [expr {$xa - 0.15}] [expr {$yc - 1.15}] [expr {$xb + 0.15}] [expr {$yc - 0.85}]
 
 # nmos row
 
-lassign [at XMDIODE D] xdd ydd
-lassign [at XMDIODE S] xds -
-lassign [at XMDIODE G] xdg ydg
-# diode: drain to gate in Metal1; source down to the rail
-rect m1 [expr {$xdd - 0.15}] [expr {$ydg - 0.37}] $xdg [expr {$ydg + 0.08}]
-rect m2 [expr {$xds - 0.1}] 0.6 [expr {$xds + 0.1}] [expr {$ydd - 2.0}]
+lassign [at XMTRIM D0] xt0 ydd
+lassign [at XMTRIM S1] xt1 -
+set pt [expr {$xt1 - $xt0}]
+set xdd [expr {$xt0 + 2 * $pt}]
+set ydg [expr {$yn + 0.095 + 4.625}]
+# trim: outer drains to their gates in Metal1, gate line out to the trim riser
+foreach k {0 4} dx {0.44 -0.44} {
+    set xd [expr {$xt0 + $k * $pt}]
+    rect m1 [expr {min($xd - 0.15, $xd + $dx - 0.1)}] [expr {$ydg - 0.37}] [expr {max($xd + 0.15, $xd + $dx + 0.1)}] [expr {$ydg + 0.08}]
+}
+rect m1 $xtrim [expr {$ydg - 0.08}] [expr {$xt0 + 3.5 * $pt}] [expr {$ydg + 0.08}]
+via1 $xtrim $ydg
+rect m2 [expr {$xtrim - 0.15}] [expr {$ydg - 0.3}] [expr {$xtrim + 0.15}] [expr {$ydg + 0.3}]
+via2 $xtrim $ydg
+rect m3 [expr {$xtrim - 0.15}] [expr {$ydg - 0.15}] [expr {$xtrim + 0.15}] [expr {$yc + 1.15}]
+# sources down to the rail
+foreach k {1 3} {
+    set xs [expr {$xt0 + $k * $pt}]
+    rect m2 [expr {$xs - 0.1}] 0.6 [expr {$xs + 0.1}] [expr {$ydd - 2.0}]
+}
 foreach d {XMPDCMC XMPDINVN} {
     lassign [at $d S] xs ys
     rect m2 [expr {$xs - 0.1}] 0.6 [expr {$xs + 0.1}] $ys
 }
-# cmc: strap, diode drain, switch drain, down to its pin
+# cmc: strap, mirror drain, switch drain, down to its pin
 lassign [at XMPDCMC D] xcd ycd
 via2 $xdd $ycd
 via2 $xcd $ycd
@@ -153,7 +167,7 @@ rect m3 [expr {$xdd - 0.15}] [expr {$ycd - 0.15}] [expr {$xcd + 0.1}] [expr {$yc
 rect m3 [expr {$xdd - 0.15}] 0 [expr {$xdd + 0.15}] [expr {$yc - 0.85}]
 pin cmc m3 [expr {$xdd - 0.15}] 0 [expr {$xdd + 0.15}] 0.5
 # pd: both nmos gates, over to the pd track
-rect m1 1.97 4.92 12.9 5.08
+rect m1 2.57 4.92 12.9 5.08
 # pdb: inverter drain over to the pdb track
 lassign [at XMPDINVN D] xid yid
 rect m2 [expr {$xid - 0.1}] [expr {$yid - 0.6}] [expr {$xid + 0.1}] [expr {$yid + 0.2}]

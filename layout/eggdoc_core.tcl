@@ -105,14 +105,18 @@ pin outn m4 [expr {$W - 0.5}] [expr {$r_out - 0.2}] $W [expr {$r_out + 0.2}]
 tap -42.8 $yob $r_pd
 hrow $xpd -42.8 $r_pd
 via3 $xpd $r_pd
-tap 42.8 $yob $r_pd
-hrow 42.8 $xibp $r_pd
-via3 $xibp $r_pd
+# ibp one row further from outn, a vss row between them
+tap 42.8 $yob $r_ibn
+hrow 42.8 $xibp $r_ibn
+via3 $xibp $r_ibn
+hrow 41.0 [expr {$xss + 0.45}] $r_pd
+via3 [expr {$xss - 0.4}] $r_pd
+via3 [expr {$xss + 0.4}] $r_pd
 tap -0.69 $yob $r_ibn
 hrow $xibn -0.69 $r_ibn
 via3 $xibn $r_ibn
 vline $xibn 0 [expr {$r_ibn + 0.15}]
-vline $xibp 0 [expr {$r_pd + 0.15}]
+vline $xibp 0 [expr {$r_ibn + 0.15}]
 pin ibn_op m3 [expr {$xibn - 0.15}] 0 [expr {$xibn + 0.15}] 0.5
 pin ibp_op m3 [expr {$xibp - 0.15}] 0 [expr {$xibp + 0.15}] 0.5
 

@@ -37,10 +37,10 @@ proc contacts {inst nf} {
 }
 
 # Metal2 stubs from the drains (parity 0), sources (1) or all contacts (2)
-# to y, with a via2 (via 1) or via1 (via -1) there
-proc strap {inst nf parity y {via 0}} {
+# to y, with a via2 (via 1) or via1 (via -1) there, from contact first on
+proc strap {inst nf parity y {via 0} {first 0}} {
     lassign [contacts $inst $nf] xs yc
-    for {set k 0} {$k <= $nf} {incr k} {
+    for {set k $first} {$k <= $nf} {incr k} {
         if {$parity != 2 && $k % 2 != $parity} continue
         set x [lindex $xs $k]
         rect m2 [expr {$x - 0.1}] [expr {min($yc, $y)}] [expr {$x + 0.1}] [expr {max($yc, $y)}]
@@ -104,7 +104,7 @@ set xspine 29.5     ;# xp and xn spines, |x|
 set xvg 18.4        ;# vgp and vgn spines, |x|
 set xtail 17.6      ;# tail risers, |x|
 set xband 35.1      ;# output sinks and cascodes, |x|
-set xfoot 29.6      ;# foot risers, |x|
+set xfoot 29.3      ;# foot risers, |x|
 set xoutfoot 40.0   ;# outfoot risers, |x|
 set xstage 40.3     ;# stagep and stagen spines, |x|
 set xout 41.0       ;# outp and outn spines, |x|
@@ -231,28 +231,37 @@ vline m3 $xibn 0 $yibn
 pin ibn m3 [expr {$xibn - 0.15}] 0 [expr {$xibn + 0.15}] 0.5
 hline m2 $ymid [expr {-$xfoot - 0.1}] [expr {$xfoot + 0.1}] 0.2
 
-# output sinks at the ends of the sink rows, cascodes above them
+# output sinks at the ends of the sink rows, cascodes above them; the lower
+# n row has one more finger at its inner end, the replica diode XMREPDIODE
 
 foreach s {-1 1} net {p n} {
     set x [expr {$s * $xband}]
     foreach row {lo hi} level {0 1} {
         set gates [expr {$row eq "hi" ? "topc 0 botc 1" : "topc 1 botc 0"}]
         set inst XMOSINK[string toupper $net]_$row
-        place $inst sg13_lv_nmos 0 $x [set ysink$row] w 9 l 0.5 nf 10 {*}$gates viagate 0 conn_gates 1
-        strap $inst 10 0 $bus(out$net$level) 1
-        strap $inst 10 1 $ymid
+        set nf [expr {$inst eq "XMOSINKN_lo" ? 11 : 10}]
+        set first [expr {$nf - 10}]
+        set xc [expr {$x - $first * 0.44}]
+        place $inst sg13_lv_nmos 0 $xc [set ysink$row] w 9 l 0.5 nf $nf {*}$gates viagate 0 conn_gates 1
+        strap $inst $nf 0 $bus(out$net$level) 1 [expr {2 * $first}]
+        strap $inst $nf 1 $ymid
         m3bus out$net$level [expr {$x - 4.4}] [expr {$x + 4.4}]
         m3bus out$net$level [expr {$s * $xout}] [expr {$s * $xout}]
         # cmc: gate bar out to the cmc spine
         lassign [at $inst G] - yg
-        hline m1 $yg [expr {$x - $s * 4.2}] [expr {$s * $xcmc}] 0.08
+        hline m1 $yg [expr {$xc - $s * (4.2 + $first * 0.44)}] [expr {$s * $xcmc}] 0.08
         up13 [expr {$s * $xcmc}] $yg
+        if {$first} {
+            # replica diode: its drain to the gate bar
+            lassign [at $inst D0] xd -
+            rect m1 [expr {$xd - 0.15}] [expr {$yg - 0.37}] [expr {$xd + 0.54}] [expr {$yg + 0.08}]
+        }
     }
     hline m2 $ymid [expr {$x - $s * 4.5}] [expr {$s * ($xoutfoot + 0.1)}] 0.2
     vline m2 [expr {$s * $xoutfoot}] $youtfoot $ymid 0.1
     via1 [expr {$s * $xoutfoot}] $youtfoot
     vline m2 [expr {$s * $xfoot}] $ylink $ymid 0.1
-    vline m3 [expr {$s * $xcmc}] $ylink [lindex $ybar 0]
+    vline m3 [expr {$s * $xcmc}] 0.3 $H
     up13 [expr {$s * $xcmc}] $ylink
     vline m3 [expr {$s * $xout}] 0 $H
     pin out$net m3 [expr {$s * $xout - 0.15}] 0 [expr {$s * $xout + 0.15}] 0.5
@@ -267,7 +276,6 @@ foreach s {-1 1} net {p n} {
     m3bus stage$net [expr {$s * $xstage}] [expr {$s * $xstage}]
     vline m3 [expr {$s * $xstage}] $bus(stage$net) $bus(stage${net}4)
 }
-vline m3 -$xcmc [lindex $ybar 0] $H
 pin cmc m3 [expr {-$xcmc - 0.15}] [expr {$H - 0.5}] [expr {-$xcmc + 0.15}] $H
 
 # cascode gates joined across the cell
@@ -357,15 +365,57 @@ foreach i {0 1 2 3} N {P N N P} {
     gatedrop $inst $xv $bus(loadgate)
     m3bus loadgate $xv $xv
 }
+# output-branch replica beside the n half, drain over to the right cmc spine in Metal4
+set xrep 18.5
+place XMREPLICA sg13_lv_pmos 0 $xrep $ytop w 10 l 0.5 nf 1 topc 0 botc 1 viagate 0
+strap XMREPLICA 1 1 [expr {$H - 0.6}]
+lassign [at XMREPLICA D] xd yd
+set yhop 111.0
+vline m2 $xd $yd $yhop 0.1
+via2 $xd $yhop
+rect m3 [expr {$xd - 0.15}] [expr {$yhop - 0.3}] [expr {$xd + 0.15}] [expr {$yhop + 0.3}]
+via3 $xd $yhop
+hline m4 $yhop [expr {$xd - 0.15}] [expr {$xcmc + 0.15}] 0.2
+via3 $xcmc $yhop
+
+# its gate filter under the n half's averaging capacitor: 16 segments of 17 um,
+# both ends on top, the inner one to loadgate and the outer one up to the gate
+set R XRREPLICA
+place $R rppd 0 10.5 90.0 w 0.5 l 17 nx 16 bar 0
+for {set i 0} {$i < 15} {incr i} {
+    set t [expr {$i % 2 ? "R1" : "R2"}]
+    lassign [at $R ${t}_$i] xhead yhead
+    lassign [at $R ${t}_[expr {$i + 1}]] xnext -
+    set dy [expr {$i % 2 ? -0.04 : 0.04}]
+    rect m2 [expr {min($xhead, $xnext) - 0.18}] [expr {$yhead + $dy - 0.185}] [expr {max($xhead, $xnext) + 0.18}] [expr {$yhead + $dy + 0.185}]
+}
+lassign [at $R R1_0] xo yo
+lassign [at $R R1_15] xi -
+foreach x [list $xo $xi] {
+    rect m2 [expr {$x - 0.18}] [expr {$yo - 0.45}] [expr {$x + 0.18}] [expr {$yo + 0.145}]
+}
+vline m2 $xo $yo $bus(loadgate) 0.1
+via2 $xo $bus(loadgate)
+m3bus loadgate $xo $xo
+lassign [at XMREPLICA G] xg yg
+set xv [expr {$xg - 1.2}]
+hline m1 $yg [expr {$xv - 0.15}] [expr {$xg + 0.45}] 0.08
+vline m2 $xi $yo 107.15 0.15
+hline m2 107.0 [expr {$xi + 0.15}] [expr {$xv - 0.15}] 0.15
+vline m2 $xv 106.85 $yg 0.15
+via1 $xv $yg
 place XMREFP sg13_lv_pmos 0 -14.0 [expr {$ytop - 0.5}] w 9 l 0.8 nf 4 topc 0 botc 1 viagate 0 conn_gates 1
 strap XMREFP 4 1 [expr {$H - 0.6}]
 set xref [strap XMREFP 4 0 $bus(ibp) 1]
 gatedrop XMREFP -11.0 $bus(ibp)
-m3bus ibp [lindex $xref 0] 40.2
-# under the outn spine to the ibp track
-via2 40.2 $bus(ibp)
-hline m2 $bus(ibp) 40.2 $xibp 0.1
-via2 $xibp $bus(ibp)
+# over the output pmos in Metal4 to the ibp track, clear of the outn bus
+set xup 17.1
+set yibp4 113.0
+m3bus ibp [lindex $xref 0] $xup
+vline m3 $xup $bus(ibp) $yibp4
+via3 $xup $yibp4
+hline m4 $yibp4 [expr {$xup - 0.15}] [expr {$xibp + 0.15}] 0.2
+via3 $xibp $yibp4
 
 # common-mode average: resistors outside, capacitors inside, both ends
 # reaching up to the stage and loadgate buses
@@ -575,7 +625,7 @@ dict for {key span} $reach {
 lassign [at XMTAIL G] - yg
 hline m1 $yg 34.5 [expr {$xibp + 0.15}] 0.08
 up13 $xibp $yg
-vline m3 $xibp 0 $bus(ibp)
+vline m3 $xibp 0 $yibp4
 pin ibp m3 [expr {$xibp - 0.15}] 0 [expr {$xibp + 0.15}] 0.5
 
 # rails and taps

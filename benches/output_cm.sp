@@ -1,5 +1,7 @@
-eggdoc output common-mode recovery at 0 dB from outputs at avdd
+eggdoc settled output common mode at 0 and 18 dB, and its recovery at 0 dB from outputs at avdd
 .include ../blocks/eggdoc_analog.spice
+
+.param gain_db=18 hold=0
 
 vavdd avdd 0 {vdd}
 vvss vss 0 0
@@ -7,8 +9,8 @@ vpd pd 0 0
 ven cancel_en 0 {vdd}
 vfast cancel_fast 0 0
 vvcm vcm 0 0.35
-vg0 g0 0 0
-vg1 g1 0 0
+vg1 g1 0 {gain_db >= 12 ? vdd : 0}
+vg0 g0 0 {(gain_db == 6 || gain_db == 18) ? vdd : 0}
 
 vsrc src 0 0.35
 xrsp src inp vss rsil w=2u l=13u
@@ -22,7 +24,7 @@ xcln outn vss cap_cmim w=18.3u l=18.3u
 * outputs and pmos bias lines held at avdd for 10 ns, as when the pmos lines lag the nmos line at wake-up
 * switches rather than .ic, because the forced operating point does not converge and ngspice then
 * falls back to a transient operating point that drops the .ic without an error
-vhold hold 0 pwl(0 {vdd} 10n {vdd} 11n 0)
+vhold hold 0 pwl(0 {hold*vdd} 10n {hold*vdd} 11n 0)
 sholdp outp avdd hold 0 holdswitch
 sholdn outn avdd hold 0 holdswitch
 sholdop xdut.ibp_op avdd hold 0 holdswitch
@@ -32,6 +34,20 @@ sholdcan xdut.ibp_can avdd hold 0 holdswitch
 .model holdswitch sw vt=0.5 vh=0 ron=10 roff=1e12
 
 .control
+* settled common mode against vcm, 18 dB then 0 dB
+op
+let settled_mv = 1000*((v(outp)+v(outn))/2 - 0.35)
+print settled_mv
+alterparam gain_db=0
+reset
+op
+let settled_mv = 1000*((v(outp)+v(outn))/2 - 0.35)
+print settled_mv
+set settled = "$&settled_mv"
+
+* recovery at 0 dB, against the settled common mode
+alterparam hold=1
+reset
 save avdd outp outn xdut.ibp_op xdut.ibn_op
 tran 1n 3u 0 5n
 let cm_mv = 1000*((v(outp)+v(outn))/2 - 0.35)
@@ -41,8 +57,8 @@ echo "output common mode starts $&start_mv mv above vcm"
 
 * the hold must have reached the outputs, or the bench tests nothing
 if start_mv gt 800*(v(avdd)[0] - 0.35)
-  let output_cm_mv = cm_mv[last]
-  print output_cm_mv
+  let recovery_mv = cm_mv[last] - $settled
+  print recovery_mv
 else
   echo "outputs did not start at avdd"
 end

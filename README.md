@@ -39,8 +39,8 @@ pd must be held high while avdd and dvdd ramp, and may fall only once both are i
 | eggdoc_analog | `blocks/eggdoc_analog.spice` | bias, core and gain bank, with cancel_en and cancel_fast as ports |
 | eggdoc_core | `blocks/eggdoc_core.spice` | opamp, CMFB and canceller |
 | eggdoc_bias | `blocks/eggdoc_bias.spice` | beta-multiplier reference with start-up and power-down clamps |
-| eggdoc_opamp | `blocks/eggdoc_opamp.spice` | folded pMOS pair, cascoded first stage, Miller output stage |
-| eggdoc_cmfb | `blocks/eggdoc_cmfb.spice` | resistive detector and pMOS pair into the output sinks |
+| eggdoc_opamp | `blocks/eggdoc_opamp.spice` | folded pMOS pair, cascoded first stage, Miller output stage, a replica of the output branch as the sinks' reference |
+| eggdoc_cmfb | `blocks/eggdoc_cmfb.spice` | resistive detector, pMOS pair and trim mirror into the sinks' reference |
 | eggdoc_canceller | `blocks/eggdoc_canceller.spice` | Gm-C integrator on a differential MOS Coc, hold, injector pair |
 | eggdoc_gain_bank | `blocks/eggdoc_gain_bank.spice` | rppd input, feedback and shunt arms, decoder |
 | eggdoc_sequencer | `rtl/eggdoc_sequencer.sv` | synchroniser, saturating counter, two clock gates |
@@ -158,14 +158,14 @@ make test      # unit tests, make layout, signoff run on every configuration in 
 | tone | eggdoc_mixed (sequencer as logic) at 18 dB | gain_db, hd3_dbc |
 | noise | eggdoc_analog at 18 dB | input_noise_nv |
 | powerdown | eggdoc, pd high, clock running | pd_current_ua, pd_avdd_ua, pd_dvdd_ua, pd_input_ua |
-| recovery | eggdoc_analog at 0 dB, outputs starting at avdd | output_cm_mv |
+| output_cm | eggdoc_analog: operating points at 18 and 0 dB, then a transient at 0 dB with the outputs starting at avdd | settled_mv (against vcm, at each gain), recovery_mv (3 us after the start, against the settled 0 dB value) |
 | model | command (`benches/model.py`): the model's parameters from an ac run, a transient and DC sweeps of eggdoc_analog, the model's own response and its wake-up with the sequencer's RTL in Icarus, and the transistors' wake-ups at the RTL's times, at 18 dB with +20 mV and at 12 dB with -20 mV | wakeup_error_pct (from pd), wakeup_en_error_pct (from cancel_en), unfitted_error_pct (12 dB, from cancel_en), the model's parameters and outputs |
 | sequencer | command, no corners: self-checking testbench around the sequencer's RTL and the model, and a reset test, in Icarus (`benches/sequencer.py`) | failures, unknown_outputs |
 | flow | command, no corners: the sequencer through the stock OpenROAD flow, timed at the slow and fast corners with a 5% derate (`flow/run.sh`) | setup_slack_ns, hold_slack_ns, route_violations, sequencer_area_um2 |
 
 Every deck reads `{vdd}`, drives its inputs through 50 Ω rsil and loads the outputs with 4 kΩ rppd between them and 0.5 pF cap_cmim on each. pd and clk of the whole stage are driven through 50 Ω rsil with 1 ns edges and 100 fF of pin and wiring capacitance.
 
-The project adds its own rows to the specification's: lower_cutoff_fast (ac_fast.lower_cutoff_fast_hz from 300 kHz to 1 MHz, the fast-mode band that the wake-up needs, every corner), mode_step (offset_sweep.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), mode_kick (offset_sweep.mode_kick_mv, the output 1.4 us after the switch to slow mode against the settled slow value, within the same ±3 mV at every corner and in the same 50 samples), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), zero_db_recovery (output common mode within 25 mV of vcm 3 us after the outputs start at avdd at 0 dB, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner), wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner), and four rows on the extracted core at every corner: vg_stability (at least 55 degrees at 0 and 18 dB, the locked margin of the differential loop), cm_step_overshoot and cancel_step_overshoot (at most 23.3%, the overshoot of a two-pole loop with the locked 45 degrees of margin) and psrr_offset (at least 40 dB, the locked supply rejection), and model_agreement_unfitted (model.unfitted_error_pct, the model's wake-up at 12 dB with -20 mV of input offset against the transistors', timed from cancel_en's rise, within the locked 15 %, every corner). The loop bench opens loops inside the core, which an extracted netlist cannot, so it stays on the schematic core.
+The project adds its own rows to the specification's: lower_cutoff_fast (ac_fast.lower_cutoff_fast_hz from 300 kHz to 1 MHz, the fast-mode band that the wake-up needs, every corner), mode_step (offset_sweep.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), mode_kick (offset_sweep.mode_kick_mv, the output 1.4 us after the switch to slow mode against the settled slow value, within the same ±3 mV at every corner and in the same 50 samples), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), output_common_mode (the settled output common mode within 5 mV of vcm at 0 and 18 dB, every corner), zero_db_recovery (the output common mode 3 us after the outputs start at avdd at 0 dB, within 25 mV of its settled value, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner), wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner), and four rows on the extracted core at every corner: vg_stability (at least 55 degrees at 0 and 18 dB, the locked margin of the differential loop), cm_step_overshoot and cancel_step_overshoot (at most 23.3%, the overshoot of a two-pole loop with the locked 45 degrees of margin) and psrr_offset (at least 40 dB, the locked supply rejection), and model_agreement_unfitted (model.unfitted_error_pct, the model's wake-up at 12 dB with -20 mV of input offset against the transistors', timed from cancel_en's rise, within the locked 15 %, every corner). The loop bench opens loops inside the core, which an extracted netlist cannot, so it stays on the schematic core.
 
 ## Documents
 
