@@ -242,7 +242,7 @@ The stage with its core drawn and extracted was read and simulated at every corn
      - The core's layout couples unevenly: Coc's two sides see the control lines, the output spines and the wells differently, and the canceller's mirrors are not common-centroid. Extracted psrr_offset was 64.2 dB against 84.9 dB on the schematic at tt, and 64.0 dB extracted in the CI run of 4f6d729.
      - Major (L1), minor (L2 to L4)
      - L2: the cmc spine has its twin beside outn, and ibp_op leaves the opamp over the output pMOS in Metal4, with a vss row between it and outn in channel 1. In the extraction cmc couples 20.0 fF to outp and 18.8 fF to outn, against 19.2 and 7.3 fF, and ibp_op 0.9 fF to outn, against 8.2 fF. L1, L3 and L4 are not fixed yet and are listed in ``signoff/pending`` as core_layout_coupling.
-     - Rows psrr and psrr_offset on the extracted core. psrr_offset at tt reads 64.7 dB after L2 (``signoff sim``, 2026-12-24).
+     - Rows psrr and psrr_offset on the extracted core. After L2, at tt, psrr_offset reads 64.7 dB against 85.2 dB on the schematic, and psrr 60.2 dB against 63.5 dB, worst of 30 samples (``signoff sim``, 2026-12-24).
 
 Findings of the review of the plan for the logic view and the drawn macro
 -------------------------------------------------------------------------

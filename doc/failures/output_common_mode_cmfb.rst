@@ -48,4 +48,4 @@ Settled output common mode against vcm, from the operating points of the output_
 
 zero_db_recovery now reads the common mode 3 us after the outputs start at avdd against the settled 0 dB value. On the extraction it reads 0.12, -0.08 and 0.13 mV at tt, ss_cold and ff_hot (same runs). Measured against vcm as before, it would read the settled values above.
 
-The common-mode loop of the loop bench (`signoff sim signoff/eggdoc.toml loop --corner CORNER`, schematic core, 2026-12-24) crossed over at 34 MHz with 100.6 degrees before the fix at tt and 0 dB, and crosses over at 92 MHz with 84.6 degrees after it. On the extraction the common-mode step overshoots 14.5% at tt and 16.7% at ff_hot, at 0 dB (`signoff sim signoff/eggdoc.toml cm_step`, 2026-12-24), against 10.8% and 12.5% in the sign-off run of CI on 4f6d729 and the 23.3% limit.
+The common-mode loop of the loop bench (`signoff sim signoff/eggdoc.toml loop --corner CORNER`, schematic core, 2026-12-24) crossed over at 34 MHz with 100.6 degrees before the fix at tt and 0 dB, and crosses over at 92 MHz with 84.6 degrees after it. On the extraction the common-mode step overshoots 14.5%, 13.4% and 16.7% at tt, ss_cold and ff_hot, at 0 dB (`signoff sim signoff/eggdoc.toml cm_step`, 2026-12-24), against 10.8%, 8.0% and 12.5% in the sign-off run of CI on 4f6d729 and the 23.3% limit.
