@@ -146,7 +146,7 @@ test: unit signoff
 # the tables and curves of the README and the datasheet: every bench on the schematic, and the sign-off
 # runs of the stage and of the loops on the extracted layouts, by default the last ones here (SIGNED
 # names another run's build/signoff folder, and RESULTS_RUN names the runs in the tables)
-BENCHES := offset offset_sweep range wakeup wakeup_analog ac ac_fast loop cm_step cancel_step psrr startup tone noise powerdown recovery model
+BENCHES := offset offset_sweep range wakeup wakeup_analog ac ac_fast loop cm_step cancel_step psrr startup tone noise powerdown output_cm model
 LOOP_BENCHES := loop_vg psrr_offset core_ac
 SIGNED ?= $(BUILD)/signoff
 SIGNED_SPEC := $(SIGNED)/eggdoc/spec
