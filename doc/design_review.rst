@@ -259,8 +259,8 @@ Findings of the review of the plan for the logic view and the drawn macro
    * - P1
      - Drawing eggdoc_analog as the leaf breaks the benches that reach inside it.
      - Blocker
-     - Not started, since eggdoc_analog is not drawn yet.
-     - None yet.
+     - The startup bench reads the gate-source voltage of each bias line, settled within 1 mV, in place of currents inside the bias, and the wakeup bench reads the canceller's bias lines as node voltages of the macro. loop.sp includes the bias and the gain bank itself. loop_vg, psrr_offset and core_cutoff move to ``signoff/eggdoc_loops.toml``, which lists eggdoc_core as the drawn leaf with the bias and bank on the schematic. The command benches leave out their own copy of a block that the run's netlist holds (``benches/decks.py``). The model, wakeup and wakeup_analog benches name eggdoc_analog as their cell, eggdoc_analog's file includes its blocks and has no estimated wire loads, and ``make layout`` builds the macro's GDS from the blocks'.
+     - Configurations ``signoff/eggdoc_analog.toml`` (drc, lvs, pex, lef, row analog_cutoff and the core's layout fault) and ``signoff/eggdoc_loops.toml``, every row of the stage on the macro's extraction, and the tests of ``benches/settle.py`` and ``benches/decks.py``.
    * - P2
      - The crossings' sequence bench on the logic view could not fail, because Icarus fixes the clock counts and the levels by construction.
      - Major
