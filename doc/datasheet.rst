@@ -107,7 +107,7 @@ Output offset with the canceller settled at 18 dB over the 50 mismatch samples o
 Results
 -------
 
-Each row of the specification and of the project, with its worst value over the corners. The model column gives the real-number model's own figure where it has one. The schematic column comes from simulation of every bench on the schematic core, and the extracted column from the sign-off run on the extraction of the drawn core, with the bias, the gain bank and the sequencer on their schematics.
+Each row of the specification and of the project, with its worst value over the corners. The model column gives the real-number model's own figure where it has one. The schematic column comes from simulation of every bench on the schematic, and the extracted column from the sign-off run on the flat extraction of the whole drawn macro, with the sequencer as its gate netlist. vg_stability, psrr_offset and core_cutoff run on the extracted core with the bias and the gain bank on the schematic.
 
 .. results table: written by scripts/results_table.py, do not edit
 
@@ -630,38 +630,44 @@ The figures are those that the flow prints, from |sequencer_flow_run|. The setup
 Layout and area
 ---------------
 
+.. image:: eggdoc_analog_outline.png
+
+The analog stage is one drawn macro, eggdoc_analog, with the gain bank at the bottom, the bias above it and the core on top, inside avdd and vss rings of 3 um Metal5. Its pins are on Metal3 to Metal5 at the edge, and pd, cancel_en and cancel_fast leave on the side that faces the sequencer's place. Its LEF abstract gives the boundary, the pins on their metal and obstructions over the rest.
+
 .. image:: eggdoc_core_layout.png
 
-The drawn core holds the opamp, the CMFB and the canceller, with the common-centroid input pair in the middle and the canceller's MOS capacitors at the bottom. Its area is from its layout. The other blocks are not drawn, and their areas are estimates.
+The core holds the opamp, the CMFB and the canceller, with the common-centroid input pair in the middle and the canceller's MOS capacitors at the bottom.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
+     - Size
      - Area
-     - Source
+   * - eggdoc_analog
+     - 189.2 x 471.0 um
+     - 89 109 um²
    * - eggdoc_core
-     - 49 207 um² (167.4 x 293.9 um)
-     - Layout, figure eggdoc_core.area_um2 of the core's sign-off in the CI run named under Results
+     - 167.4 x 293.9 um
+     - 49 207 um²
    * - eggdoc_bias
-     - about 1 100 um²
-     - Estimate: 283 um² of drawn MOS and rppd area, times 4 for spacing, guard rings and wiring
+     - 167.4 x 47.9 um
+     - 8 024 um²
    * - eggdoc_gain_bank
-     - about 5 800 um²
-     - Estimate: 1 922 um² of rppd and switch area, times 3 for heads, dummies and wiring
+     - 96.4 x 100.4 um
+     - 9 679 um²
    * - eggdoc_sequencer
-     - |sequencer_die_area|
-     - Die of the block routed by the stock flow, |sequencer_cell_area| of cells
-   * - Whole stage
-     - about 56 100 um² and the sequencer's die
-     - Sum, before the top-level assembly and its supply rings
+     - about 57 x 57 um reserved
+     - |sequencer_die_area| (die of the block routed by the stock flow, |sequencer_cell_area| of cells)
+
+The macro's area is the figure eggdoc_analog.area_um2 of its sign-off (``signoff/eggdoc_analog.toml``) in the CI run named under Results. The blocks' sizes are those of their layouts as the macro places them. The whole stage takes the macro and the sequencer's die.
 
 Limitations
 -----------
 
 - The wake-up and tone rows run the sequencer as logic in Icarus, without the cells' delays. With the kit cells as transistors ngspice stops in most of those transients, from the kit's gate-current model.
-- The loop bench opens loops inside the core, which an extracted netlist cannot, so the rows stability, cm_stability and canceller_stability come from the schematic core in both columns. The extracted core's own margin is row vg_stability.
+- The loop bench opens loops inside the core, which an extracted netlist cannot, so the rows stability, cm_stability and canceller_stability come from the schematic in both columns. The extracted core's own margin is row vg_stability, which with psrr_offset runs on the drawn core with the bias and the gain bank on the schematic, because the macro's flat extraction keeps no place to open the loop at vgp and vgn.
 - The noise figure is an estimate from .noise, because ngspice's devices are silent in transient.
 - The sequencer's and the flow's rows do not depend on the analog netlists, and are given in the extracted column alone.
-- The bias, the gain bank and the top level are not drawn, and their areas are estimates.
+- The top level that joins the macro and the routed sequencer is not drawn, so the stage's area is the sum of the two.
 - Offset and range points sometimes fall back to ngspice's transient operating point (see the pending list of the sign-off).
