@@ -22,7 +22,7 @@ array set size {
     xcmp {1 2}       xcf1 {10 10}     xcf2 {10 10}     xh1 {0.5 0.5}
     xid {10 0.5}     xse {10 0.13}    xsd {10 0.13}    xjp {10 0.5}     xdp {10 0.5}
     xpcan {0.3 4}    xpvbp {0.3 4}    xpvbpc {0.3 4}   xpcmfb {0.3 4}   xpinj {0.3 0.13}
-    xcg {15 15}
+    xcg {15 15}      xco {0.3 2}      xrd {1 16}       xrp {0.5 2}
 }
 
 # floorplan, bottom to top
@@ -63,27 +63,31 @@ proc mirror_row {r} {
 }
 
 set rows {}
+# the hold switch sits between taps at the middle (the gap centres it), its two
+# sides alike; the control inverters are past a tap at the right end
 lappend rows {n {
     {tap p vss}
-    {mos n xcmd {cmd vss} cmd}
-    {tap p vss}
-    {mos n xnb {vbn vss} vbn}
     {mos n xncb {vbpc vss} vbn}
+    {mos n xnt {vbp vss} vbn}
+    {mos n xnb {vss vbn} vbn}
+    {tap p vss}
+    {gap 2.3}
+    {mos n xh1 {cocp hold cocn} {enb enb}}
+    {tap p vss}
+    {mos n xcmd {cmd vss cmo} cmd}
+    {mos n xco {cmo vcmfb} vbnc}
     {tap p vss}
     {mos n xpdn {pdb vss} pd}
-    {mos n xh1 {cocp hold cocn} enb}
     {mos n xenn {vss enb} cancel_en}
     {mos n xfan {vss fastb} cancel_fast}
     {tap p vss}
-    {mos n xnt {vss vbp} vbn}
-    {mos n xcmm {vss vcmfb} cmd}
-    {tap p vss}
 }}
-# xo2, xd1, xd2, xo1 on one diffusion
+# xo2, xd2, xd1, xo1 on one diffusion, each sink beside its diode, and the
+# cascodes at the ends
 lappend rows {n {
-    {tap p vss}
-    {mos n xd1 {cocp vss d1 vss d2 vss cocn} {d2 d1 d1 d2 d2 d1}}
-    {tap p vss}
+    {mos n xco {cocp o2} vbnc}
+    {mos n xd1 {o2 vss d2 vss d1 vss o1} {d2 d2 d2 d1 d1 d1}}
+    {mos n xco {o1 cocn} vbnc}
 }}
 for {set r 0} {$r < 5} {incr r} {
     lappend rows [mirror_row $r]
@@ -101,17 +105,27 @@ lappend rows {p {
     {mos p xctb {tb avdd tb} vbp}
     {tap n avdd}
 }}
+# the cascodes' replica inside xlcp, so that xlcp and xlcn stand alike at the ends
 lappend rows {p {
     {tap n avdd}
-    {mos p xlp {lp avdd lp avdd} vcmfb}
     {mos p xlcp {cocp lp} vbpc}
     {mos p xpb {vbp avdd vbp avdd vbp} vbp}
     {tap n avdd}
-    {mos p xtail {ti avdd ti avdd ti} vbp}
+    {gap 0.2}
+    {tap p vss}
+    {mos n xrd {replica vss} replica}
+    {mos n xco {vbnc replica} vbnc}
+    {tap p vss}
+    {gap 0.2}
     {tap n avdd}
+    {mos p xrp {vbnc avdd} vbp}
+    {tap n avdd}
+    {mos p xlp {lp avdd lp avdd} vcmfb}
     {mos p xcmp {vcmfb avdd vcmfb avdd} vcmfb}
-    {mos p xlcn {ln cocn} vbpc}
     {mos p xln {avdd ln avdd ln} vcmfb}
+    {tap n avdd}
+    {mos p xtail {ti avdd ti avdd ti} vbp}
+    {mos p xlcn {ln cocn} vbpc}
     {tap n avdd}
 }}
 lappend rows {p {
@@ -130,7 +144,8 @@ lappend rows {p {
     {mos p xpcmfb {avdd vcmfb} pdb}
     {tap n avdd}
 }}
-# xcf2 in wells on cocp at both ends, xcf1 in one on cocn between
+# xcf2 in two wells on cocp at the ends, xcf1 in two on cocn between, all four
+# alike; the zero gap parts the two cocn wells
 lappend rows {p {
     {tap n cocp}
     {mos p xcf2 {cocp cocp cocp} cocn cocp}
@@ -138,6 +153,8 @@ lappend rows {p {
     {gap 2.2}
     {tap n cocn}
     {mos p xcf1 {cocn cocn cocn} cocp cocn}
+    {tap n cocn}
+    {gap 0}
     {tap n cocn}
     {mos p xcf1 {cocn cocn cocn} cocp cocn}
     {tap n cocn}
@@ -164,8 +181,10 @@ lappend rows {p {
 }}
 
 # risers, inside out; mirrored pairs share an index
-set gutter(-1) {cocp d1 outp xp vbn vbp vbpc pd cancel_en ibp_can fastd ti vss avdd}
-set gutter(1)  {cocn d2 outn xn cmd vcmfb pdb enb fastb ibp_inj cancel_fast vcm vss avdd}
+# a vss riser beside each Coc riser keeps the outputs and control lines off it;
+# cancel_en, ibp_can, ibp_inj and cancel_fast stay where the core's pins are
+set gutter(-1) {cocp vss d2 outp xp vbn vbp vbpc cancel_en ibp_can fastd ti pd avdd vbnc replica}
+set gutter(1)  {cocn vss d1 outn xn cmd vcmfb pdb enb ibp_inj cancel_fast vcm fastb avdd}
 set top {outp outn xp xn avdd}
 set bottom {pd cancel_en cancel_fast vcm ibp_inj ibp_can vss}
 
@@ -312,7 +331,10 @@ foreach row $rows {
     }
     set xmax [expr {max($xmax, $width / 2.0)}]
 }
-set xg0 [expr {$xmax + 1.2}]
+# the core's channels take the canceller's pins at these risers
+set xg0 54.0
+if {$xmax + 1.1 > $xg0} { error "rows reach the risers: $xmax" }
+set nriser [expr {max([llength $gutter(-1)], [llength $gutter(1)])}]
 foreach s {-1 1} {
     set i 0
     foreach net $gutter($s) {
@@ -320,7 +342,7 @@ foreach s {-1 1} {
         incr i
     }
 }
-foreach {a b} {cocp cocn d1 d2 outp outn xp xn lp ln ta tb si sd} {
+foreach {a b} {cocp cocn d1 d2 o1 o2 outp outn xp xn lp ln ta tb si sd} {
     set partner($a) $b
     set partner($b) $a
 }
@@ -328,10 +350,17 @@ foreach {a b} {cocp cocn d1 d2 outp outn xp xn lp ln ta tb si sd} {
 # Tracks of one channel share a height where their x ranges (out to the
 # risers) stay 1 um apart; a p net and its n partner are given one height
 # together when they can, so that the wiring mirrors about x = 0.
-proc slots {spans} {
+proc slots {spans {swap 0}} {
     global partner
     set used {}
     set slot [dict create]
+    set first [dict create]
+    foreach net [expr {$swap ? {cocn cocp o1 o2 vss} : {cocp cocn o1 o2 vss}}] {
+        if {[dict exists $spans $net]} { dict set first $net [dict get $spans $net] }
+    }
+    set spans [dict merge $first $spans]
+    set guarded [expr {[dict exists $spans cocp] || [dict exists $spans cocn]}]
+    set floor 0
     dict for {net span} $spans {
         if {[dict exists $slot $net]} continue
         set group [list $net]
@@ -342,7 +371,8 @@ proc slots {spans} {
                 lappend group $partner($net)
             }
         }
-        for {set i 0} {1} {incr i} {
+        set i [expr {$guarded && $net ni {cocp cocn o1 o2 vss} ? $floor : 0}]
+        for {} {1} {incr i} {
             set free 1
             foreach member $group {
                 lassign [dict get $spans $member] x1 x2
@@ -358,8 +388,23 @@ proc slots {spans} {
             dict set slot $member $i
             lset used $i [concat [lindex $used $i] [list [dict get $spans $member]]]
         }
+        if {$guarded && $net in {cocp cocn vss}} { set floor [expr {max($floor, $i + 1)}] }
     }
     return $slot
+}
+
+# risers that a track of net from x1 to x2 runs out to; a supply's track goes
+# to its nearer side only
+proc reach {net x1 x2} {
+    global riser
+    set sides {}
+    foreach s {-1 1} {
+        if {[info exists riser($net,$s)]} { lappend sides $s }
+    }
+    if {[llength $sides] == 2 && $net in {vss avdd}} {
+        if {$x2 < 0} { set sides -1 } elseif {$x1 > 0} { set sides 1 }
+    }
+    return $sides
 }
 
 proc span_add {spansvar net x} {
@@ -373,6 +418,11 @@ proc span_add {spansvar net x} {
 }
 
 # rows: track heights and positions
+
+# Where Coc's two tracks overlap in a channel, the one nearer the devices has
+# the other beyond it and the vss track beyond that; these channels (row
+# index from 0, side) put cocn nearer, so that each side runs as far beside vss.
+set cocn_first {{10 g} {11 sd}}
 
 set y 1.6                  ;# top of the vss rail plus clearance
 set rowy {}
@@ -393,22 +443,36 @@ foreach row $rows {
             lassign $t side tx - net
             if {![wired $net]} continue
             span_add $side $net $tx
-            foreach s {-1 1} {
-                if {[info exists riser($net,$s)]} { span_add $side $net $riser($net,$s) }
-            }
         }
         set x [expr {$x + $w + $space}]
     }
-    set sd [slots $sd]
-    set g [slots $g]
+    foreach side {sd g} {
+        dict for {net span} [set $side] {
+            foreach s [reach $net {*}$span] { span_add $side $net $riser($net,$s) }
+        }
+    }
+    # Coc's tracks take the slots next to the devices and a vss track the slot
+    # beyond them, so that no other line of the channel runs beside them.
+    set shields {}
+    foreach side {sd g} {
+        set spans [set $side]
+        if {[dict exists $spans cocp] || [dict exists $spans cocn]} {
+            span_add spans vss $riser(vss,-1)
+            span_add spans vss $riser(vss,1)
+            lappend shields $side
+        }
+        set $side [slots $spans [expr {[list [llength $rowy] $side] in $cocn_first}]]
+    }
     set nsd [expr {[llength $sd] ? [tcl::mathfunc::max {*}[dict values $sd]] + 1 : 0}]
     set ng [expr {[llength $g] ? [tcl::mathfunc::max {*}[dict values $g]] + 1 : 0}]
     set ybot [expr {$y + 0.4 + $nsd * $pitch + 0.5}]
     if {$kind eq "p"} { set ybot [expr {max($ybot, $y + 1.4)}] }
-    lappend rowy [list $ybot $width $height $sd $g]
-    set y [expr {$ybot + $height + 0.6 + $ng * $pitch + 0.3}]
+    lappend rowy [list $ybot $width $height $sd $g $shields]
+    set y [expr {$ybot + $height + 0.6 + $ng * $pitch - 0.1}]
 }
-set H [expr {$y + 1.6}]
+# the core's channel 1 takes the top pins at this height
+set H 122.7
+if {$y + 1.6 > $H} { error "rows are [expr {$y + 1.6}] um high" }
 
 # devices, wells, taps, stubs
 
@@ -416,20 +480,34 @@ set n 0
 set spans [dict create]   ;# "net y" -> x of the stubs on that track
 foreach row $rows r $rowy {
     lassign $row kind items
-    lassign $r ybot width height sd g
+    lassign $r ybot width height sd g shields
+    foreach side $shields {
+        if {$side eq "sd"} {
+            set yt [expr {$ybot - 0.9 - [dict get $sd vss] * $pitch}]
+        } else {
+            set yt [expr {$ybot + $height + 0.6 + [dict get $g vss] * $pitch}]
+        }
+        dict lappend spans "vss $yt" $riser(vss,-1) $riser(vss,1)
+    }
     set x [expr {-$width / 2.0}]
     set wells {}
     foreach item $items {
         set w [item_width $item]
         set xc [expr {$x + $w / 2.0}]
         draw_item I[incr n]_[lindex $item 2] $item $xc $ybot
-        if {$kind eq "p" && [lindex $item 0] ne "gap"} {
-            set net [expr {[lindex $item 0] eq "tap" ? [lindex $item 2] : [lindex $item 5]}]
-            if {$net eq ""} { set net avdd }
-            if {[llength $wells] && [lindex $wells end 0] eq $net} {
-                lset wells end 2 [expr {$x + $w}]
+        # gaps, n devices and substrate taps part the wells of a p row
+        if {$kind eq "p"} {
+            lassign $item what type
+            if {$what eq "gap" || $what eq "tap" && $type eq "p" || $what eq "mos" && $type eq "n"} {
+                lappend wells {}
             } else {
-                lappend wells [list $net $x [expr {$x + $w}]]
+                set net [expr {$what eq "tap" ? [lindex $item 2] : [lindex $item 5]}]
+                if {$net eq ""} { set net avdd }
+                if {[llength $wells] && [lindex $wells end 0] eq $net} {
+                    lset wells end 2 [expr {$x + $w}]
+                } else {
+                    lappend wells [list $net $x [expr {$x + $w}]]
+                }
             }
         }
         foreach t [item_terms $item $xc $ybot] {
@@ -454,6 +532,7 @@ foreach row $rows r $rowy {
         set x [expr {$x + $w + $space}]
     }
     foreach well $wells {
+        if {![llength $well]} continue
         lassign $well net x1 x2
         rect nwell [expr {$x1 - 0.5}] [expr {$ybot - 0.5}] [expr {$x2 + 0.5}] [expr {$ybot + $height + 0.2}]
     }
@@ -467,20 +546,18 @@ dict for {key xs} $spans {
     dict lappend tracks $net $yt
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
-    foreach s {-1 1} {
-        if {[info exists riser($net,$s)]} {
-            set x1 [expr {min($x1, $riser($net,$s))}]
-            set x2 [expr {max($x2, $riser($net,$s))}]
-            via2 $riser($net,$s) $yt
-        }
+    foreach s [reach $net $x1 $x2] {
+        set x1 [expr {min($x1, $riser($net,$s))}]
+        set x2 [expr {max($x2, $riser($net,$s))}]
+        via2 $riser($net,$s) $yt
     }
     rect m3 [expr {$x1 - 0.2}] [expr {$yt - 0.12}] [expr {$x2 + 0.2}] [expr {$yt + 0.12}]
 }
 
 # risers and pins
 
-rect m1 [expr {-$xg0 - 14 * $rpitch}] 0 [expr {$xg0 + 14 * $rpitch}] 1.0
-rect m1 [expr {-$xg0 - 14 * $rpitch}] [expr {$H - 1.0}] [expr {$xg0 + 14 * $rpitch}] $H
+rect m1 [expr {-$xg0 - $nriser * $rpitch}] 0 [expr {$xg0 + $nriser * $rpitch}] 1.0
+rect m1 [expr {-$xg0 - $nriser * $rpitch}] [expr {$H - 1.0}] [expr {$xg0 + $nriser * $rpitch}] $H
 foreach s {-1 1} {
     foreach net $gutter($s) {
         if {![dict exists $tracks $net]} {

@@ -63,15 +63,15 @@ set yc [expr {$yC + 0.25}]      ;# canceller bottom pins
 foreach {name x} {cancel_en -58.4 ibp_can -58.95 ibp_inj 58.95 cancel_fast 59.5} {
     pin $name m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$yc + 0.25}]
 }
-tap -57.85 $yc 2.4
-hrow -57.85 $xpd 2.4
+tap -60.6 $yc 2.4
+hrow -60.6 $xpd 2.4
 via3 $xpd 2.4
 tap 60.05 $yc 2.4
 hrow 60.05 $xvcm 2.4
 via3 $xvcm 2.4
 foreach s {-1 1} {
-    tap [expr {$s * 60.6}] $yc 1.0
-    hrow [expr {$s * 60.6}] [expr {$s * ($xss + 0.45)}] 1.0 1.0
+    tap [expr {$s * 54.55}] $yc 1.0
+    hrow [expr {$s * 54.55}] [expr {$s * ($xss + 0.45)}] 1.0 1.0
     via3 [expr {$s * $xss - 0.4}] 1.0
     via3 [expr {$s * $xss + 0.4}] 1.0
 }
@@ -91,10 +91,10 @@ foreach s {-1 1} {
     via3 [expr {$s * $xdd - 0.4}] $r_dd
     via3 [expr {$s * $xdd + 0.4}] $r_dd
     # fold nodes and outputs, mirrored
-    tap [expr {$s * 55.65}] $yct $r_x
+    tap [expr {$s * 56.2}] $yct $r_x
     tap [expr {$s * 29.5}] $yob $r_x
-    hrow [expr {$s * 55.65}] [expr {$s * 29.5}] $r_x
-    tap [expr {$s * 55.1}] $yct $r_out
+    hrow [expr {$s * 56.2}] [expr {$s * 29.5}] $r_x
+    tap [expr {$s * 55.65}] $yct $r_out
     tap [expr {$s * 41.0}] $yob $r_out
     hrow [expr {$s * ($W - 0.15)}] [expr {$s * 41.0}] $r_out
     # opamp vss rail out to the supply lines
