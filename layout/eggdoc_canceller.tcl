@@ -350,16 +350,22 @@ foreach {a b} {cocp cocn d1 d2 o1 o2 outp outn xp xn lp ln ta tb si sd} {
 # Tracks of one channel share a height where their x ranges (out to the
 # risers) stay 1 um apart; a p net and its n partner are given one height
 # together when they can, so that the wiring mirrors about x = 0.
-proc slots {spans {swap 0}} {
+#
+# The guarded pair of a channel takes the slots next to the devices: Coc's
+# tracks, or else the diode nodes'. A vss track lies beyond it, and a second
+# one (vss2) before it where the pair needs two slots, so that no other line
+# runs beside either side.
+proc slots {spans pair} {
     global partner
     set used {}
     set slot [dict create]
+    set quiet [concat vss2 $pair o1 o2 vss]
     set first [dict create]
-    foreach net [expr {$swap ? {cocn cocp o1 o2 vss} : {cocp cocn o1 o2 vss}}] {
+    foreach net $quiet {
         if {[dict exists $spans $net]} { dict set first $net [dict get $spans $net] }
     }
     set spans [dict merge $first $spans]
-    set guarded [expr {[dict exists $spans cocp] || [dict exists $spans cocn]}]
+    set guarded [llength $pair]
     set floor 0
     dict for {net span} $spans {
         if {[dict exists $slot $net]} continue
@@ -371,7 +377,7 @@ proc slots {spans {swap 0}} {
                 lappend group $partner($net)
             }
         }
-        set i [expr {$guarded && $net ni {cocp cocn o1 o2 vss} ? $floor : 0}]
+        set i [expr {$guarded && $net ni $quiet ? $floor : 0}]
         for {} {1} {incr i} {
             set free 1
             foreach member $group {
@@ -388,9 +394,25 @@ proc slots {spans {swap 0}} {
             dict set slot $member $i
             lset used $i [concat [lindex $used $i] [list [dict get $spans $member]]]
         }
-        if {$guarded && $net in {cocp cocn vss}} { set floor [expr {max($floor, $i + 1)}] }
+        if {$guarded && $net in $quiet} { set floor [expr {max($floor, $i + 1)}] }
     }
     return $slot
+}
+
+proc guarded_pair {spans} {
+    foreach pair {{cocp cocn} {d1 d2}} {
+        foreach net $pair {
+            if {[dict exists $spans $net]} { return $pair }
+        }
+    }
+    return {}
+}
+
+proc overlap {spans a b} {
+    if {![dict exists $spans $a] || ![dict exists $spans $b]} { return 0 }
+    lassign [dict get $spans $a] a1 a2
+    lassign [dict get $spans $b] b1 b2
+    expr {!($a2 + 1 < $b1 || $b2 + 1 < $a1)}
 }
 
 # risers that a track of net from x1 to x2 runs out to; a supply's track goes
@@ -419,11 +441,6 @@ proc span_add {spansvar net x} {
 
 # rows: track heights and positions
 
-# Where Coc's two tracks overlap in a channel, the one nearer the devices has
-# the other beyond it and the vss track beyond that; these channels (row
-# index from 0, side) put cocn nearer, so that each side runs as far beside vss.
-set cocn_first {{10 g} {11 sd}}
-
 set y 1.6                  ;# top of the vss rail plus clearance
 set rowy {}
 foreach row $rows {
@@ -451,24 +468,26 @@ foreach row $rows {
             foreach s [reach $net {*}$span] { span_add $side $net $riser($net,$s) }
         }
     }
-    # Coc's tracks take the slots next to the devices and a vss track the slot
-    # beyond them, so that no other line of the channel runs beside them.
     set shields {}
     foreach side {sd g} {
         set spans [set $side]
-        if {[dict exists $spans cocp] || [dict exists $spans cocn]} {
+        set pair [guarded_pair $spans]
+        if {[llength $pair]} {
             span_add spans vss $riser(vss,-1)
             span_add spans vss $riser(vss,1)
+            if {[overlap $spans {*}$pair]} {
+                dict set spans vss2 [list $riser(vss,-1) $riser(vss,1)]
+            }
             lappend shields $side
         }
-        set $side [slots $spans [expr {[list [llength $rowy] $side] in $cocn_first}]]
+        set $side [slots $spans $pair]
     }
     set nsd [expr {[llength $sd] ? [tcl::mathfunc::max {*}[dict values $sd]] + 1 : 0}]
     set ng [expr {[llength $g] ? [tcl::mathfunc::max {*}[dict values $g]] + 1 : 0}]
     set ybot [expr {$y + 0.4 + $nsd * $pitch + 0.5}]
     if {$kind eq "p"} { set ybot [expr {max($ybot, $y + 1.4)}] }
     lappend rowy [list $ybot $width $height $sd $g $shields]
-    set y [expr {$ybot + $height + 0.6 + $ng * $pitch - 0.1}]
+    set y [expr {$ybot + $height + 0.6 + $ng * $pitch - 0.3}]
 }
 # the core's channel 1 takes the top pins at this height
 set H 122.7
@@ -482,12 +501,15 @@ foreach row $rows r $rowy {
     lassign $row kind items
     lassign $r ybot width height sd g shields
     foreach side $shields {
-        if {$side eq "sd"} {
-            set yt [expr {$ybot - 0.9 - [dict get $sd vss] * $pitch}]
-        } else {
-            set yt [expr {$ybot + $height + 0.6 + [dict get $g vss] * $pitch}]
+        foreach net {vss vss2} {
+            if {![dict exists [set $side] $net]} continue
+            if {$side eq "sd"} {
+                set yt [expr {$ybot - 0.9 - [dict get $sd $net] * $pitch}]
+            } else {
+                set yt [expr {$ybot + $height + 0.6 + [dict get $g $net] * $pitch}]
+            }
+            dict lappend spans "vss $yt" $riser(vss,-1) $riser(vss,1)
         }
-        dict lappend spans "vss $yt" $riser(vss,-1) $riser(vss,1)
     }
     set x [expr {-$width / 2.0}]
     set wells {}
