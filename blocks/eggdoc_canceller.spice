@@ -27,8 +27,8 @@ xd1 d1 d1 vss vss sg13_lv_nmos w=1u l=16u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68
 xd2 d2 d2 vss vss sg13_lv_nmos w=1u l=16u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; iu/2, long for vgs when slow and hot, small enough to keep the d1 pole above the fast loop
 
 * integrator outputs onto coc, sinks mirror half the pair current
-xo1 o1 d1 vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of the diode, iu/4
-xo2 o2 d2 vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of the diode, iu/4
+xo1 cocn d1 vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of the diode, iu/4
+xo2 cocp d2 vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of the diode, iu/4
 xlp lp vcmfb avdd avdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1 with the cm diode, iu/4
 xln ln vcmfb avdd avdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1 with the cm diode, iu/4
 xlcp cocp vbpc lp avdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; cascode, 0.1 v or more across the load
@@ -42,7 +42,7 @@ xsb cmd cocn tb avdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.
 xra vss vcm ta avdd sg13_lv_pmos w=5.6u l=1u m=6 as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; reference side, 28 x sense, well on avdd
 xrb vss vcm tb avdd sg13_lv_pmos w=5.6u l=1u m=6 as=1.904p ad=1.904p ps=11.88u pd=11.88u  ; reference side, 28 x sense, well on avdd
 xcmd cmd cmd vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; iu/4 at balance, long for vgs when slow and hot, short enough to leave the sense pair its drain voltage when fast
-xcmm cmo cmd vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1
+xcmm vcmfb cmd vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1:1
 xcmp vcmfb vcmfb avdd avdd sg13_lv_pmos w=1u l=2u m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; load diode, iu/4
 
 * coc, antiparallel pmos capacitors at zero gate bias plus mim to ground for the common-mode loop
@@ -71,12 +71,4 @@ xpinj ibp_inj pdb avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 xpvbp vbp pdb avdd avdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp, long for hot leakage
 xpvbpc vbpc pdb avdd avdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp, long for hot leakage
 xpcmfb vcmfb pdb avdd avdd sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp, long for hot leakage
-* sink cascodes, whose replica holds the sinks' drains at the diodes' voltage in slow mode
-* these come last so that each mismatch sample keeps the draws of the devices above
-xco1 cocn vbnc o1 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; saturates on its replica when slow, in triode when fast
-xco2 cocp vbnc o2 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; saturates on its replica when slow, in triode when fast
-xccm vcmfb vbnc cmo vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as on the outputs
-xrp vbnc vbp avdd avdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; iu/4 into the replica
-xrc vbnc vbnc replica vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; replica of the cascodes
-xrd replica replica vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; replica of the diodes at their density
 .ends eggdoc_canceller

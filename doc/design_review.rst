@@ -211,7 +211,7 @@ The stage with its core drawn and extracted was read and simulated at every corn
    * - B4
      - The integrator diodes leave weak-inversion saturation in slow mode at ff_hot.
      - Major
-     - Not fixed yet, and pending after three recorded sizes (integrator_diode_region). A low-voltage cascode is the next attempt.
+     - Not fixed yet, and pending after four recorded attempts (integrator_diode_region). A low-voltage cascode on both sides of the mirrors held nothing, since the diode has only 68 mV, and cascoded sinks biased from a replica of the diodes kept the ratio (0.521 against 0.635 at ff_hot) but moved the mode step's mean by -0.9 mV, and one extracted sample at tt gave -3.14 mV (failure note "Long integrator diodes cost the fast canceller loop its margin").
      - Rows mode_step, mode_kick and their samples rows.
    * - B5
      - The bias resistor was drawn as ``xrs vs vss foot rppd``, with the kit's rppd pins (1, 2, body), so it returned to vss past the power-down footer.
@@ -241,7 +241,7 @@ The stage with its core drawn and extracted was read and simulated at every corn
    * - L1 to L4
      - The core's layout couples unevenly: Coc's two sides see the control lines, the output spines and the wells differently, and the canceller's mirrors are not common-centroid. Extracted psrr_offset was 64.2 dB against 84.9 dB on the schematic at tt, and 64.0 dB extracted in the CI run of 4f6d729.
      - Major (L1), minor (L2 to L4)
-     - Not fixed yet. Listed in ``signoff/pending`` as core_layout_coupling.
+     - L1, L3 and L4 are fixed in the canceller. The hold switch sits between taps at the middle of its row with the inverters past a tap at the end, every channel with a Coc track guards it with vss tracks, a vss riser stands beside each Coc riser, Coc's four wells are alike, and each integrator sink stands beside its diode. Coc's coupling to any control line or output is now under 1 fF a side, and at tt extracted psrr_offset is 86.3 dB against 84.2 dB on the schematic (``signoff sim``, 2026-12-24). The xd row has no end dummies, for want of width. L2 is not fixed yet, and ``signoff/pending`` lists it as core_layout_coupling.
      - Rows psrr and psrr_offset on the extracted core.
 
 Findings of the review of the plan for the logic view and the drawn macro

@@ -22,7 +22,7 @@ array set size {
     xcmp {1 2}       xcf1 {10 10}     xcf2 {10 10}     xh1 {0.5 0.5}
     xid {10 0.5}     xse {10 0.13}    xsd {10 0.13}    xjp {10 0.5}     xdp {10 0.5}
     xpcan {0.3 4}    xpvbp {0.3 4}    xpvbpc {0.3 4}   xpcmfb {0.3 4}   xpinj {0.3 0.13}
-    xcg {15 15}      xco {0.3 2}      xrd {1 16}       xrp {0.5 2}
+    xcg {15 15}
 }
 
 # floorplan, bottom to top
@@ -63,31 +63,28 @@ proc mirror_row {r} {
 }
 
 set rows {}
-# the hold switch sits between taps at the middle (the gap centres it), its two
-# sides alike; the control inverters are past a tap at the right end
+# the hold switch sits between taps at the middle, its two sides alike; the
+# control inverters are past a tap at the right end
 lappend rows {n {
     {tap p vss}
     {mos n xncb {vbpc vss} vbn}
     {mos n xnt {vbp vss} vbn}
     {mos n xnb {vss vbn} vbn}
     {tap p vss}
-    {gap 2.3}
     {mos n xh1 {cocp hold cocn} {enb enb}}
     {tap p vss}
-    {mos n xcmd {cmd vss cmo} cmd}
-    {mos n xco {cmo vcmfb} vbnc}
+    {mos n xcmd {cmd vss vcmfb} cmd}
     {tap p vss}
     {mos n xpdn {pdb vss} pd}
     {mos n xenn {vss enb} cancel_en}
     {mos n xfan {vss fastb} cancel_fast}
     {tap p vss}
 }}
-# xo2, xd2, xd1, xo1 on one diffusion, each sink beside its diode, and the
-# cascodes at the ends
+# xo2, xd2, xd1, xo1 on one diffusion, each sink beside its diode
 lappend rows {n {
-    {mos n xco {cocp o2} vbnc}
-    {mos n xd1 {o2 vss d2 vss d1 vss o1} {d2 d2 d2 d1 d1 d1}}
-    {mos n xco {o1 cocn} vbnc}
+    {tap p vss}
+    {mos n xd1 {cocp vss d2 vss d1 vss cocn} {d2 d2 d2 d1 d1 d1}}
+    {tap p vss}
 }}
 for {set r 0} {$r < 5} {incr r} {
     lappend rows [mirror_row $r]
@@ -105,20 +102,11 @@ lappend rows {p {
     {mos p xctb {tb avdd tb} vbp}
     {tap n avdd}
 }}
-# the cascodes' replica inside xlcp, so that xlcp and xlcn stand alike at the ends
+# xlp, xcmp and xln side by side, xlcp and xlcn alike at the ends
 lappend rows {p {
     {tap n avdd}
     {mos p xlcp {cocp lp} vbpc}
     {mos p xpb {vbp avdd vbp avdd vbp} vbp}
-    {tap n avdd}
-    {gap 0.2}
-    {tap p vss}
-    {mos n xrd {replica vss} replica}
-    {mos n xco {vbnc replica} vbnc}
-    {tap p vss}
-    {gap 0.2}
-    {tap n avdd}
-    {mos p xrp {vbnc avdd} vbp}
     {tap n avdd}
     {mos p xlp {lp avdd lp avdd} vcmfb}
     {mos p xcmp {vcmfb avdd vcmfb avdd} vcmfb}
@@ -183,7 +171,7 @@ lappend rows {p {
 # risers, inside out; mirrored pairs share an index
 # a vss riser beside each Coc riser keeps the outputs and control lines off it;
 # cancel_en, ibp_can, ibp_inj and cancel_fast stay where the core's pins are
-set gutter(-1) {cocp vss d2 outp xp vbn vbp vbpc cancel_en ibp_can fastd ti pd avdd vbnc replica}
+set gutter(-1) {cocp vss d2 outp xp vbn vbp vbpc cancel_en ibp_can fastd ti pd avdd}
 set gutter(1)  {cocn vss d1 outn xn cmd vcmfb pdb enb ibp_inj cancel_fast vcm fastb avdd}
 set top {outp outn xp xn avdd}
 set bottom {pd cancel_en cancel_fast vcm ibp_inj ibp_can vss}
@@ -342,7 +330,7 @@ foreach s {-1 1} {
         incr i
     }
 }
-foreach {a b} {cocp cocn d1 d2 o1 o2 outp outn xp xn lp ln ta tb si sd} {
+foreach {a b} {cocp cocn d1 d2 outp outn xp xn lp ln ta tb si sd} {
     set partner($a) $b
     set partner($b) $a
 }
@@ -359,7 +347,7 @@ proc slots {spans pair} {
     global partner
     set used {}
     set slot [dict create]
-    set quiet [concat vss2 $pair o1 o2 vss]
+    set quiet [concat vss2 $pair vss]
     set first [dict create]
     foreach net $quiet {
         if {[dict exists $spans $net]} { dict set first $net [dict get $spans $net] }

@@ -59,7 +59,7 @@ The logic view leaves out the cells' own delays, about 0.1 ns against the 50 ns 
 
 ![eggdoc_core layout](doc/eggdoc_core_layout.png)
 
-eggdoc_core is 167.4 um by 293.9 um (49 207 um², the sign-off figure eggdoc_core.area_um2 of the CI run named under Results). The CMFB is at the top, the opamp in the middle and the canceller at the bottom, each mirrored about the vertical axis, and Metal3 and Metal4 channels between them join the blocks and carry the supplies and bias lines to the edges. Each block is a Magic Tcl script in `layout/` that places the kit's device generators and draws its wiring, and `make layout` builds them into `build/layout/`. The input pair is a common centroid of four 60 um units a side (P N N P over N P P N) with dummies at the row ends, and the fold sinks, the first-stage loads, the injector pair and the two Coc capacitors are interdigitated or common-centroid. The picture is drawn by `scripts/layout_png.py` from the built GDS.
+eggdoc_core is 167.4 um by 293.9 um (49 207 um², the sign-off figure eggdoc_core.area_um2 of the CI run named under Results). The CMFB is at the top, the opamp in the middle and the canceller at the bottom, each mirrored about the vertical axis, and Metal3 and Metal4 channels between them join the blocks and carry the supplies and bias lines to the edges. Each block is a Magic Tcl script in `layout/` that places the kit's device generators and draws its wiring, and `make layout` builds them into `build/layout/`. The input pair is a common centroid of four 60 um units a side (P N N P over N P P N) with dummies at the row ends, and the fold sinks, the first-stage loads, the injector pair and the two Coc capacitors are interdigitated or common-centroid. In the canceller, each Metal3 channel that carries a Coc track lays vss tracks beside it and each Coc riser has a vss riser beside it, so that no control line or output runs next to Coc. The picture is drawn by `scripts/layout_png.py` from the built GDS.
 
 `signoff/eggdoc_core.toml` signs off the core alone: the kit's KLayout DRC, LVS by Magic and netgen, the capacitance extraction that every row of the stage simulates, and one row on the core with ideal bias currents and feedback resistors (core_cutoff).
 
