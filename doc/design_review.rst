@@ -241,7 +241,7 @@ The stage with its core drawn and extracted was read and simulated at every corn
    * - L1 to L4
      - The core's layout couples unevenly: Coc's two sides see the control lines, the output spines and the wells differently, and the canceller's mirrors are not common-centroid. Extracted psrr_offset was 64.2 dB against 84.9 dB on the schematic at tt, and 64.0 dB extracted in the CI run of 4f6d729.
      - Major (L1), minor (L2 to L4)
-     - L1, L3 and L4 are fixed in the canceller. The hold switch sits between taps at the middle of its row with the inverters past a tap at the end, every channel with a Coc track guards it with vss tracks, a vss riser stands beside each Coc riser, Coc's four wells are alike, and each integrator sink stands beside its diode. Coc's coupling to any control line or output is now under 1 fF a side, and at tt extracted psrr_offset is 86.3 dB against 84.2 dB on the schematic (``signoff sim``, 2026-12-24). The xd row has no end dummies, for want of width. L2 is not fixed yet, and ``signoff/pending`` lists it as core_layout_coupling.
+     - L1, L3 and L4 are fixed in the canceller. The hold switch sits between taps at the middle of its row with the inverters past a tap at the end, every channel with a Coc track guards it with vss tracks, a vss riser stands beside each Coc riser, Coc's four wells are alike, and each integrator sink stands beside its diode. Coc's coupling to any control line or output is now under 1 fF a side, and at tt extracted psrr_offset is 86.3 dB against 84.2 dB on the schematic, and psrr 67.3 dB, the worst of 30 samples, against 63.7 dB on the schematic in the CI run of 4f6d729 (``signoff sim``, 2026-12-24). The xd row has no end dummies, for want of width. On the new extraction one of 50 samples at tt gave a mode step of 3.25 mV (mode_step_samples, listed as pending), with the nominal step unchanged. L2 is not fixed yet, and ``signoff/pending`` lists it as core_layout_coupling.
      - Rows psrr and psrr_offset on the extracted core.
 
 Findings of the review of the plan for the logic view and the drawn macro
