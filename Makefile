@@ -55,10 +55,12 @@ $(BUILD)/layout/eggdoc_analog.gds: $(BUILD)/layout/eggdoc_core.gds $(BUILD)/layo
 $(BUILD)/layout/eggdoc_analog.lef: $(BUILD)/layout/eggdoc_analog.gds
 	test -f $@ && touch $@
 
-# the macro's outline with its blocks, pins and the sequencer's place, from the built GDS
+# the macro's outline with its blocks, pins and the sequencer's place, and the core's picture, from the
+# built GDS
 .PHONY: outline
-outline: $(BUILD)/layout/eggdoc_analog.gds
-	$(KPYTHON) scripts/outline_png.py $< doc/eggdoc_analog_outline.png
+outline: $(BUILD)/layout/eggdoc_analog.gds $(BUILD)/layout/eggdoc_core.gds
+	$(KPYTHON) scripts/outline_png.py $(BUILD)/layout/eggdoc_analog.gds doc/eggdoc_analog_outline.png
+	$(KPYTHON) scripts/layout_png.py $(BUILD)/layout/eggdoc_core.gds doc/eggdoc_core_layout.png
 
 $(VENV)/ok: requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -72,7 +72,7 @@ eggdoc_analog is 189.2 um by 471.0 um (89 109 um², the sign-off figure eggdoc_a
 
 eggdoc_core is 167.4 um by 293.9 um. The CMFB is at the top, the opamp in the middle and the canceller at the bottom, each mirrored about the vertical axis, and Metal3 and Metal4 channels between them join the blocks and carry the supplies and bias lines to the edges. The input pair is a common centroid of four 60 um units a side (P N N P over N P P N) with dummies at the row ends, and the fold sinks, the first-stage loads, the injector pair and the two Coc capacitors are interdigitated or common-centroid. The bias (167.4 um by 47.9 um) has its nMOS and pMOS mirror units about their diodes' centroids and its five outputs on its top edge under the core's bias pins. The gain bank (96.4 um by 100.4 um) holds each half's 32 rppd units in one row, each feedback arm split evenly about its input unit, with a dummy at each end, and each feedback switch over its arm's end at the virtual ground.
 
-Each cell is a Magic Tcl script in `layout/` that places the kit's device generators and draws its wiring, and `make layout` builds them into `build/layout/`, the macro from the blocks' GDS, so a change to any block's script reaches the macro's extraction. The core's picture is drawn by `scripts/layout_png.py`.
+Each cell is a Magic Tcl script in `layout/` that places the kit's device generators and draws its wiring, and `make layout` builds them into `build/layout/`, the macro from the blocks' GDS, so a change to any block's script reaches the macro's extraction. The core's picture is drawn by `scripts/layout_png.py` from the built GDS, also in `make outline`.
 
 `signoff/eggdoc_analog.toml` signs off the macro: the kit's KLayout DRC, LVS by Magic and netgen, the capacitance extraction that every row of the stage simulates, its LEF abstract, and one row on the macro alone (analog_cutoff). `signoff/eggdoc_loops.toml` holds the rows that open a loop at the core's inputs vgp and vgn, which the macro's flat extraction does not keep: there the core is drawn and extracted and the bias and gain bank stay on the schematic with estimated wire loads (vg_stability, psrr_offset, and core_cutoff on the core alone).
 
