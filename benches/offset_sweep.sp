@@ -38,8 +38,10 @@ xcwfast cancel_fast vss cparasitic c=5f
 
 .control
 * more newton steps on each swept point; ngspice still now and then falls back to a transient
-* operating point, which signoff/pending lists as offset_operating_point
-option itl2=500 noinit
+* operating point, which signoff/pending lists as offset_operating_point. The limit also bounds each
+* step of gmin stepping, and at 500 one sample of the flat macro spent 16 minutes failing at the first
+* point, where 150 converges it in 15 s.
+option itl2=150 noinit
 save outp outn
 
 * slow mode, +20 and -20 mv of input offset

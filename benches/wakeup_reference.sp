@@ -35,7 +35,8 @@ xcln outn vss cap_cmim w=18.3u l=18.3u
 .control
 set wr_singlescale
 set wr_vecnames
-option itl2=500
+* the limit also bounds each step of gmin stepping, which at 500 spent minutes failing on the flat macro
+option itl2=150
 option itl1=$&iterations
 save outp outn
 dc vdiff 0 $&sweep_stop $&sweep_step
