@@ -89,7 +89,7 @@ Wake-up
 
 .. image:: wakeup.png
 
-The figure shows the output offset error of the stage on its extracted core at the three corners, with cancel_en and cancel_fast driven at the times that the sequencer's RTL gives, and the real-number model's wake-up with the same RTL dashed. The error is taken against the stage's settled output from a DC sweep of the same corner, and the gray band is the 10 mV of the wake-up row. The traces come from the model bench in the sign-off run of CI on a clean clone of 4f6d729 (2026-12-24).
+The figure shows the output offset error of the stage on the extraction of the whole drawn macro at the three corners, with cancel_en and cancel_fast driven at the times that the sequencer's RTL gives, and the real-number model's wake-up with the same RTL dashed. The error is taken against the stage's settled output from a DC sweep of the same corner, and the gray band is the 10 mV of the wake-up row. The traces come from the model bench in the sign-off run of CI on a clean clone of fb6a9fa (2026-12-24).
 
 The wake-up row itself runs the whole stage with the sequencer's gate netlist in Icarus through XSPICE d_cosim, with the kit's output-stage transistors on cancel_en and cancel_fast and the kit cells' pin loads on pd and clk. The cells' own delays, about 0.1 ns against the 50 ns clock, are not modelled there. The clock rises 5 ns before pd falls, the latest sequence short of a race between the edge and pd. Over ten clock phases the error at 6 us moves by less than 0.03 mV ("Transient stops of the sequencer-included wake-up"). The kit cells' transistor netlists stay in the power-down bench and in the crossings' sequence bench.
 
@@ -98,11 +98,11 @@ Frequency response and offset
 
 .. image:: gain_vs_frequency.png
 
-Gain at each code with the canceller in slow mode, extracted core at tt, from the model bench's ac run in the same sign-off run. The dashed lines are the model's response with the parameters that the bench extracted from these curves.
+Gain at each code with the canceller in slow mode, whole drawn macro at tt, from the model bench's ac run in the same sign-off run. The dashed lines are the model's response with the parameters that the bench extracted from these curves.
 
 .. image:: offset_histogram.png
 
-Output offset with the canceller settled at 18 dB over the 50 mismatch samples of row offset_sigma at tt on the extracted core, from the same sign-off run.
+Output offset with the canceller settled at 18 dB over the 50 mismatch samples of row offset_sigma at tt on the whole drawn macro, from the same sign-off run.
 
 Results
 -------
@@ -111,7 +111,7 @@ Each row of the specification and of the project, with its worst value over the 
 
 .. results table: written by scripts/results_table.py, do not edit
 
-Worst value over the corners tt, ss_cold and ff_hot, from make results-schematic on 4f6d729 and the sign-off run of CI on a clean clone of 4f6d729 (2026-12-24), and for the model the model bench in the same sign-off run. A dash means that the
+Worst value over the corners tt, ss_cold and ff_hot, from make results-schematic on 4f6d729 for the schematic columns, which predate the output common-mode repair and the canceller's and macro's layout, and the sign-off run of CI on a clean clone of fb6a9fa on the whole drawn macro for the extracted columns (2026-12-24), and for the model the model bench in the same sign-off run. A dash means that the
 source gives no figure for the row.
 
 .. list-table::
@@ -126,72 +126,72 @@ source gives no figure for the row.
      - 17.5 to 18.5 dB
      - -
      - 17.66 (tt)
-     - 17.7 (tt)
+     - 17.66 (tt)
    * - gain
      - -1 to 1 dB
-     - -0.4912 (ff_hot)
+     - -0.5264 (ff_hot)
      - -0.5048 (ff_hot)
-     - -0.4868 (ff_hot)
+     - -0.5219 (ff_hot)
    * - upper_cutoff
      - >= 1.2e+07 Hz
-     - 2.024e+07 (ss_cold)
+     - 1.99e+07 (ss_cold)
      - 2.026e+07 (ss_cold)
-     - 2.04e+07 (ss_cold)
+     - 2.003e+07 (ss_cold)
    * - lower_cutoff
      - <= 30000 Hz
-     - 1.33e+04 (ff_hot)
+     - 1.276e+04 (ff_hot)
      - 1.393e+04 (ff_hot)
-     - 1.303e+04 (ff_hot)
+     - 1.252e+04 (ff_hot)
    * - offset_sigma
      - <= 8 mV
      - -
      - 1.874 (tt)
-     - 1.823 (tt)
+     - 2.043 (tt)
    * - wakeup
      - <= 10 mV
      - -
      - 0.9586 (ff_hot)
-     - 0.5882 (ss_cold)
+     - 0.6612 (ss_cold)
    * - psrr
      - >= 40 dB
      - -
      - 63.66 (tt)
-     - 59.93 (tt)
+     - 65.03 (tt)
    * - hd3
      - <= -50 dBc
      - -
      - -77.01 (tt)
-     - -80.3 (tt)
+     - -78.88 (tt)
    * - power
      - <= 4.6 mW
      - -
      - 2.242 (tt)
-     - 2.243 (tt)
+     - 2.177 (tt)
    * - stability
      - >= 55 deg
      - -
      - 62.8 (ff_hot)
-     - 62.8 (ff_hot)
+     - 62.82 (ff_hot)
    * - cm_stability
      - >= 45 deg
      - -
      - 86.26 (ff_hot)
-     - 86.26 (ff_hot)
+     - 79.07 (ff_hot)
    * - canceller_stability
      - >= 45 deg
      - -
      - 73.39 (ff_hot)
-     - 73.39 (ff_hot)
+     - 73.37 (ff_hot)
    * - startup
      - <= 2 us
      - -
      - 0.347 (ss_cold)
-     - 0.4177 (ss_cold)
+     - 1.086 (ss_cold)
    * - model_agreement
      - <= 15 %
      - -
      - 4.068 (ff_hot)
-     - 2.445 (ff_hot)
+     - 3.199 (ff_hot)
    * - sequencer_failures
      - <= 0
      - -
@@ -221,97 +221,112 @@ source gives no figure for the row.
      - <= 2 uA
      - -
      - 1.561 (ff_hot)
-     - 1.559 (ff_hot)
+     - 1.562 (ff_hot)
    * - noise
      - <= 15 nV/rtHz
      - -
      - 13.37 (ff_hot)
-     - 13.36 (ff_hot)
+     - 13.38 (ff_hot)
    * - model_agreement_unfitted
      - <= 15 %
      - -
      - 8.269 (ff_hot)
-     - 2.955 (ff_hot)
+     - 10.37 (ff_hot)
    * - lower_cutoff_fast
      - 300000 to 1e+06 Hz
-     - 4.039e+05 (ss_cold)
+     - 3.894e+05 (ss_cold)
      - 4.389e+05 (ss_cold)
-     - 4.085e+05 (ss_cold)
+     - 3.948e+05 (ss_cold)
    * - mode_step
      - -3 to 3 mV
-     - 0.9342 (ff_hot)
+     - 0.9966 (ff_hot)
      - 1.093 (ff_hot)
-     - 0.9341 (ff_hot)
+     - 0.9963 (ff_hot)
    * - mode_step_samples
      - -3 to 3 mV
      - -
      - -1.671 (tt)
-     - 2.322 (tt)
+     - 2.977 (tt)
    * - mode_kick
      - -3 to 3 mV
      - -
      - -0.9588 (ff_hot)
-     - 0.5835 (ss_cold)
+     - 0.6713 (ss_cold)
    * - mode_kick_samples
      - -3 to 3 mV
      - -
      - 1.294 (tt)
-     - 1.769 (tt)
+     - 1.83 (tt)
    * - cancel_positive
      - -10 to 10 mV
-     - 1.766 (ff_hot)
+     - 1.784 (ff_hot)
      - 1.928 (ff_hot)
-     - 1.765 (ff_hot)
+     - 1.784 (ff_hot)
    * - cancel_negative
      - -10 to 10 mV
-     - -1.766 (ff_hot)
+     - -1.784 (ff_hot)
      - -1.927 (ff_hot)
-     - -1.765 (ff_hot)
+     - -1.784 (ff_hot)
    * - cancel_positive_samples
      - -25 to 25 mV
      - -
      - 3.815 (tt)
-     - 4.365 (tt)
+     - 6.182 (tt)
    * - cancel_negative_samples
      - -25 to 25 mV
      - -
      - -5.895 (tt)
-     - -6.34 (tt)
+     - -6.095 (tt)
+   * - output_common_mode
+     - -5 to 5 mV
+     - -
+     - -
+     - -3.529 (ff_hot)
    * - zero_db_recovery
      - -25 to 25 mV
      - -
      - -21.76 (ff_hot)
-     - -22.45 (ff_hot)
+     - 0.1433 (ff_hot)
    * - cancel_range
      - >= 30 mV
-     - 40.58 (ss_cold)
+     - 40.35 (ss_cold)
      - 40.75 (ss_cold)
-     - 40.75 (ss_cold)
+     - 40.37 (ss_cold)
    * - wakeup_analog
      - <= 10 mV
-     - 0.6797 (ss_cold)
+     - 0.6641 (ss_cold)
      - 0.9586 (ff_hot)
-     - 0.5837 (ss_cold)
-   * - vg_stability
-     - >= 55 deg
-     - -
-     - 61.7 (ff_hot)
-     - 60.99 (ff_hot)
+     - 0.6617 (ss_cold)
    * - cm_step_overshoot
      - <= 23.3 %
      - -
      - 9.241 (ff_hot)
-     - 12.48 (ff_hot)
+     - 16.93 (ff_hot)
    * - cancel_step_overshoot
      - <= 23.3 %
      - -
      - 0.4746 (ff_hot)
-     - 0.4699 (ff_hot)
+     - 0.4718 (ff_hot)
+   * - vg_stability
+     - >= 55 deg
+     - -
+     - 61.7 (ff_hot)
+     - 60.98 (ff_hot)
    * - psrr_offset
      - >= 40 dB
      - -
      - 70.17 (ss_cold)
-     - 63.42 (ss_cold)
+     - 84.31 (ff_hot)
+   * - core_cutoff
+     - >= 1.2e+07 Hz
+     - -
+     - -
+     - 3.248e+07 (ff_hot)
+   * - analog_cutoff
+     - >= 1.2e+07 Hz
+     - -
+     - -
+     - 2.427e+07 (ss_cold)
 
 .. end of results table
 
@@ -366,94 +381,94 @@ From the model bench in the same sign-off run.
      - ff_hot
    * - Gain, code 0
      - dB
-     - -0.4214
-     - -0.375
-     - -0.4868
+     - -0.4604
+     - -0.4196
+     - -0.5219
    * - Gain, code 3
      - dB
-     - 17.72
-     - 17.74
-     - 17.67
+     - 17.68
+     - 17.7
+     - 17.63
    * - Upper pole pair, code 0
      - MHz
-     - 88.43
-     - 84.42
-     - 97.9
+     - 83.25
+     - 76.63
+     - 93.67
    * - Quality factor, code 0
      - 
-     - 0.2724
-     - 0.2288
-     - 0.2949
+     - 0.2836
+     - 0.2457
+     - 0.3027
    * - Upper pole pair, code 3
      - MHz
-     - 37.81
-     - 33.44
-     - 42.51
+     - 36.39
+     - 31.93
+     - 41.02
    * - Quality factor, code 3
      - 
-     - 0.7239
-     - 0.6371
-     - 0.7793
+     - 0.6198
+     - 0.5623
+     - 0.6537
    * - Canceller loop, slow
      - kHz
-     - 10.6
-     - 7.512
-     - 13.65
+     - 10.18
+     - 7.224
+     - 13.1
    * - Pole inside the loop, slow
      - kHz
-     - 202.4
-     - 154.2
-     - 289.3
+     - 197.1
+     - 149.1
+     - 284.6
    * - Canceller loop, fast
      - kHz
-     - 686
-     - 530.3
-     - 816.3
+     - 663.9
+     - 512.7
+     - 792.2
    * - Pole inside the loop, fast
      - kHz
-     - 1879
-     - 1694
-     - 1946
+     - 1806
+     - 1633
+     - 1874
    * - Integrator input range
      - mV
-     - 64.79
-     - 52.32
-     - 82.21
+     - 65.12
+     - 53.91
+     - 83.5
    * - Injector limit, input-referred
      - mV
-     - 52.76
-     - 39.49
-     - 65.66
+     - 52.15
+     - 39.07
+     - 64.84
    * - Settled output, fast, of the output removed
      - %
-     - 0.3354
-     - 0.3419
-     - 0.5438
+     - 0.3379
+     - 0.3471
+     - 0.5171
    * - Settled output, slow, of the output removed
      - %
-     - 0.7628
-     - 0.6639
-     - 1.155
+     - 0.7648
+     - 0.6736
+     - 1.171
    * - Step at the release of Coc, common
      - mV
-     - 10.32
-     - 7.509
-     - 10.73
+     - -0.1847
+     - -0.8845
+     - 0.6192
    * - Step at the release of Coc, of the held output
      - %
-     - -4.135
-     - 12.01
-     - -5.943
+     - -4.184
+     - 23.11
+     - -5.938
    * - Step at the fall of cancel_fast
      - mV
-     - 1.089
-     - 1.18
-     - 1.042
+     - 0.7666
+     - 1.167
+     - 0.2377
    * - Bias start-up delay
      - ns
-     - 106.8
-     - 169.8
-     - 76.24
+     - 127.9
+     - 212.3
+     - 85.03
 
 .. list-table::
    :header-rows: 1
@@ -465,74 +480,74 @@ From the model bench in the same sign-off run.
      - ff_hot
    * - Gain, code 3, model
      - dB
-     - 17.72
-     - 17.74
-     - 17.67
+     - 17.68
+     - 17.69
+     - 17.63
    * - Gain, code 3, transistors
      - dB
-     - 17.72
-     - 17.74
-     - 17.67
+     - 17.68
+     - 17.7
+     - 17.63
    * - Upper cutoff, code 3, model
      - MHz
-     - 38.55
-     - 29.63
-     - 46.3
+     - 31.21
+     - 24.05
+     - 37.46
    * - Upper cutoff, code 3, transistors
      - MHz
-     - 38.69
-     - 29.81
-     - 46.41
+     - 31.36
+     - 24.22
+     - 37.69
    * - Lower cutoff, slow, model
      - kHz
-     - 10.18
-     - 7.211
-     - 13.3
+     - 9.785
+     - 6.934
+     - 12.76
    * - Lower cutoff, slow, transistors
      - kHz
-     - 10.07
-     - 7.164
-     - 13.04
+     - 9.682
+     - 6.891
+     - 12.52
    * - Lower cutoff, fast, model
      - kHz
-     - 506.6
-     - 403.9
-     - 586.2
+     - 488.3
+     - 389.4
+     - 565.9
    * - Lower cutoff, fast, transistors
      - kHz
-     - 510.7
-     - 408.6
-     - 587.6
+     - 493.5
+     - 394.8
+     - 569.1
    * - Settled output, 18 dB, +20 mV, model
      - mV
-     - 1.173
-     - 1.025
-     - 1.766
+     - 1.171
+     - 1.035
+     - 1.784
    * - Settled output, 18 dB, +20 mV, transistors
      - mV
-     - 1.173
-     - 1.024
-     - 1.765
+     - 1.171
+     - 1.034
+     - 1.784
    * - Settled output, 18 dB, -20 mV, model
      - mV
-     - -1.173
-     - -1.023
-     - -1.766
+     - -1.171
+     - -1.032
+     - -1.784
    * - Settled output, 18 dB, -20 mV, transistors
      - mV
-     - -1.167
-     - -1.024
-     - -1.765
+     - -1.177
+     - -1.034
+     - -1.784
    * - Settled output, 12 dB, -20 mV, model
      - mV
-     - -0.586
-     - -0.5109
-     - -0.8817
+     - -0.5849
+     - -0.5154
+     - -0.891
    * - Settled output, 12 dB, -20 mV, transistors
      - mV
-     - -0.5757
-     - -0.5017
-     - -0.8679
+     - -0.5767
+     - -0.5013
+     - -0.8787
    * - cancel_en after pd falls (RTL)
      - us
      - 1.075
@@ -545,49 +560,49 @@ From the model bench in the same sign-off run.
      - 4.575
    * - Wake-up from pd, 18 dB, +20 mV, model
      - us
-     - 1.75
-     - 2.237
-     - 1.54
+     - 1.727
+     - 2.295
+     - 1.521
    * - Wake-up from pd, 18 dB, +20 mV, transistors
      - us
-     - 1.775
-     - 2.275
-     - 1.579
+     - 1.76
+     - 2.33
+     - 1.572
    * - Model against transistors, from pd
      - %
-     - 1.431
-     - 1.676
-     - 2.445
+     - 1.899
+     - 1.51
+     - 3.199
    * - Wake-up from cancel_en, 18 dB, +20 mV, model
      - us
-     - 0.6748
-     - 1.162
-     - 0.4655
+     - 0.6517
+     - 1.22
+     - 0.4464
    * - Wake-up from cancel_en, 18 dB, +20 mV, transistors
      - us
-     - 0.7002
-     - 1.2
-     - 0.5041
+     - 0.6851
+     - 1.255
+     - 0.4967
    * - Model against transistors, from cancel_en
      - %
-     - 3.63
-     - 3.177
-     - 7.66
+     - 4.881
+     - 2.805
+     - 10.13
    * - Wake-up from cancel_en, 12 dB, -20 mV, model
      - us
-     - 0.3229
-     - 0.579
-     - 0.2292
+     - 0.3812
+     - 0.6924
+     - 0.2716
    * - Wake-up from cancel_en, 12 dB, -20 mV, transistors
      - us
-     - 0.33
-     - 0.5689
-     - 0.2362
+     - 0.3931
+     - 0.7463
+     - 0.303
    * - Model against transistors, 12 dB, -20 mV
      - %
-     - 2.157
-     - 1.788
-     - 2.955
+     - 3.016
+     - 7.215
+     - 10.37
 
 .. end of model table
 
@@ -618,7 +633,7 @@ The figures are those that the flow prints, from |sequencer_flow_run|. The setup
 
 .. flow figures: written by scripts/results_table.py, do not edit
 
-.. |sequencer_flow_run| replace:: make results-schematic on 4f6d729 and the sign-off run of CI on a clean clone of 4f6d729 (2026-12-24)
+.. |sequencer_flow_run| replace:: make results-schematic on 4f6d729 for the schematic columns, which predate the output common-mode repair and the canceller's and macro's layout, and the sign-off run of CI on a clean clone of fb6a9fa on the whole drawn macro for the extracted columns (2026-12-24)
 .. |sequencer_setup_slack| replace:: 4.05 ns
 .. |sequencer_hold_slack| replace:: 0.160 ns
 .. |sequencer_route_violations| replace:: 0

@@ -152,12 +152,12 @@ Findings of the review of the drawn-core plan
      - Listing eggdoc_core as the drawn leaf breaks the configuration, the loop bench and the wakeup bench's device probes.
      - Blocker
      - ``blocks/eggdoc_core.spice`` includes the opamp, CMFB and canceller, and the stage's configuration lists eggdoc_core with its layout in their place. The benches no longer include the core, the loop bench reads the CMFB and canceller itself and keeps its probed copies on the schematic, and the startup and wakeup benches read node voltages of the core's top level in place of device currents inside it.
-     - Configuration ``signoff/eggdoc_core.toml`` (drc, lvs, pex and row core_cutoff), and every row of the stage on the extracted core.
+     - Configuration ``signoff/eggdoc_core.toml`` (drc, lvs, pex and row core_cutoff) until the whole macro was drawn. Its checks now run on the macro in ``signoff/eggdoc_analog.toml``, and core_cutoff in ``signoff/eggdoc_loops.toml`` (finding P1).
    * - D2
      - A fault planted in a drawn block's schematic alone never reaches the extraction.
      - Major
      - The planted Miller-capacitor and canceller faults change the layout script and the block's netlist together and are built with ``make layout``. The canceller fault leaves the canceller never fast, which no locked row sees, so the project's row lower_cutoff_fast holds the fast-mode cutoff inside 300 kHz to 1 MHz. The model bench prints the same cutoff among its parameters. The planted gain-bank fault touches a block that stays schematic, and the layout fault (one input-pair unit on the wrong side) touches the layout script alone.
-     - Faults of ``signoff/eggdoc.toml`` (rows vg_stability, lower_cutoff_fast and gain) and of ``signoff/eggdoc_core.toml`` (lvs). The model bench at tt on a copy with the canceller fault built in (``signoff sim signoff/eggdoc.toml model --corner tt``, 2026-12-24) printed a fast-mode cutoff of 10.33 kHz and a fast loop of 10.87 kHz, against 521.8 kHz and 701.9 kHz without it (the same run at tt on main), and then stopped, because the fast-mode output had not settled.
+     - Faults of ``signoff/eggdoc.toml`` (rows lower_cutoff_fast and gain), of ``signoff/eggdoc_loops.toml`` (row vg_stability) and of ``signoff/eggdoc_analog.toml`` (lvs). The gain-bank fault now changes the drawn bank's script and its schematic together. The model bench at tt on a copy with the canceller fault built in (``signoff sim signoff/eggdoc.toml model --corner tt``, 2026-12-24) printed a fast-mode cutoff of 10.33 kHz and a fast loop of 10.87 kHz, against 521.8 kHz and 701.9 kHz without it (the same run at tt on main), and then stopped, because the fast-mode output had not settled.
    * - D3
      - The model's own transistor wake-ups would break the 30-minute aim.
      - Major
@@ -207,7 +207,7 @@ The stage with its core drawn and extracted was read and simulated at every corn
      - The output common mode stands about 20 mV off vcm at ss_cold and ff_hot at 0 dB (zero_db_recovery 20.15 and -20.45 mV against ±25 mV before the bias resistor was mended, 17.83 and -22.45 mV after it), a static error of the CMFB.
      - Major
      - The output sinks mirror a replica of the output branch, one output finger at the load gate, behind a 140 kOhm low-pass, into one sink finger on outfoot. The CMFB pair is split 6:6 with a mirror that takes the sense half's current out of cmc, so it only trims. zero_db_recovery reads the common mode at 3 us against the settled value (failure note "Output common mode held off vcm by the CMFB's own error").
-     - Rows output_common_mode (within ±5 mV at 0 and 18 dB, every corner: -0.75, 2.32 and -3.30 mV at tt, ss_cold and ff_hot, worst gain) and zero_db_recovery (0.12, -0.08 and 0.13 mV), on the extraction. Rows cm_stability and cm_step_overshoot.
+     - Rows output_common_mode (within ±5 mV at 0 and 18 dB, every corner: -0.92, 2.17 and -3.53 mV at tt, ss_cold and ff_hot, worst gain) and zero_db_recovery (0.135, -0.055 and 0.143 mV), on the extraction of the whole drawn macro in the sign-off run of CI on a clean clone of fb6a9fa (2026-12-24). Rows cm_stability and cm_step_overshoot.
    * - B4
      - The integrator diodes leave weak-inversion saturation in slow mode at ff_hot.
      - Major
@@ -242,7 +242,7 @@ The stage with its core drawn and extracted was read and simulated at every corn
      - The core's layout couples unevenly: Coc's two sides see the control lines, the output spines and the wells differently, and the canceller's mirrors are not common-centroid. Extracted psrr_offset was 64.2 dB against 84.9 dB on the schematic at tt, and 64.0 dB extracted in the CI run of 4f6d729.
      - Major (L1), minor (L2 to L4)
      - L1, L3 and L4 in the canceller: the hold switch sits between taps at the middle of its row with the inverters past a tap at the end, every channel with a Coc track guards it with vss tracks, a vss riser stands beside each Coc riser, Coc's four wells are alike, and each integrator sink stands beside its diode. Coc's coupling to any control line or output is now under 1 fF a side (cocn to enb 0.91 fF, against 18.1 fF). L2 in the opamp: the cmc spine has its twin beside outn, and ibp_op leaves the opamp over the output pMOS in Metal4, with a vss row between it and outn in channel 1, so cmc couples 20.0 fF to outp and 18.8 fF to outn, against 19.2 and 7.3 fF, and ibp_op 0.9 fF to outn, against 8.2 fF. The xd row has no end dummies and its mirrors are beside their diodes rather than about a common centroid, for want of width, so L4 stays listed in ``signoff/pending`` as core_layout_coupling.
-     - Rows psrr and psrr_offset on the extracted core. At tt on the core with L1, L3 and L4, extracted psrr_offset read 86.3 dB against 84.2 dB on the schematic, and psrr 67.3 dB, the worst of 30 samples, against 63.7 dB on the schematic (``signoff sim``, 2026-12-24); the figures with all four are those of the CI run named in the README.
+     - Rows psrr and psrr_offset on the extracted core. At tt on the core with L1, L3 and L4, extracted psrr_offset read 86.3 dB against 84.2 dB on the schematic, and psrr 67.3 dB, the worst of 30 samples, against 63.7 dB on the schematic (``signoff sim``, 2026-12-24); with all four, in the sign-off run of CI on a clean clone of fb6a9fa on the whole drawn macro, psrr_offset reads 87.48, 87.33 and 84.31 dB at tt, ss_cold and ff_hot, and psrr 65.03 dB, the worst of 30 samples at tt.
 
 Findings of the review of the plan for the logic view and the drawn macro
 -------------------------------------------------------------------------

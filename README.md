@@ -80,48 +80,51 @@ Each cell is a Magic Tcl script in `layout/` that places the kit's device genera
 
 <!-- results table: written by scripts/results_table.py, do not edit -->
 
-Worst value at each corner, from make results-schematic on 4f6d729 and the sign-off run of CI on a clean clone of 4f6d729 (2026-12-24). A dash means the row gave no figure there, or is not judged there.
+Worst value at each corner, from make results-schematic on 4f6d729 for the schematic columns, which predate the output common-mode repair and the canceller's and macro's layout, and the sign-off run of CI on a clean clone of fb6a9fa on the whole drawn macro for the extracted columns (2026-12-24). A dash means the row gave no figure there, or is not judged there.
 
 | Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| function_tt | 17.5 to 18.5 dB | 17.66 | - | - | 17.7 | - | - |
-| gain | -1 to 1 dB | -0.4469 | -0.4053 | -0.5048 | -0.4214 | -0.3749 | -0.4868 |
-| upper_cutoff | >= 1.2e+07 Hz | 2.573e+07 | 2.026e+07 | 3.116e+07 | 2.604e+07 | 2.04e+07 | 3.159e+07 |
-| lower_cutoff | <= 30000 Hz | 1.08e+04 | 7681 | 1.393e+04 | 1.007e+04 | 7163 | 1.303e+04 |
-| offset_sigma | <= 8 mV | 1.874 | - | - | 1.823 | - | - |
-| wakeup | <= 10 mV | 0.07287 | 0.4912 | 0.9586 | 0.5148 | 0.5882 | 0.378 |
-| psrr | >= 40 dB | 63.66 | - | - | 59.93 | - | - |
-| hd3 | <= -50 dBc | -77.01 | - | - | -80.3 | - | - |
-| power | <= 4.6 mW | 2.242 | - | - | 2.243 | - | - |
-| stability | >= 55 deg | 65.11 | 69.1 | 62.8 | 65.11 | 69.1 | 62.8 |
-| cm_stability | >= 45 deg | 87.3 | 88.47 | 86.26 | 87.3 | 88.47 | 86.26 |
-| canceller_stability | >= 45 deg | 75.22 | 77.1 | 73.39 | 75.22 | 77.1 | 73.39 |
-| startup | <= 2 us | 0.1982 | 0.347 | 0.1781 | 0.213 | 0.4177 | 0.1888 |
-| model_agreement | <= 15 % | 2.72 | 2.908 | 4.068 | 1.431 | 1.676 | 2.445 |
+| function_tt | 17.5 to 18.5 dB | 17.66 | - | - | 17.66 | - | - |
+| gain | -1 to 1 dB | -0.4469 | -0.4053 | -0.5048 | -0.4604 | -0.4196 | -0.5219 |
+| upper_cutoff | >= 1.2e+07 Hz | 2.573e+07 | 2.026e+07 | 3.116e+07 | 2.569e+07 | 2.003e+07 | 3.121e+07 |
+| lower_cutoff | <= 30000 Hz | 1.08e+04 | 7681 | 1.393e+04 | 9675 | 6885 | 1.252e+04 |
+| offset_sigma | <= 8 mV | 1.874 | - | - | 2.043 | - | - |
+| wakeup | <= 10 mV | 0.07287 | 0.4912 | 0.9586 | 0.1993 | 0.6612 | 0.562 |
+| psrr | >= 40 dB | 63.66 | - | - | 65.03 | - | - |
+| hd3 | <= -50 dBc | -77.01 | - | - | -78.88 | - | - |
+| power | <= 4.6 mW | 2.242 | - | - | 2.177 | - | - |
+| stability | >= 55 deg | 65.11 | 69.1 | 62.8 | 65.21 | 69.26 | 62.82 |
+| cm_stability | >= 45 deg | 87.3 | 88.47 | 86.26 | 81.16 | 83.92 | 79.07 |
+| canceller_stability | >= 45 deg | 75.22 | 77.1 | 73.39 | 75.21 | 77.09 | 73.37 |
+| startup | <= 2 us | 0.1982 | 0.347 | 0.1781 | 0.7387 | 1.086 | 0.5334 |
+| model_agreement | <= 15 % | 2.72 | 2.908 | 4.068 | 1.899 | 1.51 | 3.199 |
 | sequencer_failures | <= 0 | - | - | - | 0 | - | - |
 | sequencer_reset | <= 0 | - | - | - | 0 | - | - |
 | sequencer_setup_slack | >= 0 ns | - | - | - | 4.05 | - | - |
 | sequencer_hold_slack | >= 0 ns | - | - | - | 0.1597 | - | - |
 | sequencer_route_violations | <= 0 | - | - | - | 0 | - | - |
-| pd_current | <= 2 uA | - | - | 1.561 | - | - | 1.559 |
-| noise | <= 15 nV/rtHz | 12.75 | 12.47 | 13.37 | 12.74 | 12.47 | 13.36 |
-| model_agreement_unfitted | <= 15 % | 5.119 | 0.01677 | 8.269 | 2.157 | 1.788 | 2.955 |
-| lower_cutoff_fast | 300000 to 1e+06 Hz | 5.487e+05 | 4.389e+05 | 6.305e+05 | 5.107e+05 | 4.085e+05 | 5.874e+05 |
-| mode_step | -3 to 3 mV | 0.6883 | 0.5059 | 1.093 | 0.6519 | 0.4964 | 0.9341 |
-| mode_step_samples | -3 to 3 mV | -1.671 | - | - | 2.322 | - | - |
-| mode_kick | -3 to 3 mV | -0.07367 | 0.4906 | -0.9588 | 0.5168 | 0.5835 | 0.3773 |
-| mode_kick_samples | -3 to 3 mV | 1.294 | - | - | 1.769 | - | - |
-| cancel_positive | -10 to 10 mV | 1.204 | 1.033 | 1.928 | 1.168 | 1.024 | 1.765 |
-| cancel_negative | -10 to 10 mV | -1.204 | -1.032 | -1.927 | -1.168 | -1.024 | -1.765 |
-| cancel_positive_samples | -25 to 25 mV | 3.815 | - | - | 4.365 | - | - |
-| cancel_negative_samples | -25 to 25 mV | -5.895 | - | - | -6.34 | - | - |
-| zero_db_recovery | -25 to 25 mV | -4.177 | 18.87 | -21.76 | -4.893 | 17.83 | -22.45 |
-| cancel_range | >= 30 mV | 54.21 | 40.75 | 65.18 | 54.21 | 40.75 | 65.85 |
-| wakeup_analog | <= 10 mV | 0.07342 | 0.49 | 0.9586 | 0.5118 | 0.5837 | 0.3776 |
-| vg_stability | >= 55 deg | 64.99 | 69.2 | 61.7 | 64.24 | 68.49 | 60.99 |
-| cm_step_overshoot | <= 23.3 % | 8.121 | 7.562 | 9.241 | 10.77 | 8.02 | 12.48 |
-| cancel_step_overshoot | <= 23.3 % | 0.3113 | 0.3187 | 0.4746 | 0.3087 | 0.3173 | 0.4699 |
-| psrr_offset | >= 40 dB | 84.21 | 70.17 | 84.71 | 64 | 63.42 | 64.72 |
+| pd_current | <= 2 uA | - | - | 1.561 | - | - | 1.562 |
+| noise | <= 15 nV/rtHz | 12.75 | 12.47 | 13.37 | 12.76 | 12.49 | 13.38 |
+| model_agreement_unfitted | <= 15 % | 5.119 | 0.01677 | 8.269 | 3.016 | 7.215 | 10.37 |
+| lower_cutoff_fast | 300000 to 1e+06 Hz | 5.487e+05 | 4.389e+05 | 6.305e+05 | 4.935e+05 | 3.948e+05 | 5.691e+05 |
+| mode_step | -3 to 3 mV | 0.6883 | 0.5059 | 1.093 | 0.6537 | 0.4922 | 0.9963 |
+| mode_step_samples | -3 to 3 mV | -1.671 | - | - | 2.977 | - | - |
+| mode_kick | -3 to 3 mV | -0.07367 | 0.4906 | -0.9588 | 0.2005 | 0.6713 | -0.5602 |
+| mode_kick_samples | -3 to 3 mV | 1.294 | - | - | 1.83 | - | - |
+| cancel_positive | -10 to 10 mV | 1.204 | 1.033 | 1.928 | 1.171 | 1.025 | 1.784 |
+| cancel_negative | -10 to 10 mV | -1.204 | -1.032 | -1.927 | -1.171 | -1.025 | -1.784 |
+| cancel_positive_samples | -25 to 25 mV | 3.815 | - | - | 6.182 | - | - |
+| cancel_negative_samples | -25 to 25 mV | -5.895 | - | - | -6.095 | - | - |
+| output_common_mode | -5 to 5 mV | - | - | - | -0.9236 | 2.166 | -3.529 |
+| zero_db_recovery | -25 to 25 mV | -4.177 | 18.87 | -21.76 | 0.135 | -0.05539 | 0.1433 |
+| cancel_range | >= 30 mV | 54.21 | 40.75 | 65.18 | 53.65 | 40.37 | 65.21 |
+| wakeup_analog | <= 10 mV | 0.07342 | 0.49 | 0.9586 | 0.2007 | 0.6617 | 0.5602 |
+| cm_step_overshoot | <= 23.3 % | 8.121 | 7.562 | 9.241 | 14.71 | 13.34 | 16.93 |
+| cancel_step_overshoot | <= 23.3 % | 0.3113 | 0.3187 | 0.4746 | 0.3222 | 0.3282 | 0.4718 |
+| vg_stability | >= 55 deg | 64.99 | 69.2 | 61.7 | 64.33 | 68.64 | 60.98 |
+| psrr_offset | >= 40 dB | 84.21 | 70.17 | 84.71 | 87.48 | 87.33 | 84.31 |
+| core_cutoff | >= 1.2e+07 Hz | - | - | - | 3.491e+07 | 3.571e+07 | 3.248e+07 |
+| analog_cutoff | >= 1.2e+07 Hz | - | - | - | 3.138e+07 | 2.427e+07 | 3.781e+07 |
 
 <!-- end of results table -->
 
@@ -130,11 +133,11 @@ Rows not in the table, and what was not run:
 - The wakeup and tone rows run the sequencer's logic view. Their wake-up figures at ten clock phases a corner, and the counts of ngspice's stops with the kit cells as transistors, are in "Transient stops of the sequencer-included wake-up" (`make stops`, 2026-12-24).
 - The rows stability, cm_stability and canceller_stability come from the loop bench, which opens loops inside the core and so simulates the schematic core in both columns. The extracted core's own loop margin is the row vg_stability.
 - The sequencer's and the flow's rows do not depend on the analog netlists, so they appear in the extracted column alone, from the sign-off run.
-- The core alone (`signoff/eggdoc_core.toml`, row core_cutoff, at least 12 MHz) passes on its extraction in the same CI run.
+- The rows vg_stability, psrr_offset and core_cutoff come from `signoff/eggdoc_loops.toml` (the extracted core, with the bias and the gain bank on the schematic), and analog_cutoff from `signoff/eggdoc_analog.toml`, in the same CI run.
 - `make crossings` was not rerun as a whole after the bias resistor, the logic view and the new rows. Its document gives the runs of 2026-12-23 and 2026-12-24, and the sequence bench with trtol=1 at the five crossed corners (2026-12-24).
 - The datasheet (`doc/datasheet.rst`) holds the same table, reduced to the worst corner, next to the model's own figures. Its curves come from the same sign-off run.
 
-CI (`.ci/run` with an empty HOME on a clean clone of 4f6d729, 2026-12-24) took 19 min 37 s on 8 cores. It built the layout and ran both configurations, and both ended SIGNOFF PASS: the stage with 36 of 36 spec items and all four planted faults caught, the core with drc, lvs, pex, its row and its fault. The stage's 203 simulations took 114 core-minutes. The longest single run was the range bench at ss_cold, 5 min 32 s on one thread, then the model bench at tt, 5 min 14 s, one mismatch sample of offset_sweep, 5 min 11 s, and the powerdown bench at ff_hot, 5 min 10 s. The 53 runs of offset_sweep (the three corners and 50 samples at tt, each with its mode-kick transient) took 37.6 core-minutes. The wakeup bench took 4 min 3 s at tt and the tone bench 2 min 48 s. The run before it, on a clean clone of bad0c90 with the wake-up references swept beside the stage under test, took 21 min 55 s, and its longest run was the model bench at ss_cold, 11 min 5 s.
+CI (`.ci/run` with an empty HOME on a clean clone of fb6a9fa, 2026-12-24) took 36 min 45 s on 8 cores, over the 30 minutes that the project allows, and `signoff/pending` lists that as ci_time. It built the layout and ran the three configurations side by side, and all three ended SIGNOFF PASS: the stage with 35 of 35 spec items and its three planted faults caught, the macro with drc, lvs, pex, lef, its row and its layout fault, and the loops with their three rows and their fault. The stage's 210 simulations took 223 core-minutes, against 114 on the drawn core alone (clean clone of 4f6d729), and its spec check took 28 min 54 s before the faults' 7 min 22 s. The longest single run was the model bench at ss_cold, 12 min 4 s on one thread, over the 10 minutes aimed at, then the model bench at ff_hot, 8 min 57 s, and the powerdown bench at ff_hot, 8 min 18 s. A run before it on a clean clone of ac19ea8, with the offset sweeps' and wake-up references' itl2 still at 500 and other simulations sharing the machine, took 56 min 15 s, with single offset_sweep samples of up to 15 minutes (failure note "A swept offset point taken from a transient operating point").
 
 ## Sign-off
 
@@ -178,7 +181,7 @@ make test      # unit tests, make layout, signoff run on every configuration in 
 
 Every deck reads `{vdd}`, drives its inputs through 50 Ω rsil and loads the outputs with 4 kΩ rppd between them and 0.5 pF cap_cmim on each. pd and clk of the whole stage are driven through 50 Ω rsil with 1 ns edges and 100 fF of pin and wiring capacitance.
 
-The project adds its own rows to the specification's: lower_cutoff_fast (ac_fast.lower_cutoff_fast_hz from 300 kHz to 1 MHz, the fast-mode band that the wake-up needs, every corner), mode_step (offset_sweep.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), mode_kick (offset_sweep.mode_kick_mv, the output 1.4 us after the switch to slow mode against the settled slow value, within the same ±3 mV at every corner and in the same 50 samples), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), output_common_mode (the settled output common mode within 5 mV of vcm at 0 and 18 dB, every corner), zero_db_recovery (the output common mode 3 us after the outputs start at avdd at 0 dB, within 25 mV of its settled value, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner), wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner), and four rows on the extracted core at every corner: vg_stability (at least 55 degrees at 0 and 18 dB, the locked margin of the differential loop), cm_step_overshoot and cancel_step_overshoot (at most 23.3%, the overshoot of a two-pole loop with the locked 45 degrees of margin) and psrr_offset (at least 40 dB, the locked supply rejection), and model_agreement_unfitted (model.unfitted_error_pct, the model's wake-up at 12 dB with -20 mV of input offset against the transistors', timed from cancel_en's rise, within the locked 15 %, every corner). The loop bench opens loops inside the core, which an extracted netlist cannot, so it stays on the schematic core.
+The project adds its own rows to the specification's: lower_cutoff_fast (ac_fast.lower_cutoff_fast_hz from 300 kHz to 1 MHz, the fast-mode band that the wake-up needs, every corner), mode_step (offset_sweep.mode_step_mv within ±3 mV at every corner and in 50 mismatch samples at tt), mode_kick (offset_sweep.mode_kick_mv, the output 1.4 us after the switch to slow mode against the settled slow value, within the same ±3 mV at every corner and in the same 50 samples), the settled output with +20 and -20 mV input offset (within 10 mV at every corner and 25 mV in every mismatch sample at tt), output_common_mode (the settled output common mode within 5 mV of vcm at 0 and 18 dB, every corner), zero_db_recovery (the output common mode 3 us after the outputs start at avdd at 0 dB, within 25 mV of its settled value, every corner), cancel_range (at least 30 mV of input offset before the settled output leaves 10 mV, every corner), wakeup_analog (the wakeup row's 10 mV limit with the control pins driven at the sequencer's times and no kit cells, every corner), cm_step_overshoot and cancel_step_overshoot on the extraction at every corner (at most 23.3%, the overshoot of a two-pole loop with the locked 45 degrees of margin), vg_stability and psrr_offset on the extracted core in `signoff/eggdoc_loops.toml` at every corner (at least 55 degrees at 0 and 18 dB, the locked margin of the differential loop, and at least 40 dB, the locked supply rejection), analog_cutoff on the macro alone in `signoff/eggdoc_analog.toml` (at least 12 MHz at 18 dB, every corner), and model_agreement_unfitted (model.unfitted_error_pct, the model's wake-up at 12 dB with -20 mV of input offset against the transistors', timed from cancel_en's rise, within the locked 15 %, every corner). The loop bench opens loops inside the core, which an extracted netlist cannot, so it stays on the schematic core.
 
 ## Documents
 
