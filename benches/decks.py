@@ -12,8 +12,8 @@ class BenchError(Exception):
     pass
 
 
-def subcircuits(path, seen=()):
-    """Names of the subcircuits that a netlist file and the files it includes define."""
+def subcircuits(path, seen=(), follow=True):
+    """Names of the subcircuits that a netlist file, and unless follow is false the files it includes, define."""
     path = Path(path).resolve()
     if path in seen:
         return set()
@@ -24,7 +24,7 @@ def subcircuits(path, seen=()):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             names.add(words[1].lower())
-        elif len(words) == 2 and words[0].lower() == ".include":
+        elif follow and len(words) == 2 and words[0].lower() == ".include":
             names |= subcircuits(path.parent / words[1].strip('"'), seen + (path,))
     return names
 
@@ -42,18 +42,13 @@ def inlined(path, seen=(), provided=frozenset()):
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
             part = path.parent / words[1].strip('"')
-            if part.is_file() and own_subcircuits(part) & provided:
+            if part.is_file() and subcircuits(part, follow=False) & provided:
                 lines.append(f"* {words[1]} is in the run's netlist")
             else:
                 lines += inlined(part, seen + (path,), provided)
         else:
             lines.append(line)
     return lines
-
-
-def own_subcircuits(path):
-    return {line.split()[1].lower() for line in Path(path).read_text().splitlines()
-            if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"}
 
 
 def compose(deck, out, params=None):
