@@ -78,9 +78,9 @@ The times and figures of this section come from the runs named under Results, an
 
 **Power-up.** pd must be held high while avdd and dvdd ramp, and may fall only once both are in range. In power-down the whole stage draws less than 2 uA (1.7 uA at ff_hot), the sequencer's clock is gated off, and the canceller's capacitor Coc is held at its neutral point.
 
-**Wake-up.** When pd falls, the bias starts within 0.5 us and the opamp and canceller bias settle at the fast current, with Coc still held. A two-flop synchroniser releases the sequencer's counter, and cancel_en rises after the synchroniser's two cycles and T_EN = 20 more, 1.05 to 1.10 us after pd falls at 20 MHz depending on the clock phase. The canceller then integrates in fast mode, with a lower cutoff between 300 kHz and 1 MHz, and the output offset falls from the gain times the input offset to a few millivolts. cancel_fast falls after T_SLOW = 90 cycles, 4.55 to 4.60 us after pd falls, which drops the canceller to its slow mode with a lower cutoff of 7 to 14 kHz and a step of at most 3 mV at the output. The sequencer then stops its own clock. With 20 mV of input offset at 18 dB, the output is within 10 mV of its settled value 1.6 to 2.2 us after pd falls (transistor wake-ups of the model bench).
+**Wake-up.** When pd falls, the bias starts within 0.5 us and the opamp and canceller bias settle at the fast current, with Coc still held. A two-flop synchroniser releases the sequencer's counter, and cancel_en rises after the synchroniser's two cycles and T_EN = 20 more, 1.05 to 1.10 us after pd falls at 20 MHz depending on the clock phase. The canceller then integrates in fast mode, with a lower cutoff between 300 kHz and 1 MHz, and the output offset falls from the gain times the input offset to a few millivolts. cancel_fast falls after T_SLOW = 90 cycles, 4.55 to 4.60 us after pd falls, which drops the canceller to its slow mode with a lower cutoff of 7 to 14 kHz and a step of at most 3 mV at the output. The sequencer then stops its own clock. With 20 mV of input offset at 18 dB, the output is within 10 mV of its settled value 1.57 to 2.33 us after pd falls, the longest at ss_cold (transistor wake-ups of the model bench, pd released 0.6 us after the supply ramp, cancel_en 1.075 us after pd).
 
-**Gain codes.** g1 and g0 are static, and no bench changes them while the stage runs. A change of code moves the output offset by the change of gain times the input offset. The slow canceller removes that with its time constant of about 15 us, and a new wake-up (pd raised and released) removes it in 6 us.
+**Gain codes.** g1 and g0 are static, and no bench changes them while the stage runs. A change of code moves the output offset by the change of gain times the input offset. The slow canceller removes that over tens of microseconds, the longest at ss_cold, and a new wake-up (pd raised and released) removes it in 6 us.
 
 **Power-up without pd.** The sequencer has no reset but pd, so a supply ramp with pd low leaves its flip-flops in any state. Its counter saturates from any state and its clock runs until cancel_en is high and cancel_fast is low, so the stage ends up cancelling in slow mode, but the 6 us wake-up holds only after a release of pd.
 
@@ -107,7 +107,7 @@ Output offset with the canceller settled at 18 dB over the 50 mismatch samples o
 Results
 -------
 
-Each row of the specification and of the project, with its worst value over the corners. The model column gives the real-number model's own figure where it has one. The schematic column comes from simulation of every bench on the schematic, and the extracted column from the sign-off run on the flat extraction of the whole drawn macro, with the sequencer as its gate netlist. vg_stability, psrr_offset and core_cutoff run on the extracted core with the bias and the gain bank on the schematic.
+Each row of the specification and of the project, with its worst value over the corners. The model column gives the real-number model's own figure where it has one. The schematic column comes from simulation of every bench on the schematic, and the extracted column from the sign-off run on the flat extraction of the whole drawn macro, with the sequencer as its gate netlist. vg_stability, psrr_offset and core_cutoff run on the extracted core with the bias and the gain bank on the schematic. The tone bench's hd3 is taken at 0.574 Vpp of output, 0.4 to 2.4 us after cancel_fast falls and before the slow integrator has settled, so it reads lower than settled operation at 0.6 Vpp.
 
 .. results table: written by scripts/results_table.py, do not edit
 

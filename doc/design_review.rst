@@ -281,3 +281,21 @@ Findings of the review of the plan for the logic view and the drawn macro
      - Major
      - The unfitted agreement is timed from cancel_en's rise on both sides.
      - Row model_agreement_unfitted.
+
+Findings of the review of the datasheet
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DS1
+     - The datasheet misstated the wake-up time to 10 mV, hd3's output level and window, and the recovery after a gain change.
+     - Minor
+     - Each now quotes the project's runs with their conditions, or is narrowed.
+     - Model table (sign-off run of fb6a9fa).

@@ -130,6 +130,7 @@ Worst value at each corner, from make results-schematic on 4f6d729 for the schem
 
 Rows not in the table, and what was not run:
 
+- The tone bench's hd3 is taken at 0.574 Vpp of output, 0.4 to 2.4 us after cancel_fast falls and before the slow integrator has settled, so it reads lower than settled operation at 0.6 Vpp.
 - The wakeup and tone rows run the sequencer's logic view. Their wake-up figures at ten clock phases a corner, and the counts of ngspice's stops with the kit cells as transistors, are in "Transient stops of the sequencer-included wake-up" (`make stops`, 2026-12-24).
 - The rows stability, cm_stability and canceller_stability come from the loop bench, which opens loops inside the core and so simulates the schematic core in both columns. The extracted core's own loop margin is the row vg_stability.
 - The sequencer's and the flow's rows do not depend on the analog netlists, so they appear in the extracted column alone, from the sign-off run.
