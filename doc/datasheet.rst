@@ -107,7 +107,7 @@ Output offset with the canceller settled at 18 dB over the 50 mismatch samples o
 Results
 -------
 
-Each row of the specification and of the project, with its worst value over the corners. The model column gives the real-number model's own figure where it has one. The schematic column comes from simulation of every bench on the schematic, and the extracted column from the sign-off run on the flat extraction of the whole drawn macro, with the sequencer as its gate netlist. vg_stability, psrr_offset and core_cutoff run on the extracted core with the bias and the gain bank on the schematic. The tone bench's hd3 is taken at 0.574 Vpp of output, 0.4 to 2.4 us after cancel_fast falls and before the slow integrator has settled, so it reads lower than settled operation at 0.6 Vpp.
+Each row of the specification and of the project, with its worst value over the corners. The model column gives the real-number model's own figure where it has one. The schematic column comes from simulation of every bench on the schematic, and the extracted column from the sign-off run on the flat extraction of the whole drawn macro, with the sequencer as its gate netlist. vg_stability, psrr_offset and core_cutoff run on the extracted core with the bias and the gain bank on the schematic. The tone bench's hd3 is taken at 0.574 Vpp of output (75.2 mVpp in at function_tt's 17.66 dB), 0.4 to 2.4 us after cancel_fast falls and before the slow integrator has settled, so it reads lower than settled operation at 0.6 Vpp.
 
 .. results table: written by scripts/results_table.py, do not edit
 

@@ -130,7 +130,7 @@ Worst value at each corner, from make results-schematic on 4f6d729 for the schem
 
 Rows not in the table, and what was not run:
 
-- The tone bench's hd3 is taken at 0.574 Vpp of output, 0.4 to 2.4 us after cancel_fast falls and before the slow integrator has settled, so it reads lower than settled operation at 0.6 Vpp.
+- The tone bench's hd3 is taken at 0.574 Vpp of output (75.2 mVpp in at function_tt's 17.66 dB), 0.4 to 2.4 us after cancel_fast falls and before the slow integrator has settled, so it reads lower than settled operation at 0.6 Vpp.
 - The wakeup and tone rows run the sequencer's logic view. Their wake-up figures at ten clock phases a corner, and the counts of ngspice's stops with the kit cells as transistors, are in "Transient stops of the sequencer-included wake-up" (`make stops`, 2026-12-24).
 - The rows stability, cm_stability and canceller_stability come from the loop bench, which opens loops inside the core and so simulates the schematic core in both columns. The extracted core's own loop margin is the row vg_stability.
 - The sequencer's and the flow's rows do not depend on the analog netlists, so they appear in the extracted column alone, from the sign-off run.
@@ -138,7 +138,7 @@ Rows not in the table, and what was not run:
 - `make crossings` was not rerun as a whole after the bias resistor, the logic view and the new rows. Its document gives the runs of 2026-12-23 and 2026-12-24, and the sequence bench with trtol=1 at the five crossed corners (2026-12-24).
 - The datasheet (`doc/datasheet.rst`) holds the same table, reduced to the worst corner, next to the model's own figures. Its curves come from the same sign-off run.
 
-CI (`.ci/run` with an empty HOME on a clean clone of fb6a9fa, 2026-12-24) took 36 min 45 s on 8 cores, over the 30 minutes that the project allows, and `signoff/pending` lists that as ci_time. It built the layout and ran the three configurations side by side, and all three ended SIGNOFF PASS: the stage with 35 of 35 spec items and its three planted faults caught, the macro with drc, lvs, pex, lef, its row and its layout fault, and the loops with their three rows and their fault. The stage's 210 simulations took 223 core-minutes, against 114 on the drawn core alone (clean clone of 4f6d729), and its spec check took 28 min 54 s before the faults' 7 min 22 s. The longest single run was the model bench at ss_cold, 12 min 4 s on one thread, over the 10 minutes aimed at, then the model bench at ff_hot, 8 min 57 s, and the powerdown bench at ff_hot, 8 min 18 s. A run before it on a clean clone of ac19ea8, with the offset sweeps' and wake-up references' itl2 still at 500 and other simulations sharing the machine, took 56 min 15 s, with single offset_sweep samples of up to 15 minutes (failure note "A swept offset point taken from a transient operating point").
+CI (`.ci/run` with an empty HOME on a clean clone of 16fd2da, 2026-12-25) took 30 min 14 s on 8 cores, just over the 30 minutes that the project allows, and `signoff/pending` lists that as ci_time. It built the layout and ran the three configurations side by side, and all three ended SIGNOFF PASS: the stage with 35 of 35 spec items and its three planted faults caught, the macro with drc, lvs, pex, lef, its row and its layout fault, and the loops with their three rows and their fault. The stage's spec check took 24 min 27 s before the faults' 5 min 27 s, and its 194 run folders took 189 core-minutes by their files' times. The longest single run was the model bench at ss_cold, 9 min 36 s on one thread, then the model bench at ff_hot, 7 min 1 s, and the tone bench at tt, 6 min 58 s. The CI before it, on a clean clone of fb6a9fa (2026-12-24), took 36 min 45 s, with the model bench at ss_cold at 12 min 4 s. A run on a clean clone of ac19ea8, with the offset sweeps' and wake-up references' itl2 still at 500 and other simulations sharing the machine, took 56 min 15 s, with single offset_sweep samples of up to 15 minutes (failure note "A swept offset point taken from a transient operating point").
 
 ## Sign-off
 
