@@ -141,7 +141,12 @@ crossings: $(SEQ) $(VENV)/ok layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/crossings.py $(CROSSINGS) $(BUILD)/crossings \
 	    --runs "$(CROSSING_RUNS)" --jobs $(CROSSING_JOBS)
 
-test: unit signoff
+# M1.e and LU.b as the rules read, on the drawn macro, where the kit's deck misses shapes they cover
+.PHONY: layout-rules
+layout-rules: layout
+	$(KPYTHON) scripts/layout_rules.py $(BUILD)/layout/eggdoc_analog.gds
+
+test: unit layout-rules signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -299,3 +299,28 @@ Findings of the review of the datasheet
      - Minor
      - Each now quotes the project's runs with their conditions, or is narrowed.
      - Model table (sign-off run of fb6a9fa).
+
+Findings of the kit's rules on the drawn macro
+----------------------------------------------
+
+Two violations of the kit's rules on the drawn macro that signoff's drc, which runs the kit's KLayout deck, does not report (failure note "A Metal1 space and two stretches of N+ out of a substrate tie's reach").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - eggdoc_analog:drc:eggdoc_analog/M1.e
+     - The gain bank decoder's nor1 strap, 0.20 um below the bank's 1.2 um avdd rail over a 1.62 um run, at (106.4, 19.1) um of the macro, against 0.22 um.
+     - Major
+     - The strap keeps 0.25 um from the rail.
+     - ``make layout-rules`` in ``make test`` (``scripts/layout_rules.py`` and its tests), which reports no violation on the macro.
+   * - eggdoc_analog:drc:eggdoc_analog/LU.b
+     - Parts of the N+ diffusion of the canceller's bottom row and of its xd row more than 20 um from a substrate tie, at (71.595, 178.68) and (71.625, 185.03) um of the macro.
+     - Major
+     - A substrate tie between xncb and xnt in the bottom row.
+     - ``make layout-rules`` in ``make test``, which reports no violation on the macro.

@@ -64,10 +64,12 @@ proc mirror_row {r} {
 
 set rows {}
 # the hold switch sits between taps at the middle, its two sides alike; the
-# control inverters are past a tap at the right end
+# control inverters are past a tap at the right end; the tap after the long
+# xncb keeps this row's diffusion and the xd row's within 20 um of a tie (LU.b)
 lappend rows {n {
     {tap p vss}
     {mos n xncb {vbpc vss} vbn}
+    {tap p vss}
     {mos n xnt {vbp vss} vbn}
     {mos n xnb {vss vbn} vbn}
     {tap p vss}

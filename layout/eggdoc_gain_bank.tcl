@@ -226,9 +226,10 @@ foreach {g ncon pcon} $columns {
     }
     incr k
 }
-# nand1 under the nmos row, nor1 over the pmos row
+# nand1 under the nmos row, nor1 over the pmos row; nor1's strap runs 1.6 um
+# beside the 1.2 um avdd rail, so it keeps 0.25 um from it (M1.e: 0.22 um)
 rect m1 [expr {$xd + 0.29 - 0.1}] [expr {$yn - 0.6}] [expr {$xd + 2.0 - 0.29 + 0.1}] [expr {$yn + 0.3}]
-rect m1 [expr {$xd + 4.29 - 0.1}] [expr {$yp + 1.7}] [expr {$xd + 6.0 - 0.29 + 0.1}] [expr {$yp + 2.6}]
+rect m1 [expr {$xd + 4.29 - 0.1}] [expr {$yp + 1.7}] [expr {$xd + 6.0 - 0.29 + 0.1}] [expr {$yp + 2.55}]
 # tracks: outputs to the gutter, inputs down to the bottom edge
 foreach net {t1 t2 t3} {
     set xs [dict get $reach $net]

@@ -76,6 +76,8 @@ Each cell is a Magic Tcl script in `layout/` that places the kit's device genera
 
 `signoff/eggdoc_analog.toml` signs off the macro: the kit's KLayout DRC, LVS by Magic and netgen, the capacitance extraction that every row of the stage simulates, its LEF abstract, and one row on the macro alone (analog_cutoff). `signoff/eggdoc_loops.toml` holds the rows that open a loop at the core's inputs vgp and vgn, which the macro's flat extraction does not keep: there the core is drawn and extracted and the bias and gain bank stay on the schematic with estimated wire loads (vg_stability, psrr_offset, and core_cutoff on the core alone).
 
+The kit's KLayout deck misses shapes that two of its rules cover: its M1.e passes two Metal1 lines wider than 0.3 um that run side by side 0.20 um apart, because its separation check is shielded by the lines' own edges, and its LU.b passes an N+ diffusion of which only a part lies within 20 um of a substrate tie. `make layout-rules`, part of `make test`, runs `scripts/layout_rules.py`, which checks both rules as they read on the drawn macro and fails on any violation; on the macro as now drawn it reports none (`make layout-rules`, 2026-12-26). The nor1 strap of the gain bank's decoder keeps 0.25 um from the bank's 1.2 um avdd rail, and a substrate tie after the canceller's 20 um xncb keeps every part of that row's and the xd row's N+ diffusion within 20 um of a tie.
+
 ## Results
 
 <!-- results table: written by scripts/results_table.py, do not edit -->
@@ -148,7 +150,7 @@ On a fresh machine two commands do all the set-up:
 
 ```
 make wakeup    # builds the sequencer netlist and runs the wake-up of the whole stage at tt
-make test      # unit tests, make layout, signoff run on every configuration in signoff/, then prints signoff/pending
+make test      # unit tests, make layout, M1.e and LU.b on the macro, signoff run on every configuration in signoff/, then prints signoff/pending
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls. Its time is given under Results. `make results-schematic` reruns every bench on the schematic, `make results` then writes the tables of this README and of the datasheet from that run and a sign-off run, and `make plots` draws the datasheet's curves from the same sign-off run (in a separate virtual environment with matplotlib). `make model-records` runs the model's long records, and `make flow` the sequencer through the stock OpenROAD flow.
