@@ -84,18 +84,16 @@ def metal1_spacing(layout, metal1):
 def tie_reach(layout, activ, psd, nsd_block, nwell, pwell_block):
     """LU.b: list of (area um2, x, y, x1, y1, x2, y2) for each part of N+ out of reach of a tie."""
     dbu = layout.dbu
-    everything = (activ + nwell + psd).bbox()
-    pwell = db.Region(everything) - pwell_block - nwell
-    ties = (activ & psd) & pwell
-    n_plus = (activ - (psd + nsd_block)) & pwell
+    # outside NWell and PWell block, as the kit's deck takes the p-well
+    ties = (activ & psd) - nwell - pwell_block
+    n_plus = activ - psd - nsd_block - nwell - pwell_block
     # vertices on the 20 um circle, rounded toward its centre
     radius = LUB_REACH_UM / dbu
     circle = db.Polygon([db.Point(int(radius * math.cos(2 * math.pi * k / CIRCLE_SIDES)),
                                   int(radius * math.sin(2 * math.pi * k / CIRCLE_SIDES)))
                          for k in range(CIRCLE_SIDES)])
-    reached = ties.minkowski_sum(circle) if not ties.is_empty() else db.Region()
     far = []
-    for part in (n_plus - reached).each():
+    for part in (n_plus - ties.minkowski_sum(circle)).each():
         box = part.bbox()
         far.append((part.area() * dbu * dbu, box.center().x * dbu, box.center().y * dbu,
                     box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
