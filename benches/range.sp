@@ -28,8 +28,9 @@ xcln outn vss cap_cmim w=18.3u l=18.3u
 
 .control
 * more newton steps on each swept point; ngspice still now and then falls back to a transient
-* operating point, which signoff/pending lists as offset_operating_point
-option itl2=500
+* operating point, which signoff/pending lists as offset_operating_point. Its gmin stepping takes
+* itl2 as the limit of each of its steps, so 500 in place of 150 spent minutes failing step by step
+option itl2=150
 
 * slow mode, positive offsets up to where the output leaves 10 mV
 * the last crossing passes over a lone point that ngspice took from a transient operating point
