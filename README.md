@@ -140,7 +140,7 @@ Rows not in the table, and what was not run:
 - `make crossings` was not rerun as a whole after the bias resistor, the logic view and the new rows. Its document gives the runs of 2026-12-23 and 2026-12-24, and the sequence bench with trtol=1 at the five crossed corners (2026-12-24).
 - The datasheet (`doc/datasheet.rst`) holds the same table, reduced to the worst corner, next to the model's own figures. Its curves come from the same sign-off run.
 
-CI (`.ci/run` with an empty HOME on a clean clone of 0f4f05d, 2026-12-26) took 35 min 41 s on 8 cores, over the 30 minutes that the project allows, and `signoff/pending` lists that as ci_time. It built the layout, checked M1.e and LU.b on the macro and ran the three configurations side by side, and all three ended SIGNOFF PASS: the stage with 35 of 35 spec items and its three planted faults caught, the macro with drc, lvs, pex, lef, its row and its layout fault, and the loops with their three rows and their fault. The stage's spec check took 30 min 42 s before the faults' 4 min 31 s, and its 194 run folders took 209 core-minutes by their files' times. The longest single run was the range bench at tt, 10 min 2 s on one thread, in which ngspice's gmin and source stepping failed on a swept point and a transient operating point took its place (pending as offset_operating_point), then the model bench at ss_cold, 8 min 17 s, and the powerdown bench at ff_hot, 7 min 31 s. On a clean clone of 16fd2da (2026-12-25) CI took 30 min 14 s, with the model bench at ss_cold the longest run at 9 min 36 s. The CI on a clean clone of fb6a9fa (2026-12-24) took 36 min 45 s, with the model bench at ss_cold at 12 min 4 s. A run on a clean clone of ac19ea8, with the offset sweeps' and wake-up references' itl2 still at 500 and other simulations sharing the machine, took 56 min 15 s, with single offset_sweep samples of up to 15 minutes (failure note "A swept offset point taken from a transient operating point").
+CI (`.ci/run` with an empty HOME on a clean clone of 5dd3880, 2026-12-26) took 35 min 42 s on 8 cores, over the 30 minutes that the project allows, and `signoff/pending` lists that as ci_time. It built the layout, checked M1.e and LU.b on the macro and ran the three configurations side by side, and all three ended SIGNOFF PASS: the stage with 35 of 35 spec items and its three planted faults caught, the macro with drc, lvs, pex, lef, its row and its layout fault, and the loops with their three rows and their fault. The stage's spec check took 29 min 59 s before the faults' 5 min 16 s, and its 194 run folders took 227 core-minutes by their files' times. The longest single run was the model bench at ss_cold, 9 min 6 s on one thread, then the tone bench at tt, 8 min 24 s, and the powerdown bench at ff_hot, 7 min 55 s. On a clean clone of 0f4f05d (2026-12-26), with the range bench still at itl2=500, CI took 35 min 41 s, and the range bench at tt was the longest run at 10 min 2 s, in a transient operating point (failure note "A swept offset point taken from a transient operating point"). On a clean clone of 16fd2da (2026-12-25) CI took 30 min 14 s, with the model bench at ss_cold the longest run at 9 min 36 s. The CI on a clean clone of fb6a9fa (2026-12-24) took 36 min 45 s, with the model bench at ss_cold at 12 min 4 s. A run on a clean clone of ac19ea8, with the offset sweeps' and wake-up references' itl2 still at 500 and other simulations sharing the machine, took 56 min 15 s, with single offset_sweep samples of up to 15 minutes (failure note "A swept offset point taken from a transient operating point").
 
 ## Sign-off
 
